@@ -1,0 +1,37 @@
+# Argent-Delta: build and check targets. Run from the project's root.
+#   make adc_dc   the main job: the whole modulator in transistors at the typical corner
+#   make test     everything CI runs: set-up, the build, `signoff run` on each configuration, pytest
+
+PYTHON ?= python3
+CONFIG := signoff/argent_delta.toml
+export TMPDIR ?= /tmp
+
+.PHONY: all setup seq adc_dc test pytest signoff clean
+
+all: seq
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# The wake-up sequencer: RTL -> kit standard cells (Yosys) -> a SPICE subcircuit of kit cells.
+build/seq/seq.sp: rtl/seq.sv rtl/seq_synth.ys scripts/yosys2spice.py
+	mkdir -p build/seq
+	yosys -q -l build/seq/synth.log rtl/seq_synth.ys
+	$(PYTHON) scripts/yosys2spice.py build/seq/seq_synth.v build/seq/seq.sp
+
+seq: build/seq/seq.sp
+
+adc_dc: setup seq
+	signoff sim $(CONFIG) adc_dc --corner tt
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: seq
+	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+test: setup seq pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Argent-Delta's own measurement code: the bitstream decimator used by the whole-circuit bench."""

@@ -1,0 +1,57 @@
+* int2: second integrator, bottom-plate, gain Cs2/Cf2 = 1 pF / 0.5 pF = 2, fully differential.
+*
+* Phase 2 (Q2): Cs2 samples int1's output X1 (bottom to XIP/XIN), top to VICM (Q2E opens it first).
+* Phase 1 (Q1): the bottom moves to the eighth-scale DAC level (DP: P side to VR8P, N side to VR8N;
+* DN: swapped), the top joins the virtual ground: x2 += 2 (x1 - D/8). Same polarity as int1: the
+* P-side capacitor's top joins VG2N (= INN of the OTA), whose loop closes through XP.
+* RST (sequencer) empties Cf2.
+
+* Transmission gate; Wn 1u / Wp 2u is about 4.5 kohm at 0.6 V, tau = 4.5 ns on 1 pF.
+.subckt int2_tg A B C CB VDD VSS wn=1u wp=2u
+XMN A C B VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+XMP A CB B VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends int2_tg
+
+.subckt int2_ns A B C VSS wn=1u
+XMN A C B VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+.ends int2_ns
+
+.subckt int2 VDD VSS XIP XIN XP XN VR8P VR8N VCM VICM IB PD RST Q1 Q1B Q1E Q2 Q2B Q2E
++ DP DPB DN DNB
+
+XOTA VDD VSS VG2P VG2N XP XN CMC IB PD ota_i2
+XCM VDD VSS XP XN CMC VCM IB PD Q1 Q1B Q2 Q2B cmfb_i2
+
+* Sampling capacitors 1 pF (25.8 um square): kT/C 1.4 uV at the input after noise shaping.
+XCSP TSP BSP cap_cmim w=25.8u l=25.8u
+XCSN TSN BSN cap_cmim w=25.8u l=25.8u
+* Integrating capacitors 0.5 pF (18.25 um square).
+XCFP VG2N XP cap_cmim w=18.25u l=18.25u
+XCFN VG2P XN cap_cmim w=18.25u l=18.25u
+
+* Phase 2: sample X1.
+XSX_P BSP XIP Q2 Q2B VDD VSS int2_tg wn=1u wp=2u
+XSX_N BSN XIN Q2 Q2B VDD VSS int2_tg wn=1u wp=2u
+XST_P TSP VICM Q2E VSS int2_ns wn=1u
+XST_N TSN VICM Q2E VSS int2_ns wn=1u
+* Phase 1: eighth-scale DAC level on the bottom, top to the ground.
+XDP_P BSP VR8P DP DPB VDD VSS int2_tg wn=1u wp=2u
+XDP_N BSN VR8N DP DPB VDD VSS int2_tg wn=1u wp=2u
+XDN_P BSP VR8N DN DNB VDD VSS int2_tg wn=1u wp=2u
+XDN_N BSN VR8P DN DNB VDD VSS int2_tg wn=1u wp=2u
+XIT_P TSP VG2N Q1E VSS int2_ns wn=1u
+XIT_N TSN VG2P Q1E VSS int2_ns wn=1u
+
+* RST hold (static).
+XRSTI RSTB RST VDD VSS sg13g2_inv_1
+XRST_GP VG2P VICM RST VSS int2_ns wn=1u
+XRST_GN VG2N VICM RST VSS int2_ns wn=1u
+XRST_P XP VCM RST RSTB VDD VSS int2_tg wn=1u wp=2u
+XRST_N XN VCM RST RSTB VDD VSS int2_tg wn=1u wp=2u
+
+* Estimated wire loads: grounds about 60 um (10 fF), outputs about 150 um to the comparator (20 fF).
+XWG_P VG2P VSS cap_cmim w=2.58u l=2.58u
+XWG_N VG2N VSS cap_cmim w=2.58u l=2.58u
+XWO_P XP VSS cap_cmim w=3.65u l=3.65u
+XWO_N XN VSS cap_cmim w=3.65u l=3.65u
+.ends int2

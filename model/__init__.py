@@ -1,0 +1,1 @@
+"""Argent-Delta's behavioural model (numpy): the compensated stage's charge equations so far."""
