@@ -14,10 +14,11 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # The wake-up sequencer: RTL -> kit standard cells (Yosys) -> a SPICE subcircuit of kit cells.
-build/seq/seq.sp: rtl/seq.sv rtl/seq_synth.ys scripts/yosys2spice.py
+build/seq/seq.sp: rtl/seq.sv rtl/seq_synth.tcl scripts/yosys2spice.py
 	mkdir -p build/seq
-	yosys -q -l build/seq/synth.log rtl/seq_synth.ys
-	$(PYTHON) scripts/yosys2spice.py build/seq/seq_synth.v build/seq/seq.sp
+	yosys -q -l build/seq/synth.log -c rtl/seq_synth.tcl
+	$(PYTHON) scripts/yosys2spice.py build/seq/seq.json \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice build/seq/seq.sp
 
 seq: build/seq/seq.sp
 

@@ -19,6 +19,8 @@ adc_dc: the whole modulator from EN low, +0.25 FS DC, 256 cycles from VALID
 * Supply: 0.5 ohm of package and grid; its current is measured at VDDS.
 VDDS vdds 0 {vdd}
 RVDD vdds vdd 0.5
+* The microcontroller's supply grid around the macro: 200 pF of decoupling.
+CVDD vdd 0 200p
 * Common mode and references from a reference buffer: 100 ohm output resistance, 50 pF decoupling.
 VCMS vcms 0 {vcm}
 RCM vcms vcm 100
@@ -52,8 +54,13 @@ XDUT vdd 0 vinp vinn vcm vrefp vrefn vr8p vr8n clk en dout valid adc_top
 CDOUT dout 0 20f
 CVALID valid 0 20f
 
+* 10 Gohm from every node to ground (about 0.1 nA at 1 V, below the junction leakage at 85 C)
+* lets the operating point converge with mismatch: the switched nodes float at DC.
+.option rshunt=1e10
 .save v(en) v(clk) v(dout) v(valid) i(vdds)
-.tran 1n {tstop}
+* A 10 ns print step: the step is set by the local truncation error; a smaller value here would
+* only cap the step (1 ns capped it at 1 ns through every quiet stretch).
+.tran 10n {tstop}
 .control
 run
 set wr_singlescale

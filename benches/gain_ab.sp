@@ -17,6 +17,8 @@ gain_ab: gain2 with its clock generator, loaded by int1 with D toggling as in th
 
 VDDS vdds 0 {vdd}
 RVDD vdds vdd 0.5
+* The microcontroller's supply grid around the macro: 200 pF of decoupling.
+CVDD vdd 0 200p
 VCMS vcms 0 {vcm}
 RCM vcms vcm 100
 CCM vcm 0 50p
@@ -52,10 +54,15 @@ XI1 vdd 0 up un x1p x1n vrefp vrefn vcm vicm ibi1 pd rst q1 q1b q1e q2 q2b q2e
 + dp dpb dn dnb int1
 XCMP vdd 0 x1p x1n q2 rstb d db comp
 
+* 10 Gohm from every node to ground (about 0.1 nA at 1 V, below the junction leakage at 85 C)
+* lets the operating point converge with mismatch: the switched nodes float at DC.
+.option rshunt=1e10
 .save v(vinp) v(vinn) v(up) v(un) v(s1) v(s2) v(f1) v(f2) v(xg2.g2a) v(xg2.g2b) v(vicm)
 .csparam vsup={vdd}
 .csparam tsw_c={tsw}
-.tran 1n {tstop}
+* A 10 ns print step: the step is set by the local truncation error; a smaller value here would
+* only cap the step (1 ns capped it at 1 ns through every quiet stretch).
+.tran 10n {tstop}
 .control
 run
 let half = vsup/2

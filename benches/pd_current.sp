@@ -15,6 +15,8 @@ pd_current: power-down current of the whole macro after EN falls, clock held hig
 
 VDDS vdds 0 {vdd}
 RVDD vdds vdd 0.5
+* The microcontroller's supply grid around the macro: 200 pF of decoupling.
+CVDD vdd 0 200p
 VCMS vcms 0 {vcm}
 RCM vcms vcm 100
 CCM vcm 0 50p
@@ -54,8 +56,13 @@ XDUT vdd 0 vinp vinn vcm vrefp vrefn vr8p vr8n clk en dout valid adc_top
 CDOUT dout 0 20f
 CVALID valid 0 20f
 
+* 10 Gohm from every node to ground (about 0.1 nA at 1 V, below the junction leakage at 85 C)
+* lets the operating point converge with mismatch: the switched nodes float at DC.
+.option rshunt=1e10
 .save i(vdds) i(vcms) i(vrps) i(vrns) i(vr8ps) i(vr8ns) i(vinps) i(vinns) v(en)
-.tran 1n {tstop}
+* A 10 ns print step: the step is set by the local truncation error; a smaller value here would
+* only cap the step (1 ns capped it at 1 ns through every quiet stretch).
+.tran 10n {tstop}
 .control
 run
 * Windows: 1 us to 2 us after each change, long after the bias lines have collapsed.

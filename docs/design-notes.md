@@ -30,3 +30,39 @@ extracted or model.
   (current rises with L at fixed W/L), so the plain folded cascode stops at 52-55 dB (stab_g2 a0_db:
   53.2 tt, 55.4 ss_cold, 52.1 ff_hot, schematic) against the 70 dB that the 0.2 % gain row needs
   (error about 3.2/A). Fix (in progress): gain-boosted cascodes.
+
+## Integrator amplifiers (schematic; stab_i1, stab_i2, swing and scratch transients)
+
+- **One NMOS cascode is not enough here.** The kit's NMOS gives gm/gds of 20-30 at 0.15-0.4 V, so a
+  single cascode gave 48-51 dB. Fix: a double NMOS cascode in ota_i1 and longer sinks (L = 4 um) in
+  ota_i2.
+- **Gate load on CMC.** Long branch sources (L = 2 um) put about 1 pF on CMC and slowed the CM loop.
+  Fix: smaller PMOS units (2u/1u in ota_i1, 1u/0.5u in ota_i2).
+- **Cascode bias tracking the resistor corner.** With an ideal IB the resistor-set cascode bias
+  followed the rppd corner: at res wcs the sinks got 0.19 V and ota_i2 lost its ss_cold swing. Fix:
+  a smaller resistor plus a PTAT step from a denser replica.
+- **False operating point in the AC bench.** An unclamped CM servo settled with CMC at 7.9 V and
+  the OTA off. Fix: the servo is held inside the rails.
+- **1P is pico.** The "large" servo inductor written 1P was a short. Fix: written 1e15.
+- **.control pitfalls.** '<' and '>' inside let redirect output, and each op/ac opens a new plot so
+  vectors vanish. Fix: lt/gt/eq/and, scalars carried in variables.
+- **int1 settling at ss_cold (open).** The DAC step on Cs1's bottom plate reaches the output almost
+  directly at the start of phase 1 (about 350 mV differential at the grounds), and the OTA slews it
+  back on its 10 uA branch current: 0.18 % left at 145 ns at ss_cold against 0.05 % (scratch
+  transient; 0.046 % tt, 0.03 % ff_hot). Next: branch current to 15 uA or more output load.
+
+## Clocks, comparator and sequencer (schematic; clk_order, comp_res, comp_offset, scratch runs)
+
+- **Case-blind net names.** clkgen's inverted-D net "Dn" was the DN port: SPICE ignores case. DN sat
+  at 130 mV and drew 230 uA. Fix: renamed; the netlist converter now refuses nets that differ only in
+  case.
+- **R-slot trip point.** Charging the RC up tripped the inverter at 0.53-0.61 VDD (34-63 ns).
+  Fix: discharge from VDD, which trips at 0.48-0.50 VDD at every corner, leaving the RC spread alone
+  (R slot 37-61 ns over corners, clk_order r_width_ns).
+- **Comparator hysteresis.** The NAND latch loaded the StrongARM outputs by its state, and the
+  comparator erred by 1 mV after a 0. Fix: two isolation inverters per side (0.04 mV hysteresis).
+- **A silent overlap check.** In .control, meas on par('v(a)*v(b)') failed ("no such vector") and
+  left 0, so the overlap check passed. Fix: min((a+b-|a-b|)/2) built with let, failure values preset.
+- **Forced step.** tran 20p forces a 20 ps maximum step (211 s); tran 0.5n takes 27 s for clk_order.
+- **Yosys check.** check -assert reported RST without a driver until read_liberty -lib gave the
+  cells' pin directions.

@@ -1,0 +1,67 @@
+# Argent-Delta
+
+Argent-Delta is a hard macro for a microcontroller's precision sensor ADC on IHP SG13G2
+(sg13_lv MOS, cap_cmim, rppd; 1.2 V +-10 %, -40 to 85 C). A capacitor-mismatch-compensated gain-of-2
+switched-capacitor stage feeds a second-order one-bit delta-sigma modulator clocked at 2.56 MHz
+(OSR 128, 10 kHz band), over a 0.6 Vpp differential input. The input stage's two capacitor pairs
+swap their sampling and storing roles on alternate cycles, so the stage's first-order mismatch error
+alternates in sign and the averaged gain is accurate without trimming; the first integrator takes
+input and reference on one shared capacitor, so the converter's gain rests on that stage alone.
+
+```
+          +-------+  U   +--------+  X1  +--------+  X2  +------+  D, DB
+ VIN± --->| gain2 |----->|  int1  |----->|  int2  |----->| comp |---+--> DOUT
+          |  x2   |      |  1/16  |      |   x2   |      | SA+SR|   |
+          +-------+      +--------+      +--------+      +------+   |
+                            ^ VREF±·D       ^ VR8±·D                 |
+                            +---------------+-------- D <-----------+
+ CLK -> clkgen (R, RE, S1/S2, F1/F2, V1/V2, T1/T2, Q1, Q1E, Q2, Q2E; DAC gating DP/DN)
+ EN  -> seq (kit standard cells): RST to the stages and the comparator, VALID
+ EN  -> bias (constant-gm, start-up): IB to each OTA, VICM;  EN low powers every block down
+```
+
+## Results
+
+What this first cut measures, each figure with the run that made it. "Schematic" means the
+hand-written transistor netlists of cells/ with estimated wire loads; nothing is drawn or extracted
+yet, and no figure comes from a model. Limits are the specification's (signoff/argent_delta.limits.toml).
+
+RESULTS_TABLE
+
+Every row that is not met, and every part not built yet, stands in `signoff/pending` with its reason;
+CI prints that list. docs/results.md has the run times and the figures at each corner.
+
+## Commands
+
+Both commands do the whole set-up on a fresh machine (Python test packages from PyPI, the
+sequencer's synthesis) and run from the project's root.
+
+    make adc_dc    # the main job: the whole modulator in transistors at the typical corner;
+                   # prints dc_err_pct, dc_mean, t_valid_us, idd_ua (about 25 minutes, one core)
+    make test      # the tests: pytest, then `signoff run` on each configuration in signoff/
+                   # (what .ci/run calls)
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`); it is not
+part of this repository. `signoff run signoff/argent_delta.toml` runs every bench at the corners of
+the locked limits and compares the project's lock copy itself. Only its last line SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that every failure is on the pending list, which this first cut's is.
+
+Other tools used where they lie: ngspice 45 with the kit's PSP models, Yosys (read_slang built in),
+the IHP SG13G2 kit under $PDK_ROOT, Python 3 with pytest.
+
+## Layout of the repository
+
+| folder | what |
+|---|---|
+| cells/ | one block a file: ota_g2, cmfb_g2, gain2, ota_i1, cmfb_i1, int1, ota_i2, cmfb_i2, int2, comp, clkgen, bias, adc_top |
+| rtl/ | the wake-up sequencer (SystemVerilog) and its Yosys script |
+| scripts/ | yosys2spice.py: the synthesised sequencer as a SPICE subcircuit of kit cells (writes build/seq/seq.sp) |
+| benches/ | plain ngspice decks, one a bench |
+| argent/ | product measurement code: the bitstream decimator behind adc_dc |
+| model/ | the stage's charge equations (the behavioural model's first part) |
+| signoff/ | the configuration, the locked limits' copy and the pending list |
+| docs/ | blocks.md (ports and phases), review.md, design-notes.md, results.md, datasheet |
+| doc/ | design_review.rst: later review cases that held |
+| tests/ | pytest tests; tests/cases/ for the project's own test inputs |
