@@ -58,9 +58,9 @@ CVALID valid 0 20f
 * lets the operating point converge with mismatch: the switched nodes float at DC.
 .option rshunt=1e10
 .save v(en) v(clk) v(dout) v(valid) i(vdds)
-* A 10 ns print step: the step is set by the local truncation error; a smaller value here would
-* only cap the step (1 ns capped it at 1 ns through every quiet stretch).
-.tran 10n {tstop}
+* The 1 ns step caps the time step: with a 2 ns or 10 ns cap the kit's MOS models stopped at
+* clock edges with "timestep too small" (docs/design-notes.md).
+.tran 1n {tstop}
 .control
 run
 set wr_singlescale

@@ -60,9 +60,9 @@ XCMP vdd 0 x1p x1n q2 rstb d db comp
 .save v(vinp) v(vinn) v(up) v(un) v(s1) v(s2) v(f1) v(f2) v(xg2.g2a) v(xg2.g2b) v(vicm)
 .csparam vsup={vdd}
 .csparam tsw_c={tsw}
-* A 10 ns print step: the step is set by the local truncation error; a smaller value here would
-* only cap the step (1 ns capped it at 1 ns through every quiet stretch).
-.tran 10n {tstop}
+* The 1 ns step caps the time step: with a 2 ns or 10 ns cap the kit's MOS models stopped at
+* clock edges with "timestep too small" (docs/design-notes.md).
+.tran 1n {tstop}
 .control
 run
 let half = vsup/2

@@ -66,3 +66,36 @@ extracted or model.
 - **Forced step.** tran 20p forces a 20 ps maximum step (211 s); tran 0.5n takes 27 s for clk_order.
 - **Yosys check.** check -assert reported RST without a driver until read_liberty -lib gave the
   cells' pin directions.
+
+## Gain stage: gain error (gain_ab, 8 mismatch samples at tt, schematic)
+
+- **Attempt 1, plain folded cascode (53 dB).** gain_err_pct 0.115-0.230 % over 7 samples (one run
+  stopped with "timestep too small" before the supply decoupling was added); nominal 0.083 %
+  (scratch run). The row's 0.2 % is missed by two samples.
+- **Attempt 2, gain-boosted cascodes (75 dB at the swing edge at ss_cold, 245 uA at tt).** A
+  candidate with a PMOS-input booster per side on the NMOS cascodes and a folded booster on the
+  PMOS cascodes. In the stage the gain rose above 2: gain_a and gain_b 2.008-2.013, gain_err_pct
+  0.456-0.627 % over 8 samples. So the plain OTA's finite-gain error (about -0.6 %) had been hiding
+  a positive error of about +0.5 % elsewhere in the stage. Not yet isolated; the likeliest is
+  incomplete settling of the kick from int1's Cs1 (arriving charged to VREF+-(D), which the loop
+  correlates with the input, so a residue scales with the input and reads as gain) made worse by
+  the boosters' slow doublets. The plain OTA stays in; the booster design stays out of the tree.
+  Next: measure the phase-2 settling residue directly and the stage's gain with D held, to split
+  the two.
+
+## Simulation (whole-circuit and stage transients)
+
+- **Operating point with mismatch.** With the kit's mismatch models the operating point of gain2 +
+  int1 + clkgen failed in 7 of 8 samples (dynamic and true gmin stepping, source stepping and the
+  transient operating point all failed). Switch-isolated capacitor nodes float at DC. Fix: 10 Gohm
+  from every node to ground (ngspice rshunt) in the transient benches: about 0.1 nA at 1 V.
+- **Timestep too small at clock edges.** With the print step (and so the largest step) at 2 ns or
+  10 ns, runs stopped with "timestep too small" at internal clock edges (the R slot's end, Q1's and
+  Q2's rise), with either integration method and with looser tolerances; with 1 ns they ran. The
+  kit's public issue tracker reports the same with large steps on switched MOS circuits. Fix: the
+  print step stays 1 ns; 200 pF of supply decoupling in the benches' supply (the microcontroller's
+  grid) removed the one failure left at 1 ns in gain_ab.
+- **Run time.** The 1 ns cap sets about 390 of the 460-880 points per cycle (histogram of the time
+  points over a cycle, scratch run); a point costs about 26-32 ms for the whole circuit's ~780 MOS
+  on one thread (302 of them in the sequencer's kit cells, 169 in clkgen). reltol 1e-4 (the
+  configuration's) doubles the points against 1e-3. KLU gave no gain.

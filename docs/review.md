@@ -1,0 +1,23 @@
+# Design review findings and what guards them
+
+The findings of the plan's first review (O1-O5, L1-L5, B1-B5), each with the bench, test or run
+that now guards it in this first cut, or 'open' with its reason. Later cases that held are in
+doc/design_review.rst.
+
+| finding | guard | state |
+|---|---|---|
+| O1 noise estimate reads low | bench `noise`: prints each term (kt_g2_uv, kt_i1_uv, kt_i2_uv with the in-band weight of 16(1-z^-1) computed in the deck, ota_*_th_uv as sampled noise in both of gain2's phases, ota_*_flicker_uv with gain2's (2 + C1/C1')/2 factor) and a line saying it is an estimate from .noise plus kT/C | guarded; the row noise_in is unmet (1/f), on the pending list |
+| O2 stability in one phase only, no DC on the grounds | benches `stab_g2`, `stab_i1`, `stab_i2`: inductor DC paths on every virtual ground; pm_ota_deg and pm_cmfb_deg in the amplify or integrating phase (the locked rows) and the other phase's margins printed | guarded |
+| O3 gain2's virtual-ground level | cells/gain2.sp: in R every top and both grounds go to VICM, every bottom and both outputs to VCM; bench `gain_ab` runs gain2 with clkgen, loaded by int1 with D from a comparator on int1's output, over +-0.9 FS, and prints gain_a, gain_b, gain_err_pct and the grounds' common-mode step from phase 1 to phase 2 (vgcm_step_mv) and offset from VICM (vgcm_off_mv) | guarded; gain_err unmet with mismatch, pending |
+| O4 node names | cells and docs/blocks.md name the grounds G2A/G2B, VG1P/N, VG2P/N; U, X1, X2 are outputs only | by the netlists; no separate test |
+| O5 full scale defined two ways | argent.decimator (the post script of adc_dc) with tests/test_decimator.py: bitstreams of both signs and of a known mean, a window from the wrong edge, sampling on the wrong clock edge, a missing file, garbled and short lines, a missing vector, VALID never rising, too few cycles | guarded |
+| L1 headroom at 1.08 V, -40 C | bench `swing` at ss_cold with inputs at VICM; bench `sw_ron` prints the signal and VCM switch resistance (project row sw_ron_vcm) | guarded; the switches are 7-19 kohm at VCM at ss_cold, pending |
+| L2 R overlapping phase 2 | bench `clk_order`: the least gap between phases that must not overlap (project row clk_gap, >= 3 ns, every corner) and the R slot's width | guarded |
+| L3 comparator latch without reset | comp's EN holds precharge and Q = 0 (bench `comp_res` prints en_low_ok); DAC gating on Q1·D·!DB and Q1·DB·!D in clkgen; `adc_dc` starts from EN low; `pd_current` after EN falls | guarded |
+| L4 power-down leaves lines floating | PD clamps in every OTA and CMFB; bench `pd_current`: after EN falls, clock held high then low, sums VDD and the magnitudes from VCM, the references and the inputs | guarded |
+| L5 near and beyond full scale | `gain_ab` measures the chord over +-0.9 FS; the +-0.9 FS DC and 1.2 FS overload make targets and the model's state clipping are not built | open: pending (fullscale_targets, model) |
+| B1 gain-stage OTA's gain | `swing` prints each OTA's gain at its swing edge (g2_edge_gain_db ...); `gain_ab` with 8 mismatch samples at every corner | guarded; the plain folded cascode has 53 dB, the gain-boosted candidate 75 dB at the edge (see docs/design-notes.md) |
+| B2 CI time | docs/results.md records each whole-circuit run's wall time per corner | guarded; the 15 minute aim is missed (see docs/results.md) |
+| B3 OTA noise share | gain2 4 pF per capacitor (16 units of 1 pF), Cs1 2 pF, Cs2 1 pF; `noise` prints every term | guarded |
+| B4 phase-2 settling against a charged Cs1 | `gain_ab` loads gain2 with int1 whose DAC follows a comparator, so Cs1 arrives charged to VREF+-(D) in every phase 2 | guarded |
+| B5 the R slot | `clk_order` prints r_width_ns (38-61 ns over the corners); `sw_ron` prints the VCM switches' resistance | guarded; at ss_cold the switches miss 1 kohm (pending) |
