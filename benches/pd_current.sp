@@ -59,6 +59,10 @@ CVALID valid 0 20f
 * 10 Gohm from every node to ground (about 0.1 nA at 1 V, below the junction leakage at 85 C)
 * lets the operating point converge with mismatch: the switched nodes float at DC.
 .option rshunt=1e10
+* reltol 1e-3 here (the configuration's 1e-4 doubles the time points): the decisions and mean
+* currents this bench prints need no more. With gear and reltol 1e-3 the kit's MOS models stopped
+* at a clock edge with "timestep too small" (6.65 us, tt); the trapezoidal rule ran through.
+.option reltol=1e-3 method=trap
 .save i(vdds) i(vcms) i(vrps) i(vrns) i(vr8ps) i(vr8ns) i(vinps) i(vinns) v(en)
 * The 1 ns step caps the time step: with a 2 ns or 10 ns cap the kit's MOS models stopped at
 * clock edges with "timestep too small" (docs/design-notes.md).

@@ -93,8 +93,8 @@ extracted or model.
   10 ns, runs stopped with "timestep too small" at internal clock edges (the R slot's end, Q1's and
   Q2's rise), with either integration method and with looser tolerances; with 1 ns they ran. The
   kit's public issue tracker reports the same with large steps on switched MOS circuits. Fix: the
-  print step stays 1 ns; 200 pF of supply decoupling in the benches' supply (the microcontroller's
-  grid) removed the one failure left at 1 ns in gain_ab.
+  print step stays 1 ns, and the benches' supply has 200 pF of decoupling (the microcontroller's
+  grid); the next gain_ab run at 1 ns (8 samples, attempt 2's OTA) completed every sample.
 - **Run time.** The 1 ns cap sets about 390 of the 460-880 points per cycle (histogram of the time
   points over a cycle, scratch run); a point costs about 26-32 ms for the whole circuit's ~780 MOS
   on one thread (302 of them in the sequencer's kit cells, 169 in clkgen). reltol 1e-4 (the
