@@ -42,12 +42,17 @@ VINPS vinps 0 {vcm + vin_diff/2}
 RINP vinps vinp 500
 VINNS vinns 0 {vcm - vin_diff/2}
 RINN vinns vinn 500
+* Input pins: pad and wire, 0.5 pF each.
+CINP vinp 0 0.5p
+CINN vinn 0 0.5p
 * Clock: 2.56 MHz, 0.5 ns edges, 50 ohm driver; first rise at 0.2 us.
 VCLKS clks 0 pulse(0 {vdd} 0.2u 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 RCLK clks clk 50
 * Enable: rises at 0.5 us with 2 ns edges through 1 kohm.
 VENS ens 0 pwl(0 0 0.5u 0 {0.5u + 2n} {vdd})
 REN ens en 1k
+* Pin and wire capacitance of EN (the microcontroller's register output and about 200 um).
+CEN en 0 0.2p
 
 XDUT vdd 0 vinp vinn vcm vrefp vrefn vr8p vr8n clk en dout valid adc_top
 * Outputs load: the microcontroller's decimator register inputs and about 100 um of wire.
@@ -57,10 +62,8 @@ CVALID valid 0 20f
 * 10 Gohm from every node to ground (about 0.1 nA at 1 V, below the junction leakage at 85 C)
 * lets the operating point converge with mismatch: the switched nodes float at DC.
 .option rshunt=1e10
-* reltol 1e-3 here (the configuration's 1e-4 doubles the time points): the decisions and mean
-* currents this bench prints need no more. With gear and reltol 1e-3 the kit's MOS models stopped
-* at a clock edge with "timestep too small" (6.65 us, tt); the trapezoidal rule ran through.
-.option reltol=1e-3 method=trap
+* The configuration's gear and reltol 1e-4 stay: with reltol 1e-3 (either integration method)
+* the kit's MOS models stopped at clock edges with "timestep too small" (docs/design-notes.md).
 .save v(en) v(clk) v(dout) v(valid) i(vdds)
 * The 1 ns step caps the time step: with a 2 ns or 10 ns cap the kit's MOS models stopped at
 * clock edges with "timestep too small" (docs/design-notes.md).

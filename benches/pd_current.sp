@@ -36,6 +36,9 @@ VINPS vinps 0 {vcm + vin_diff/2}
 RINP vinps vinp 500
 VINNS vinns 0 {vcm - vin_diff/2}
 RINN vinns vinn 500
+* Input pins: pad and wire, 0.5 pF each.
+CINP vinp 0 0.5p
+CINN vinn 0 0.5p
 * Clock: eight cycles from t0, then high from the rise at t0 + 8 T (about 3.33 us), low from
 * tclk_low; 0.5 ns edges through 50 ohm.
 VCLKS clks 0 pwl(0 0 {t0} 0 {t0+0.5n} {vdd}
@@ -51,6 +54,8 @@ VCLKS clks 0 pwl(0 0 {t0} 0 {t0+0.5n} {vdd}
 RCLK clks clk 50
 VENS ens 0 pwl(0 0 0.1u 0 0.102u {vdd} {ten_off} {vdd} {ten_off+2n} 0)
 REN ens en 1k
+* Pin and wire capacitance of EN (the microcontroller's register output and about 200 um).
+CEN en 0 0.2p
 
 XDUT vdd 0 vinp vinn vcm vrefp vrefn vr8p vr8n clk en dout valid adc_top
 CDOUT dout 0 20f
@@ -59,10 +64,8 @@ CVALID valid 0 20f
 * 10 Gohm from every node to ground (about 0.1 nA at 1 V, below the junction leakage at 85 C)
 * lets the operating point converge with mismatch: the switched nodes float at DC.
 .option rshunt=1e10
-* reltol 1e-3 here (the configuration's 1e-4 doubles the time points): the decisions and mean
-* currents this bench prints need no more. With gear and reltol 1e-3 the kit's MOS models stopped
-* at a clock edge with "timestep too small" (6.65 us, tt); the trapezoidal rule ran through.
-.option reltol=1e-3 method=trap
+* The configuration's gear and reltol 1e-4 stay: with reltol 1e-3 (either integration method)
+* the kit's MOS models stopped at clock edges with "timestep too small" (docs/design-notes.md).
 .save i(vdds) i(vcms) i(vrps) i(vrns) i(vr8ps) i(vr8ns) i(vinps) i(vinns) v(en)
 * The 1 ns step caps the time step: with a 2 ns or 10 ns cap the kit's MOS models stopped at
 * clock edges with "timestep too small" (docs/design-notes.md).

@@ -1,0 +1,54 @@
+# Results and run times
+
+Every figure below is from the schematic (hand-written netlists of cells/ with estimated wire loads,
+the kit's PSP models in ngspice 45) and names the bench and corner that made it. Nothing is drawn
+or extracted yet, and no figure comes from the model. Corners: tt (1.2 V, 27 C), ss_cold (ss,
+1.08 V, -40 C, passives wcs), ff_hot (ff, 1.32 V, 85 C, passives bcs). Runs were made with
+`signoff sim signoff/argent_delta.toml BENCH --corner ...` on this machine, one thread per ngspice
+run, on 2026-12-23; CI's own run prints the same table in build/signoff/argent_delta/.
+
+## Whole circuit (adc_dc, pd_current)
+
+WHOLE_CIRCUIT_TABLE
+
+pd_current, ff_hot: ipd_ua 1.73 (VDD 1.07 uA with the clock held high, 1.08 uA held low; 0.65 uA from
+VCM, which the stages' reset switches still tie to the OTA outputs while RST is high; references
+and inputs below 0.2 nA each). Run time 2.5 min.
+
+## Blocks (schematic)
+
+| bench | figure | tt | ss_cold | ff_hot | row |
+|---|---|---|---|---|---|
+| stab_g2 | pm_ota_deg (amplify phase) | 87.4 | 87.6 | 87.0 | >= 60, met |
+| stab_g2 | pm_cmfb_deg (amplify phase) | 90.4 | 90.9 | 90.2 | >= 55, met |
+| stab_g2 | pm_ota_ph1_deg, pm_cmfb_ph1_deg | 86.0, 85.6 | 85.8, 78.8 | 84.9, 86.0 | printed |
+| stab_g2 | a0_db, ugf_mhz | 53.2, 31.8 | 55.4, 24.4 | 52.1, 41.5 | budget 70 dB, 30 MHz: missed |
+| stab_i1 | pm_ota_deg, pm_cmfb_deg | 98.0, 93.5 | 112.4, 100.1 | 93.4, 91.5 | met |
+| stab_i1 | pm_ota_ph2_deg, pm_cmfb_ph2_deg | 114.3, 108.8 | 66.2, 80.7 | 95.5, 95.0 | printed |
+| stab_i1 | a0_db | 67.4 | 70.8 | 61.3 | budget 60 dB |
+| stab_i2 | pm_ota_deg, pm_cmfb_deg | 101.6, 91.7 | 79.6, 97.4 | 91.7, 87.0 | met |
+| stab_i2 | a0_db | 52.1 | 54.0 | 47.7 | budget 50 dB: missed at ff_hot |
+| bias_start | t_settle_us | 0.075 | 0.129 | 0.098 | <= 2, met |
+| bias_start | iout_ua (each output), vicm_v | 9.75, 0.358 | 5.90, 0.326 | 14.6, 0.382 | printed |
+| noise (85 C) | vn_uv | 31.6 | 31.9 | 32.3 | <= 13, missed |
+| noise (85 C) | kt_g2/i1/i2_uv | 6.22/4.39/1.41 | same | same | printed |
+| noise (85 C) | ota_g2/i1/i2_th_uv | 6.51/4.65/1.63 | 6.18/4.37/1.39 | 6.89/4.93/1.77 | printed |
+| noise (85 C) | ota_g2/i1_flicker_uv | 24.1/17.1 | 24.4/17.4 | 25.0/16.8 | printed |
+| clk_order | min_gap_ns | 5.52 | 7.24 | 4.59 | project row >= 3, met |
+| clk_order | r_width_ns | 46.8 | 61.0 | 38.2 | printed |
+| comp_res | t_res_pos_ns | 0.60 | 1.12 | 0.42 | project row <= 10, met |
+| sw_ron | ron_sig_vcm_kohm (4u/8u TG) | 1.08 | 18.7 | 0.40 | printed |
+| sw_ron | ron_fb_vcm_kohm (8u/16u TG) | 0.51 | 7.21 | 0.20 | project row <= 1: missed at ss_cold |
+| sw_ron | ron_top_kohm (4u NMOS at VICM) | 0.30 | 0.63 | 0.23 | printed |
+
+SHORT2_TABLE
+
+## gain_ab (gain2 + clkgen + bias, loaded by int1 with a comparator closing its DAC; 8 samples)
+
+| OTA in gain2 | corner | gain_err_pct over 8 samples | gain_a, gain_b | vgcm_step_mv | run |
+|---|---|---|---|---|---|
+| plain folded cascode (cells/ota_g2.sp) | tt | 0.114 to 0.219 (3 above 0.2) | 1.995-1.999 | 43.6-44.6 | 7.9 min for 8 samples |
+| gain-boosted candidate (not in the tree) | tt | 0.456 to 0.627 | 2.008-2.013 | - | 7.1 min |
+
+Nominal (no mismatch), plain OTA, tt, scratch run: gain_a 1.99843, gain_b 1.99827, gain_err_pct
+0.083, vgcm_step_mv 43.0, vgcm_off_mv -46.6.
