@@ -15,10 +15,10 @@ gain_ab: gain2 with its clock generator, loaded by int1 with D toggling as in th
 .param tclk=390.625n vcm={vdd/2} vfs=0.3
 .param tsw={0.2u + 20*tclk} tstop={0.2u + 34*tclk}
 
-VDDS vdds 0 {vdd}
-RVDD vdds vdd 0.5
-* The microcontroller's supply grid around the macro: 200 pF of decoupling.
-CVDD vdd 0 200p
+* Supply: the regulated 1.2 V rail, straight from the source (its current is the macro's).
+* A series resistance here (0.5 ohm with 200 pF) made the kit's MOS models stop at clock edges
+* with "timestep too small" (docs/design-notes.md).
+VDDS vdd 0 {vdd}
 VCMS vcms 0 {vcm}
 RCM vcms vcm 100
 CCM vcm 0 50p
@@ -36,10 +36,15 @@ RINN vinns vinn 500
 VCLKS clks 0 pulse(0 {vdd} 0.2u 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 RCLK clks clk 50
 VENS ens 0 pwl(0 0 0.1u 0 0.102u {vdd})
-REN ens en 1k
-* RST: high until cycle 6 (bias settled), released with 2 ns edges as the sequencer's flip-flop would.
+* EN comes from the microcontroller's control register: a kit buffer drives the pin.
+* (Through 1 kohm from an ideal source the kit's MOS models stopped with "timestep too small".)
+XENB en ens vdd 0 sg13g2_buf_1
+* Pin and wire capacitance of EN (about 200 um).
+CEN en 0 0.2p
+* RST: high until cycle 6 (bias settled), then released through a kit buffer, as the sequencer would.
 VRSTS rsts 0 pwl(0 {vdd} {0.2u + 6*tclk} {vdd} {0.2u + 6*tclk + 2n} 0)
-RRST rsts rst 1k
+* The sequencer's flip-flop output: a kit buffer drives RST, as in the circuit.
+XRSTB rst rsts vdd 0 sg13g2_buf_1
 XPDI pd en vdd 0 sg13g2_inv_2
 XENI rstb rst vdd 0 sg13g2_inv_1
 

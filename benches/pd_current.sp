@@ -13,10 +13,10 @@ pd_current: power-down current of the whole macro after EN falls, clock held hig
 .param tclk=390.625n vcm={vdd/2} vin_diff={0.25*0.3}
 .param t0=0.2u ten_off=3.4u tclk_low=6.0u tstop=8.2u
 
-VDDS vdds 0 {vdd}
-RVDD vdds vdd 0.5
-* The microcontroller's supply grid around the macro: 200 pF of decoupling.
-CVDD vdd 0 200p
+* Supply: the regulated 1.2 V rail, straight from the source (its current is the macro's).
+* A series resistance here (0.5 ohm with 200 pF) made the kit's MOS models stop at clock edges
+* with "timestep too small" (docs/design-notes.md).
+VDDS vdd 0 {vdd}
 VCMS vcms 0 {vcm}
 RCM vcms vcm 100
 CCM vcm 0 50p
@@ -53,8 +53,10 @@ VCLKS clks 0 pwl(0 0 {t0} 0 {t0+0.5n} {vdd}
 + {tclk_low} {vdd} {tclk_low+0.5n} 0)
 RCLK clks clk 50
 VENS ens 0 pwl(0 0 0.1u 0 0.102u {vdd} {ten_off} {vdd} {ten_off+2n} 0)
-REN ens en 1k
-* Pin and wire capacitance of EN (the microcontroller's register output and about 200 um).
+* EN comes from the microcontroller's control register: a kit buffer drives the pin.
+* (Through 1 kohm from an ideal source the kit's MOS models stopped with "timestep too small".)
+XENB en ens vdd 0 sg13g2_buf_1
+* Pin and wire capacitance of EN (about 200 um).
 CEN en 0 0.2p
 
 XDUT vdd 0 vinp vinn vcm vrefp vrefn vr8p vr8n clk en dout valid adc_top

@@ -41,7 +41,14 @@ and inputs below 0.2 nA each). Run time 2.5 min.
 | sw_ron | ron_fb_vcm_kohm (8u/16u TG) | 0.51 | 7.21 | 0.20 | project row <= 1: missed at ss_cold |
 | sw_ron | ron_top_kohm (4u NMOS at VICM) | 0.30 | 0.63 | 0.23 | printed |
 
-SHORT2_TABLE
+| bench | figure | ss_cold | row |
+|---|---|---|---|
+| swing | g2_margin_mv, g2_edge_gain_db (a0 54.1 dB) | -39.3, 38.9 | >= 0, missed |
+| swing | i1_margin_mv, i1_edge_gain_db (a0 70.8 dB) | +50.5, 69.2 | >= 0, met |
+| swing | i2_margin_mv, i2_edge_gain_db (a0 54.0 dB) | +29.9, 51.6 | >= 0, met |
+
+comp_offset, tt, 12 fixed-seed mismatch samples: offset sigma 3.02 mV (project row <= 10, met),
+from -6.25 to +3.25 mV; hysteresis 0.54 mV. swing and comp_offset together took 3.0 min on 4 cores.
 
 ## gain_ab (gain2 + clkgen + bias, loaded by int1 with a comparator closing its DAC; 8 samples)
 
