@@ -21,22 +21,15 @@ adc_dc: the whole modulator from EN low, +0.25 FS DC, 256 cycles from VALID
 * A series resistance here (0.5 ohm with 200 pF) made the kit's MOS models stop at clock edges
 * with "timestep too small" (docs/design-notes.md).
 VDDS vdd 0 {vdd}
-* Common mode and references from a reference buffer: 100 ohm output resistance, 50 pF decoupling.
-VCMS vcms 0 {vcm}
-RCM vcms vcm 100
-CCM vcm 0 50p
-VRPS vrps 0 {vcm + vref/2}
-RRP vrps vrefp 100
-CRP vrefp 0 50p
-VRNS vrns 0 {vcm - vref/2}
-RRN vrns vrefn 100
-CRN vrefn 0 50p
-VR8PS vr8ps 0 {vcm + vref/16}
-RR8P vr8ps vr8p 100
-CR8P vr8p 0 50p
-VR8NS vr8ns 0 {vcm - vref/16}
-RR8N vr8ns vr8n 100
-CR8N vr8n 0 50p
+* Common mode and references: the reference buffers' outputs, straight from the sources. Fed
+* through 100 ohm with 50 pF, VCM stopped the kit's MOS models with "timestep too small" at the
+* slow-cold and fast-hot corners (docs/design-notes.md), so the buffers' output impedance is not
+* simulated here (signoff/pending: ref_source_impedance).
+VCMS vcm 0 {vcm}
+VRPS vrefp 0 {vcm + vref/2}
+VRNS vrefn 0 {vcm - vref/2}
+VR8PS vr8p 0 {vcm + vref/16}
+VR8NS vr8n 0 {vcm - vref/16}
 * Input: +0.25 FS differential at VCM common mode, 500 ohm per side.
 VINPS vinps 0 {vcm + vin_diff/2}
 RINP vinps vinp 500

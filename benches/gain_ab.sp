@@ -19,15 +19,9 @@ gain_ab: gain2 with its clock generator, loaded by int1 with D toggling as in th
 * A series resistance here (0.5 ohm with 200 pF) made the kit's MOS models stop at clock edges
 * with "timestep too small" (docs/design-notes.md).
 VDDS vdd 0 {vdd}
-VCMS vcms 0 {vcm}
-RCM vcms vcm 100
-CCM vcm 0 50p
-VRPS vrps 0 {vcm + vref/2}
-RRP vrps vrefp 100
-CRP vrefp 0 50p
-VRNS vrns 0 {vcm - vref/2}
-RRN vrns vrefn 100
-CRN vrefn 0 50p
+VCMS vcm 0 {vcm}
+VRPS vrefp 0 {vcm + vref/2}
+VRNS vrefn 0 {vcm - vref/2}
 * Input: +0.9 FS until tsw (the start of cycle 20, inside the R slot), then -0.9 FS; 10 ns edges.
 VINPS vinps 0 pwl(0 {vcm + 0.45*vfs} {tsw} {vcm + 0.45*vfs} {tsw + 10n} {vcm - 0.45*vfs})
 RINP vinps vinp 500

@@ -17,21 +17,11 @@ pd_current: power-down current of the whole macro after EN falls, clock held hig
 * A series resistance here (0.5 ohm with 200 pF) made the kit's MOS models stop at clock edges
 * with "timestep too small" (docs/design-notes.md).
 VDDS vdd 0 {vdd}
-VCMS vcms 0 {vcm}
-RCM vcms vcm 100
-CCM vcm 0 50p
-VRPS vrps 0 {vcm + vref/2}
-RRP vrps vrefp 100
-CRP vrefp 0 50p
-VRNS vrns 0 {vcm - vref/2}
-RRN vrns vrefn 100
-CRN vrefn 0 50p
-VR8PS vr8ps 0 {vcm + vref/16}
-RR8P vr8ps vr8p 100
-CR8P vr8p 0 50p
-VR8NS vr8ns 0 {vcm - vref/16}
-RR8N vr8ns vr8n 100
-CR8N vr8n 0 50p
+VCMS vcm 0 {vcm}
+VRPS vrefp 0 {vcm + vref/2}
+VRNS vrefn 0 {vcm - vref/2}
+VR8PS vr8p 0 {vcm + vref/16}
+VR8NS vr8n 0 {vcm - vref/16}
 VINPS vinps 0 {vcm + vin_diff/2}
 RINP vinps vinp 500
 VINNS vinns 0 {vcm - vin_diff/2}

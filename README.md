@@ -26,7 +26,25 @@ What this first cut measures, each figure with the run that made it. "Schematic"
 hand-written transistor netlists of cells/ with estimated wire loads; nothing is drawn or extracted
 yet, and no figure comes from a model. Limits are the specification's (signoff/argent_delta.limits.toml).
 
-RESULTS_TABLE
+| row (limit) | figure | worst over the corners run | run | source |
+|---|---|---|---|---|
+| dc_typ (<= 1 % FS, tt) | adc_dc.dc_err_pct | ADC_TT | adc_dc, tt | schematic |
+| dc_all (<= 1 % FS, every corner) | adc_dc.dc_err_pct | ADC_ALL | adc_dc, tt/ss_cold/ff_hot | schematic |
+| wake (<= 10 us) | adc_dc.t_valid_us | ADC_WAKE | adc_dc | schematic |
+| idd_active (<= 800 uA, tt) | adc_dc.idd_ua | ADC_IDD | adc_dc, tt | schematic |
+| idd_pd (<= 5 uA, ff_hot) | pd_current.ipd_ua | PD_IPD | pd_current, ff_hot | schematic |
+| gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct | GAB | gain_ab | schematic |
+| pm_ota_g2 / pm_cmfb_g2 (>= 60 / 55 deg) | stab_g2 | 87.0 / 90.2 | stab_g2, 3 corners | schematic |
+| pm_ota_i1 / pm_cmfb_i1 | stab_i1 | 93.4 / 91.5 | stab_i1, 3 corners | schematic |
+| pm_ota_i2 / pm_cmfb_i2 | stab_i2 | 79.6 / 87.0 | stab_i2, 3 corners | schematic |
+| bias_start (<= 2 us) | bias_start.t_settle_us | 0.129 | bias_start, 3 corners | schematic |
+| swing_g2 / i1 / i2 (>= 0 mV, ss_cold) | swing.*_margin_mv | -39.3 / +50.5 / +29.9 | swing, ss_cold | schematic |
+| noise_in (<= 13 uV, 85 C) | noise.vn_uv | 32.3 (estimate from .noise plus kT/C) | noise, 3 corners at 85 C | schematic |
+| sndr, agree, sqnr_slope, quad_*, flip_linear | model, model_ideal | not built | - | - |
+| seq_* (logic bench and flow) | seq_sim, seq_flow | not built | - | - |
+| clk_gap (project, >= 3 ns) | clk_order.min_gap_ns | 4.59 | clk_order, 3 corners | schematic |
+| sw_ron_vcm (project, <= 1 kohm) | sw_ron.ron_fb_vcm_kohm | 7.21 at ss_cold | sw_ron, 3 corners | schematic |
+| comp_resolve / comp_offset_sigma (project) | comp_res, comp_offset | 1.12 ns / 3.02 mV | comp_res 3 corners; comp_offset tt, 12 samples | schematic |
 
 Every row that is not met, and every part not built yet, stands in `signoff/pending` with its reason;
 CI prints that list. docs/results.md has the run times and the figures at each corner.

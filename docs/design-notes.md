@@ -89,13 +89,18 @@ extracted or model.
   int1 + clkgen failed in 7 of 8 samples (dynamic and true gmin stepping, source stepping and the
   transient operating point all failed). Switch-isolated capacitor nodes float at DC. Fix: 10 Gohm
   from every node to ground (ngspice rshunt) in the transient benches: about 0.1 nA at 1 V.
-- **Timestep too small at clock edges.** With the print step (and so the largest step) at 2 ns or
-  10 ns, runs stopped with "timestep too small" at internal clock edges (the R slot's end, Q1's and
-  Q2's rise), with either integration method and with looser tolerances; with 1 ns they ran. The
-  kit's public issue tracker reports the same with large steps on switched MOS circuits. Fix: the
-  print step stays 1 ns, and the benches' supply has 200 pF of decoupling (the microcontroller's
-  grid); the next gain_ab run at 1 ns (8 samples, attempt 2's OTA) completed every sample.
-- **Run time.** The 1 ns cap sets about 390 of the 460-880 points per cycle (histogram of the time
-  points over a cycle, scratch run); a point costs about 26-32 ms for the whole circuit's ~780 MOS
-  on one thread (302 of them in the sequencer's kit cells, 169 in clkgen). reltol 1e-4 (the
-  configuration's) doubles the points against 1e-3. KLU gave no gain.
+- **Timestep too small at clock edges.** Whole-circuit and stage transients stopped with
+  "timestep too small" at internal clock edges (the R slot's end, Q1's and Q2's rise, RST's fall),
+  "trouble with node vdd" (or "en"), at 1.2-6.8 us of the run, at every corner. Tried without
+  effect: the trapezoidal rule, gmin 1e-11, itl4 100, looser abstol/vntol, no rshunt, ideal
+  capacitors in place of every cap_cmim, ideal resistors in place of every rppd, the sequencer
+  replaced by sources (scratch runs of adc_dc to 8 us, reltol 1e-3). Cause: the bench fed VDD
+  through 0.5 ohm (with 200 pF) and EN through 1 kohm from ideal sources; with the supply straight
+  from the source and EN from a kit buffer (the microcontroller's register) the same runs went
+  through, also with a 10 ns print step. Fix: so in adc_dc, pd_current and gain_ab.
+- **Run time.** A 1 ns print step caps the time step and puts about 390 of a cycle's 460-880
+  points into its quiet stretches (histogram of the time points over a cycle, scratch run); with
+  10 ns the same 8 us took 4,305 points instead of 10,657. A point costs about 26-60 ms for the
+  whole circuit's ~780 MOS on one thread (302 of them in the sequencer's kit cells, 169 in clkgen),
+  more with larger steps. reltol 1e-4 (the configuration's) doubles the points against 1e-3, which
+  adc_dc therefore sets for itself. KLU gave no gain.
