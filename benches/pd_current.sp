@@ -17,6 +17,10 @@ pd_current: power-down current of the whole macro after EN falls, clock held hig
 * A series resistance here (0.5 ohm with 200 pF) made the kit's MOS models stop at clock edges
 * with "timestep too small" (docs/design-notes.md).
 VDDS vdd 0 {vdd}
+* Common mode and references: the reference buffers' outputs, straight from the sources. Fed
+* through 100 ohm with 50 pF, VCM stopped the kit's MOS models with "timestep too small"
+* (docs/design-notes.md); the buffers' output impedance is not simulated (signoff/pending:
+* ref_source_impedance).
 VCMS vcm 0 {vcm}
 VRPS vrefp 0 {vcm + vref/2}
 VRNS vrefn 0 {vcm - vref/2}

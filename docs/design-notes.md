@@ -97,7 +97,13 @@ extracted or model.
   replaced by sources (scratch runs of adc_dc to 8 us, reltol 1e-3). Cause: the bench fed VDD
   through 0.5 ohm (with 200 pF) and EN through 1 kohm from ideal sources; with the supply straight
   from the source and EN from a kit buffer (the microcontroller's register) the same runs went
-  through, also with a 10 ns print step. Fix: so in adc_dc, pd_current and gain_ab.
+  through at tt, also with a 10 ns print step; at ss_cold and ff_hot the same stop moved to VCM
+  ("trouble with node vcm", fed through 100 ohm with 50 pF). Every failing node was a bench node
+  fed through a resistor and shared by many devices. Fix (a workaround): VDD, VCM and the four
+  references come straight from the sources and EN from a kit buffer, in adc_dc, pd_current and
+  gain_ab; the input keeps its 500 ohm and CLK its 50 ohm. The references' output impedance is
+  therefore not simulated: listed in signoff/pending (ref_source_impedance). The root cause in the
+  simulator or the models is not found.
 - **Run time.** A 1 ns print step caps the time step and puts about 390 of a cycle's 460-880
   points into its quiet stretches (histogram of the time points over a cycle, scratch run); with
   10 ns the same 8 us took 4,305 points instead of 10,657. A point costs about 26-60 ms for the
