@@ -39,7 +39,7 @@ VINNS vinn 0 {vcm - vin_diff/2}
 * Input pins: pad and wire, 0.5 pF each.
 CINP vinp 0 0.5p
 CINN vinn 0 0.5p
-* Clock: 2.56 MHz, 0.5 ns edges, 50 ohm driver; first rise at 0.2 us.
+* Clock: 2.56 MHz, 0.5 ns edges at the buffer's input; first rise at 0.2 us.
 VCLKS clks 0 pulse(0 {vdd} 0.2u 0.5n 0.5n {tclk/2 - 0.5n} {tclk})
 * The clock arrives from the microcontroller's clock tree: a kit x4 buffer drives the pin.
 XCKB clk clks vdd 0 sg13g2_buf_4

@@ -101,9 +101,11 @@ extracted or model.
   ("trouble with node vcm", fed through 100 ohm with 50 pF). Every failing node was a bench node
   fed through a resistor and shared by many devices. Fix (a workaround): VDD, VCM and the four
   references come straight from the sources and EN from a kit buffer, in adc_dc, pd_current and
-  gain_ab; the input keeps its 500 ohm and CLK its 50 ohm. The references' output impedance is
-  therefore not simulated: listed in signoff/pending (ref_source_impedance). The root cause in the
-  simulator or the models is not found.
+  gain_ab. The next whole-circuit run stopped at "vinp" (the input through 500 ohm) at ss_cold
+  and ff_hot, so adc_dc also takes its input straight from the sources and its clock from a kit
+  buffer. The sources' output impedance is therefore not simulated in the whole circuit: listed in
+  signoff/pending (ref_source_impedance). The root cause in the simulator or the models is not
+  found.
 - **Run time.** A 1 ns print step caps the time step and puts about 390 of a cycle's 460-880
   points into its quiet stretches (histogram of the time points over a cycle, scratch run); with
   10 ns the same 8 us took 4,305 points instead of 10,657. A point costs about 26-60 ms for the
