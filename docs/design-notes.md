@@ -91,21 +91,18 @@ extracted or model.
   from every node to ground (ngspice rshunt) in the transient benches: about 0.1 nA at 1 V.
 - **Timestep too small at clock edges.** Whole-circuit and stage transients stopped with
   "timestep too small" at internal clock edges (the R slot's end, Q1's and Q2's rise, RST's fall),
-  "trouble with node vdd" (or "en"), at 1.2-6.8 us of the run, at every corner. Tried without
-  effect: the trapezoidal rule, gmin 1e-11, itl4 100, looser abstol/vntol, no rshunt, ideal
-  capacitors in place of every cap_cmim, ideal resistors in place of every rppd, the sequencer
-  replaced by sources (scratch runs of adc_dc to 8 us, reltol 1e-3). Cause: the bench fed VDD
-  through 0.5 ohm (with 200 pF) and EN through 1 kohm from ideal sources; with the supply straight
-  from the source and EN from a kit buffer (the microcontroller's register) the same runs went
-  through at tt, also with a 10 ns print step; at ss_cold and ff_hot the same stop moved to VCM
-  ("trouble with node vcm", fed through 100 ohm with 50 pF). Every failing node was a bench node
-  fed through a resistor and shared by many devices. Fix (a workaround): VDD, VCM and the four
-  references come straight from the sources and EN from a kit buffer, in adc_dc, pd_current and
-  gain_ab. The next whole-circuit run stopped at "vinp" (the input through 500 ohm) at ss_cold
-  and ff_hot, so adc_dc also takes its input straight from the sources and its clock from a kit
-  buffer. The sources' output impedance is therefore not simulated in the whole circuit: listed in
-  signoff/pending (ref_source_impedance). The root cause in the simulator or the models is not
-  found.
+  1.2-9 us into the run. The node ngspice names moved with each change: "vdd" (fed through
+  0.5 ohm), "en" (1 kohm), "vcm" (100 ohm with 50 pF), "vinp" (500 ohm), and with every source
+  ideal the first inverter inside the kit buffers that then drove EN and CLK. Tried without a
+  lasting effect (scratch runs of adc_dc to 8 us): the trapezoidal rule, gmin 1e-11, itl4 100,
+  looser abstol/vntol, no rshunt, ideal capacitors for every cap_cmim, ideal resistors for every
+  rppd, the sequencer replaced by sources, each bench source ideal. What holds best: the
+  configuration's reltol 1e-4 with a 1 ns print step (so a 1 ns cap on the step): it ran 20 us and
+  23 us at tt and every gain_ab sample, but stopped at 1.8 us (ss_cold) and 4.5 us (ff_hot).
+  reltol 1e-3, or a 2 ns or 10 ns print step, stopped within 1-7 us at every corner. Root cause not
+  found. State: adc_dc keeps every source impedance at reltol 1e-4 and 1 ns; pd_current and
+  gain_ab take VDD, VCM and the references straight from the sources and EN from a kit buffer
+  (signoff/pending: ref_source_impedance); dc_all and wake stay pending at ss_cold and ff_hot.
 - **Run time.** A 1 ns print step caps the time step and puts about 390 of a cycle's 460-880
   points into its quiet stretches (histogram of the time points over a cycle, scratch run); with
   10 ns the same 8 us took 4,305 points instead of 10,657. A point costs about 26-60 ms for the

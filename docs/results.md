@@ -9,7 +9,19 @@ run, on 2026-12-23; CI's own run prints the same table in build/signoff/argent_d
 
 ## Whole circuit (adc_dc, pd_current)
 
-WHOLE_CIRCUIT_TABLE
+The 256-cycle run (adc_dc, 108 us of circuit time at reltol 1e-4 with a 1 ns print step) takes
+over an hour at one corner on one thread; its figures come from CI's run of this revision
+(build/signoff/argent_delta/) and are not typed in here. What earlier runs of the same circuit
+showed (schematic, tt):
+
+| run | what it showed |
+|---|---|
+| scratch adc_dc to 20 us, tt (reltol 1e-4, 1 ns, every source impedance, no rshunt; 12 min on two threads) | EN at 0.50 us, RST falls at 4.11 us, VALID at 7.23 us: t_valid_us 6.73; the loop converts: U = +148.5 mV (+0.25 FS x 2 = 150 mV), X1 within +-64 mV and X2 within +-188 mV differential, the bitstream's running mean near +0.25 |
+| adc_dc tt, ss_cold, ff_hot through signoff sim (six attempts with changed sources, tolerances and steps) | each stopped with "timestep too small" at a clock edge, 0.6-9 us into the run (docs/design-notes.md); the longest tt runs (reltol 1e-4, 1 ns) were stopped by hand past 20 us |
+
+Wall time per whole-circuit run and corner: tt about 60-100 min (from the point rate of the 8 us
+scratch runs, 26-57 ms a point, 2,200 points a microsecond); ss_cold and ff_hot stop within the
+first 10 us. The architecture's aim of 15 minutes a run is missed by a factor of 4 to 7.
 
 pd_current, ff_hot: ipd_ua 1.73 (VDD 1.07 uA with the clock held high, 1.08 uA held low; 0.65 uA from
 VCM, which the stages' reset switches still tie to the OTA outputs while RST is high; references
