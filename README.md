@@ -28,12 +28,12 @@ yet, and no figure comes from a model. Limits are the specification's (signoff/a
 
 | row (limit) | figure | worst over the corners run | run | source |
 |---|---|---|---|---|
-| dc_typ (<= 1 % FS, tt) | adc_dc.dc_err_pct | ADC_TT | adc_dc, tt | schematic |
-| dc_all (<= 1 % FS, every corner) | adc_dc.dc_err_pct | ADC_ALL | adc_dc, tt/ss_cold/ff_hot | schematic |
-| wake (<= 10 us) | adc_dc.t_valid_us | ADC_WAKE | adc_dc | schematic |
-| idd_active (<= 800 uA, tt) | adc_dc.idd_ua | ADC_IDD | adc_dc, tt | schematic |
-| idd_pd (<= 5 uA, ff_hot) | pd_current.ipd_ua | PD_IPD | pd_current, ff_hot | schematic |
-| gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct | GAB | gain_ab | schematic |
+| dc_typ (<= 1 % FS, tt) | adc_dc.dc_err_pct | not measured: the run stops with "timestep too small" 18.76 us in (CI) | adc_dc, tt | schematic |
+| dc_all (<= 1 % FS, every corner) | adc_dc.dc_err_pct | not measured at any corner (stops at 18.76 / 1.84 / 4.50 us) | adc_dc, tt/ss_cold/ff_hot | schematic |
+| wake (<= 10 us) | adc_dc.t_valid_us | 6.73 at tt (scratch run to 20 us); not measured in CI | adc_dc | schematic |
+| idd_active (<= 800 uA, tt) | adc_dc.idd_ua | not measured (the run stops before the 256 cycles) | adc_dc, tt | schematic |
+| idd_pd (<= 5 uA, ff_hot) | pd_current.ipd_ua | 1.73 | pd_current, ff_hot | schematic |
+| gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct | tt 0.100-0.174 (7 samples, 1 stopped), ss_cold 14.5-15.6, ff_hot 0.39-0.54 | gain_ab (CI) | schematic |
 | pm_ota_g2 / pm_cmfb_g2 (>= 60 / 55 deg) | stab_g2 | 87.0 / 90.2 | stab_g2, 3 corners | schematic |
 | pm_ota_i1 / pm_cmfb_i1 | stab_i1 | 93.4 / 91.5 | stab_i1, 3 corners | schematic |
 | pm_ota_i2 / pm_cmfb_i2 | stab_i2 | 79.6 / 87.0 | stab_i2, 3 corners | schematic |
@@ -46,8 +46,10 @@ yet, and no figure comes from a model. Limits are the specification's (signoff/a
 | sw_ron_vcm (project, <= 1 kohm) | sw_ron.ron_fb_vcm_kohm | 7.21 at ss_cold | sw_ron, 3 corners | schematic |
 | comp_resolve / comp_offset_sigma (project) | comp_res, comp_offset | 1.12 ns / 3.02 mV | comp_res 3 corners; comp_offset tt, 12 samples | schematic |
 
-Every row that is not met, and every part not built yet, stands in `signoff/pending` with its reason;
-CI prints that list. docs/results.md has the run times and the figures at each corner.
+The main function is not yet shown: the whole-circuit transient stops in ngspice with "timestep too
+small" at a clock edge before the 256 cycles after VALID are done, at every corner (docs/design-notes.md);
+up to that point the modulator converts. Every row that is not met, and every part not built yet,
+stands in `signoff/pending` with its reason; CI prints that list. docs/results.md has the run times and the figures at each corner.
 
 ## Commands
 

@@ -9,9 +9,10 @@ run, on 2026-12-23; CI's own run prints the same table in build/signoff/argent_d
 
 ## Whole circuit (adc_dc, pd_current)
 
-The 256-cycle run (adc_dc, 108 us of circuit time at reltol 1e-4 with a 1 ns print step) takes
-over an hour at one corner on one thread; its figures come from CI's run of this revision
-(build/signoff/argent_delta/) and are not typed in here. What earlier runs of the same circuit
+The 256-cycle run (adc_dc, 108 us of circuit time at reltol 1e-4 with a 1 ns print step) did not
+complete at any corner. CI's run of this revision (signoff run, 8 cores, 26.5 min in all) stopped
+each with "timestep too small" at a clock edge: tt at 18.76 us (20 min of wall time, 42,134 points,
+"trouble with node vdd"), ss_cold at 1.84 us, ff_hot at 4.50 us. What runs of the same circuit
 showed (schematic, tt):
 
 | run | what it showed |
@@ -19,9 +20,10 @@ showed (schematic, tt):
 | scratch adc_dc to 20 us, tt (reltol 1e-4, 1 ns, every source impedance, no rshunt; 12 min on two threads) | EN at 0.50 us, RST falls at 4.11 us, VALID at 7.23 us: t_valid_us 6.73; the loop converts: U = +148.5 mV (+0.25 FS x 2 = 150 mV), X1 within +-64 mV and X2 within +-188 mV differential, the bitstream's running mean near +0.25 |
 | adc_dc tt, ss_cold, ff_hot through signoff sim (six attempts with changed sources, tolerances and steps) | each stopped with "timestep too small" at a clock edge, 0.6-9 us into the run (docs/design-notes.md); the longest tt runs (reltol 1e-4, 1 ns) were stopped by hand past 20 us |
 
-Wall time per whole-circuit run and corner: tt about 60-100 min (from the point rate of the 8 us
-scratch runs, 26-57 ms a point, 2,200 points a microsecond); ss_cold and ff_hot stop within the
-first 10 us. The architecture's aim of 15 minutes a run is missed by a factor of 4 to 7.
+Wall time per whole-circuit run and corner, CI's run: tt 20 min to the stop at 18.76 us (so about
+115 min for the whole 108 us at that rate, with the machine loaded); ss_cold and ff_hot stop within
+5 us, in a few minutes. The architecture's aim of 15 minutes a run is missed by a factor of about 5
+to 8.
 
 pd_current, ff_hot: ipd_ua 1.73 (VDD 1.07 uA with the clock held high, 1.08 uA held low; 0.65 uA from
 VCM, which the stages' reset switches still tie to the OTA outputs while RST is high; references
@@ -66,7 +68,10 @@ from -6.25 to +3.25 mV; hysteresis 0.54 mV. swing and comp_offset together took 
 
 | OTA in gain2 | corner | gain_err_pct over 8 samples | gain_a, gain_b | vgcm_step_mv | run |
 |---|---|---|---|---|---|
-| plain folded cascode (cells/ota_g2.sp) | tt | 0.114 to 0.219 (3 above 0.2) | 1.995-1.999 | 43.6-44.6 | 7.9 min for 8 samples |
+| plain folded cascode (cells/ota_g2.sp) | tt | 0.114 to 0.219 (3 above 0.2) | 1.995-1.999 | 43.6-44.6 | 7.9 min for 8 samples; VDD and references through a source resistance |
+| plain folded cascode, CI's run of this revision | tt | 0.100 to 0.174 (7 samples; sample 6 stopped with "timestep too small") | - | - | VDD, VCM and references from the sources |
+| plain folded cascode, CI's run | ss_cold | 14.5 to 15.6 (6 samples; 2 stopped) | - | - | the VCM-level switches' 7-19 kohm |
+| plain folded cascode, CI's run | ff_hot | 0.39 to 0.54 (8 samples) | - | - | |
 | gain-boosted candidate (not in the tree) | tt | 0.456 to 0.627 | 2.008-2.013 | - | 7.1 min |
 
 Nominal (no mismatch), plain OTA, tt, scratch run: gain_a 1.99843, gain_b 1.99827, gain_err_pct
