@@ -100,7 +100,12 @@ extracted or model.
   configuration's reltol 1e-4 with a 1 ns print step (so a 1 ns cap on the step): it ran 20 us and
   23 us at tt and every gain_ab sample, but stopped at 1.8 us (ss_cold) and 4.5 us (ff_hot).
   reltol 1e-3, or a 2 ns or 10 ns print step, stopped within 1-7 us at every corner. Root cause not
-  found. State: adc_dc keeps every source impedance at reltol 1e-4 and 1 ns; pd_current and
+  found in this revision's runs; a lead found after them: the CI runs' stops are deterministic
+  (ss_cold at 1.84384 us, ff_hot at 4.49833 us, reproduced from CI's own decks to 2 us and 5 us),
+  and each run went through with KLU (.option klu) or with the sparse solver's pivrel raised from
+  1e-3 to 1e-2, while pivtol 1e-11 changed nothing; removing any large block also let the 2 us run
+  through. So the matrix's pivoting, not one device, is the likeliest cause. Not yet tried on a
+  whole 108 us run. State: adc_dc keeps every source impedance at reltol 1e-4 and 1 ns; pd_current and
   gain_ab take VDD, VCM and the references straight from the sources and EN from a kit buffer
   (signoff/pending: ref_source_impedance); dc_all and wake stay pending at ss_cold and ff_hot.
 - **Run time.** A 1 ns print step caps the time step and puts about 390 of a cycle's 460-880
