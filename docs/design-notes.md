@@ -104,8 +104,9 @@ extracted or model.
   (ss_cold at 1.84384 us, ff_hot at 4.49833 us, reproduced from CI's own decks to 2 us and 5 us),
   and each run went through with KLU (.option klu) or with the sparse solver's pivrel raised from
   1e-3 to 1e-2, while pivtol 1e-11 changed nothing; removing any large block also let the 2 us run
-  through. So the matrix's pivoting, not one device, is the likeliest cause. Not yet tried on a
-  whole 108 us run. State: adc_dc keeps every source impedance at reltol 1e-4 and 1 ns; pd_current and
+  through. So the matrix's pivoting, not one device, is the likeliest cause. With reltol 1e-3 and a
+  10 ns print step KLU did not help (the same decks stopped at 0.59 us, ss_cold, and 2.54 us,
+  ff_hot). Not yet tried on a whole 108 us run. State: adc_dc keeps every source impedance at reltol 1e-4 and 1 ns; pd_current and
   gain_ab take VDD, VCM and the references straight from the sources and EN from a kit buffer
   (signoff/pending: ref_source_impedance); dc_all and wake stay pending at ss_cold and ff_hot.
 - **Run time.** A 1 ns print step caps the time step and puts about 390 of a cycle's 460-880
