@@ -57,7 +57,8 @@ Both commands do the whole set-up on a fresh machine (Python test packages from 
 sequencer's synthesis) and run from the project's root.
 
     make adc_dc    # the main job: the whole modulator in transistors at the typical corner;
-                   # prints dc_err_pct, dc_mean, t_valid_us, idd_ua (over an hour on one core)
+                   # prints dc_err_pct, dc_mean, t_valid_us, idd_ua (over an hour on one core);
+                   # in this revision ngspice stops 18.76 us in, before the 256 cycles (pending)
     make test      # the tests: pytest, then `signoff run` on each configuration in signoff/
                    # (what .ci/run calls)
 
