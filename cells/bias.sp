@@ -20,7 +20,8 @@ XMO2 IBI1 VBN VSS VSS sg13_lv_nmos w=2u l=2u m=4 as=0.68p ad=0.68p ps=4.68u pd=4
 XMO3 IBI2 VBN VSS VSS sg13_lv_nmos w=2u l=2u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * VICM = VDD - I*RV - VSG(MR): MR replicates the OTAs' input device (8u/0.5u at 0.6 uA/um, body
 * on source) at half the density; I*RV (200 kOhm, 770 squares) is the tail's headroom and grows with
-* temperature as the PMOS threshold falls, so VICM stays 0.33 to 0.39 V over the corners
+* temperature as the PMOS threshold falls: VICM 0.33 to 0.38 V at the three corners (bias_start),
+* but 0.21 V at ss, 1.08 V, 85 C (noise bench), a crossing not yet checked for the OTAs' input range
 XRV VDE VS VSS rppd w=0.5u l=385u
 * enable switch at RV's top: with VICM clamped low, RV and MR would otherwise conduct
 XMVE VDE ENB VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -83,6 +83,6 @@ the IHP SG13G2 kit under $PDK_ROOT, Python 3 with pytest.
 | argent/ | product measurement code: the bitstream decimator behind adc_dc |
 | model/ | the stage's charge equations (the behavioural model's first part) |
 | signoff/ | the configuration, the locked limits' copy and the pending list |
-| docs/ | blocks.md (ports and phases), review.md, design-notes.md, results.md, datasheet |
+| docs/ | blocks.md (ports and phases), review.md, design-notes.md, results.md (no datasheet yet: pending) |
 | doc/ | design_review.rst: later review cases that held |
 | tests/ | pytest tests; tests/cases/ for the project's own test inputs |
