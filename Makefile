@@ -20,7 +20,16 @@ build/seq/seq.sp: rtl/seq.sv rtl/seq_synth.tcl scripts/yosys2spice.py
 	$(PYTHON) scripts/yosys2spice.py build/seq/seq.json \
 	  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice build/seq/seq.sp
 
-seq: build/seq/seq.sp
+# The same netlist on the kit's cell functions, compiled for Icarus: the gate-level view that runs
+# in d_cosim inside the whole-circuit run (cells/seq_cosim.sp).
+STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+build/seq/seq.vvp: build/seq/seq.sp scripts/icarus_cells.py
+	$(PYTHON) scripts/icarus_cells.py $(STDCELL_V)/sg13g2_stdcell.v build/seq/cells_func.v
+	printf '`timescale 1ns/1ps\n' > build/seq/timescale.v
+	iverilog -g2012 -s seq -o build/seq/seq.vvp build/seq/timescale.v build/seq/seq_syn.v \
+	  build/seq/cells_func.v $(STDCELL_V)/sg13g2_udp.v
+
+seq: build/seq/seq.sp build/seq/seq.vvp
 
 adc_dc: setup seq
 	signoff sim $(CONFIG) adc_dc --corner tt

@@ -1,5 +1,6 @@
 adc_dc: the whole modulator from EN low, +0.25 FS DC, 256 cycles from VALID
-* Every analog block is transistors, the sequencer is the kit's standard cells.
+* Every analog block is transistors; the sequencer runs as its gate-level netlist in d_cosim
+* (Icarus), its outputs through kit buffer cells.
 * Bench sources: supplies and references through a realistic source impedance, the input through
 * 500 ohm (a sensor bridge's output resistance), CLK with 0.5 ns edges through 50 ohm, EN with 2 ns
 * edges through 1 kohm. +0.25 FS is +75 mV differential (architecture: +FS = +0.3 V at VIN).
@@ -7,7 +8,8 @@ adc_dc: the whole modulator from EN low, +0.25 FS DC, 256 cycles from VALID
 * Prints (scripts: argent.decimator, the product's bitstream decimator): dc_err_pct, dc_mean,
 * t_valid_us, idd_ua.
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/build/seq/seq.sp
+* The sequencer as its gate-level netlist in d_cosim (cells/seq_cosim.sp; built by make seq).
+.include $ROOT/cells/seq_cosim.sp
 .include $ROOT/cells/gain2.sp
 .include $ROOT/cells/int1.sp
 .include $ROOT/cells/int2.sp
