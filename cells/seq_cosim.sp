@@ -13,9 +13,12 @@
 * the transistor view for the leakage).
 
 .subckt seq VDD VSS CLK EN RST VALID
-* Thresholds at 40 % and 60 % of the supply, as a CMOS input reads them.
+* One threshold at half the supply, where a CMOS input switches. A band between two thresholds
+* hands Verilog an unknown on each edge that lands a time point inside it, and the kit's
+* flip-flop primitives turn an edge through unknown into an unknown output (seen: RST and VALID
+* unknown from the first CLK rise after EN, with 40 % and 60 %).
 AIN [CLK EN] [clk_d en_d] seq_in
-.model seq_in adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
+.model seq_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 * Port order as in rtl/seq.sv: inputs CLK EN, outputs RST VALID.
 ASEQ [clk_d en_d] [rst_d valid_d] null seq_vlog
 .model seq_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq/seq.vvp"]

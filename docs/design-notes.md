@@ -67,6 +67,16 @@ extracted or model.
 - **Yosys check.** check -assert reported RST without a driver until read_liberty -lib gave the
   cells' pin directions.
 
+- **The sequencer in d_cosim went unknown at its first clock edge.** With adc_bridge thresholds at
+  40 % and 60 % of the supply, the whole-circuit runs (adc_open and adc_dc at tt, ss_cold, ff_hot,
+  first attempt of this revision) put an accepted time point inside the band on CLK's edges; the
+  bridge handed Icarus an unknown, the kit's flip-flop primitives turned the edge through unknown
+  into an unknown output, and RST and VALID sat at the dac_bridge's mid level (0.6 V) from the first
+  CLK rise after EN (eprint of the bridge nodes, scratch run of adc_open to 1 us, tt). The same
+  subcircuit alone with ideal sources had worked (RST 4.109 us, VALID 7.234 us), because there no
+  time point fell inside the band. Fix: one threshold at half the supply (cells/seq_cosim.sp);
+  RST then fell at 4.1085 us in the whole circuit (scratch run to 4.5 us, tt).
+
 ## Gain stage: gain error (gain_ab, 8 mismatch samples at tt, schematic)
 
 - **Attempt 1, plain folded cascode (53 dB).** gain_err_pct 0.115-0.230 % over 7 samples (one run
