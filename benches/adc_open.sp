@@ -15,7 +15,8 @@ adc_open: the whole modulator with its loop opened at D, +0.25 FS DC, D forced t
 * second-order loop (their offsets are divided by int1's gain). int1's leak differs from the
 * closed loop's by about 20 mV of X1 mean times 1/A1 a cycle: below 0.05 % FS.
 * Prints dco_mean, dco_err_pct = 100 |dco_mean - 0.25| (% FS), t_valid_us (EN's rise to VALID),
-* idd_ua (mean VDD current over the 32 cycles), x1_span_mv (X1's range in the window).
+* idd_ua (mean VDD current over the 32 cycles), x1_span_mv (X1's range over the 33 reading
+* instants).
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/cells/seq_cosim.sp
 .include $ROOT/cells/gain2.sp
@@ -105,8 +106,22 @@ let ta = 0.2e-6 + k0*tper + 0.75*tper
 let tb = ta + 32*tper
 meas tran x1a find x1 at=$&ta
 meas tran x1b find x1 at=$&tb
-meas tran x1max max x1 from=$&ta to=$&tb
-meas tran x1min min x1 from=$&ta to=$&tb
+* X1 at each of the 33 reading instants (its range between them includes phase 1's DAC kick).
+let x1max = x1a
+let x1min = x1a
+let k = 1
+while k le 32
+  let tk = ta + k*tper
+  meas tran x1k find x1 at=$&tk
+  if x1k gt x1max
+    let x1max = x1k
+  end
+  if x1k lt x1min
+    let x1min = x1k
+  end
+  unlet x1k
+  let k = k + 1
+end
 meas tran iavg avg i(vdds) from=$&ta to=$&tb
 let drift = (x1b - x1a)/32
 let dco_mean = 0.25 + ratio*drift/vrefc
