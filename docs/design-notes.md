@@ -68,8 +68,8 @@ extracted or model.
   cells' pin directions.
 
 - **The sequencer in d_cosim went unknown at its first clock edge.** With adc_bridge thresholds at
-  40 % and 60 % of the supply, the whole-circuit runs (adc_open and adc_dc at tt, ss_cold, ff_hot,
-  first attempt of this revision) put an accepted time point inside the band on CLK's edges; the
+  40 % and 60 % of the supply, the whole-circuit runs (adc_dc and a scratch opened-loop bench, adc_open, at tt, ss_cold,
+  ff_hot, first attempt of this revision) put an accepted time point inside the band on CLK's edges; the
   bridge handed Icarus an unknown, the kit's flip-flop primitives turned the edge through unknown
   into an unknown output, and RST and VALID sat at the dac_bridge's mid level (0.6 V) from the first
   CLK rise after EN (eprint of the bridge nodes, scratch run of adc_open to 1 us, tt). The same
@@ -116,12 +116,24 @@ extracted or model.
   1e-3 to 1e-2, while pivtol 1e-11 changed nothing; removing any large block also let the 2 us run
   through. So the matrix's pivoting, not one device, is the likeliest cause. With reltol 1e-3 and a
   10 ns print step KLU did not help (the same decks stopped at 0.59 us, ss_cold, and 2.54 us,
-  ff_hot). Not yet tried on a whole 108 us run. State: adc_dc keeps every source impedance at reltol 1e-4 and 1 ns; pd_current and
-  gain_ab take VDD, VCM and the references straight from the sources and EN from a kit buffer
-  (signoff/pending: ref_source_impedance); dc_all and wake stay pending at ss_cold and ff_hot.
+  ff_hot). Not yet tried on a whole 108 us run. The mechanism measured later (sign-off notes: one
+  Newton iteration diverging to NaN at a PSP103 gate node at a clock edge, half of the events in
+  the sequencer's kit cells, and ngspice 45 retrying from the NaN iterate) pointed at the
+  sequencer. Fix: the sequencer runs as its gate-level netlist in d_cosim (cells/seq_cosim.sp),
+  its outputs through kit buffers; nothing else changed. adc_dc then completed at tt, ss_cold and
+  ff_hot in the installed ngspice, every source impedance in place (docs/results.md). State:
+  pd_current keeps the transistor view of the sequencer (for its leakage) and, with gain_ab, takes
+  VDD, VCM and the references straight from the sources (signoff/pending: ref_source_impedance).
 - **Run time.** A 1 ns print step caps the time step and puts about 390 of a cycle's 460-880
   points into its quiet stretches (histogram of the time points over a cycle, scratch run); with
   10 ns the same 8 us took 4,305 points instead of 10,657. A point costs about 26-60 ms for the
   whole circuit's ~780 MOS on one thread (302 of them in the sequencer's kit cells, 169 in clkgen),
   more with larger steps. reltol 1e-4 (the configuration's) doubles the points against 1e-3, which
   adc_dc therefore sets for itself. KLU gave no gain.
+- **Run time with the sequencer in d_cosim.** adc_dc now takes 61-64 min a corner (six runs sharing
+  8 cores): about 1,430 accepted points a cycle at about 9.6 ms each, with 476 MOS. The cost a
+  point fell with the devices, but the points a cycle rose from about 880. ngspice's log says
+  "Reducing trtol to 1 for xspice 'A' devices" (the default is 7), which tightens the truncation
+  error control on every node; that is the likeliest cause, not isolated by a run. The 25-minute
+  budget a corner is missed; levers for the next revision: fewer clkgen devices (169, the largest
+  block), the time-step cap, and the points that the bridges' edges add.

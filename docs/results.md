@@ -9,21 +9,38 @@ run, on 2026-12-23; CI's own run prints the same table in build/signoff/argent_d
 
 ## Whole circuit (adc_dc, pd_current)
 
-The 256-cycle run (adc_dc, 108 us of circuit time at reltol 1e-4 with a 1 ns print step) did not
-complete at any corner. CI's run of this revision (signoff run, 8 cores, 26.5 min in all) stopped
-each with "timestep too small" at a clock edge: tt at 18.76 us (20 min of wall time, 42,134 points,
-"trouble with node vdd"), ss_cold at 1.84 us, ff_hot at 4.50 us. What runs of the same circuit
-showed (schematic, tt):
+adc_dc runs the whole modulator from EN low with the bias at zero current: every analog block as
+transistors, the sequencer as its synthesised gate-level netlist in d_cosim (Icarus; cells/
+seq_cosim.sp) driving the stages through kit buffers, every bench source through its source
+impedance, +0.25 FS DC, 108.8 us (VALID plus 256 cycles), the configuration's gear and reltol 1e-4
+with a 1 ns print step. Runs: `signoff sim signoff/argent_delta.toml adc_dc --corner C` on this
+machine, 2026-12-23, one thread each, six ngspice runs sharing 8 cores. All three completed in the
+installed ngspice 45 with no "timestep too small" (schematic):
 
-| run | what it showed |
-|---|---|
-| scratch adc_dc to 20 us, tt (reltol 1e-4, 1 ns, every source impedance, no rshunt; 12 min on two threads) | EN at 0.50 us, RST falls at 4.11 us, VALID at 7.23 us: t_valid_us 6.73; the loop converts: U = +148.5 mV (+0.25 FS x 2 = 150 mV), X1 within +-64 mV and X2 within +-188 mV differential, the bitstream's running mean near +0.25 |
-| adc_dc tt, ss_cold, ff_hot through signoff sim (six attempts with changed sources, tolerances and steps) | each stopped with "timestep too small" at a clock edge, 0.6-9 us into the run (docs/design-notes.md); the longest tt runs (reltol 1e-4, 1 ns) were stopped by hand past 20 us |
+| corner | dc_err_pct (dc_mean) | t_valid_us | idd_ua | wall time | accepted points | row |
+|---|---|---|---|---|---|---|
+| tt | 0.509 (0.24491) | 6.733 | 330.7 | 62.4 min (3743 s) | 390,165 | dc_typ, dc_all, wake, idd_active met |
+| ss_cold | 12.561 (0.12439) | 6.733 | 189.2 | 64.3 min (3859 s) | 403,152 | dc_all missed (pending); wake met |
+| ff_hot | 0.254 (0.24746) | 6.733 | 515.0 | 61.1 min (3663 s) | 388,105 | dc_all, wake met |
 
-Wall time per whole-circuit run and corner, CI's run: tt 20 min to the stop at 18.76 us (so about
-115 min for the whole 108 us at that rate, with the machine loaded); ss_cold and ff_hot stop within
-5 us, in a few minutes. The architecture's aim of 15 minutes a run is missed by a factor of about 5
-to 8.
+Accepted points are ngspice's data rows of the run (its log). About 1,430 points a cycle at about
+9.6 ms a point. Devices in the run, counted from the netlist that signoff assembled (sg13_lv MOS,
+kit cells included): clkgen 169, gain2 98 (ota_g2 25, cmfb_g2 19), int1 71, int2 68, comp 35,
+bias 19, the sequencer's two output buffers 8 (its logic runs in Icarus), adc_top's own inverters
+and DOUT buffer 8: 476 in all, against about 780 with the sequencer's 302 as kit transistors.
+The architecture's budget of 25 minutes a corner on one core (and the 15-minute aim) is missed by
+a factor of about 2.5 (docs/design-notes.md, Simulation: run time).
+
+What changed against the first circuit's runs, which all stopped with "timestep too small" (tt at
+18.76 us, ss_cold at 1.84 us, ff_hot at 4.50 us, CI): the sequencer's 302 MOS left the Newton
+matrix (d_cosim), and nothing else in the circuit or the solver settings. The figures match the
+diagnostic runs recorded in the sign-off notes with a rebuilt ngspice on the first circuit (0.47,
+12.3 and 0.27 % FS; idd 331, 189, 516 uA), which had the sequencer as transistors.
+
+A scratch bench run in the same session (the whole circuit with the loop opened at D, D forced to a
+repeating pattern of mean +0.25, the DC mean read from int1's drift over 32 cycles; 22 us, 13 min
+a corner; not in the configuration, kept in the history as benches/adc_open.sp) gave 0.358, 12.08
+and 0.242 % FS and the same idd and t_valid: within 0.15 % FS of the closed loop.
 
 pd_current, ff_hot: ipd_ua 1.73 (VDD 1.07 uA with the clock held high, 1.08 uA held low; 0.65 uA from
 VCM, which the stages' reset switches still tie to the OTA outputs while RST is high; references

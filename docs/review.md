@@ -17,7 +17,7 @@ doc/design_review.rst.
 | L4 power-down leaves lines floating | PD clamps in every OTA and CMFB; bench `pd_current`: after EN falls, clock held high then low, sums VDD and the magnitudes from VCM, the references and the inputs | guarded |
 | L5 near and beyond full scale | `gain_ab` measures the chord over +-0.9 FS; the +-0.9 FS DC and 1.2 FS overload make targets and the model's state clipping are not built | open: pending (fullscale_targets, model) |
 | B1 gain-stage OTA's gain | `swing` prints each OTA's gain at its swing edge (g2_edge_gain_db ...); `gain_ab` with 8 mismatch samples at every corner | guarded; the plain folded cascode has 53 dB, the gain-boosted candidate 75 dB at the edge (see docs/design-notes.md) |
-| B2 CI time | docs/results.md records each whole-circuit run's wall time per corner | guarded; the 15 minute aim is missed (see docs/results.md) |
+| B2 CI time | docs/results.md records each whole-circuit run's wall time, accepted points and devices per corner; the sequencer runs in d_cosim | guarded; 61-64 min a corner, so the 15-minute aim is missed (see docs/results.md) |
 | B3 OTA noise share | gain2 4 pF per capacitor (16 units of 1 pF), Cs1 2 pF, Cs2 1 pF; `noise` prints every term | guarded |
 | B4 phase-2 settling against a charged Cs1 | `gain_ab` loads gain2 with int1 whose DAC follows a comparator, so Cs1 arrives charged to VREF+-(D) in every phase 2 | guarded |
 | B5 the R slot | `clk_order` prints r_width_ns (38-61 ns over the corners); `sw_ron` prints the VCM switches' resistance | guarded; at ss_cold the switches miss 1 kohm (pending) |
