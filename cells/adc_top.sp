@@ -4,7 +4,8 @@
 * EN powers every block down at once (PD = not EN) and resets the sequencer, the clock generator's
 * A/B toggle and the comparator; the sequencer holds the stages in reset (RST) for 8 cycles after
 * EN is synchronised and raises VALID at 16. References and VCM come from outside.
-* Includes: gain2, int1, int2 (this folder) and the sequencer's netlist built from rtl/seq.sv.
+* Includes: gain2, int1, int2 (this folder) and one view of the sequencer (build/seq/seq.sp, kit
+* transistor cells, or cells/seq_cosim.sp, the gate-level netlist in d_cosim), chosen by the bench.
 
 .subckt adc_top VDD VSS VINP VINN VCM VREFP VREFN VR8P VR8N CLK EN DOUT VALID
 

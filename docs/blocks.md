@@ -62,7 +62,7 @@ pair, DP-DN, Q2-DP/DN.
 | comp | VDD VSS INP INN CLK EN Q QB |
 | clkgen | VDD VSS CLK EN D DB RE R RB S1 S1B S2 S2B F1 F1B F2 F2B V1 V1B V2 V2B T1 T2 Q1 Q1B Q1E Q2 Q2B Q2E DP DPB DN DNB |
 | bias | VDD VSS EN IBG2 IBI1 IBI2 VICM |
-| seq | CLK EN RST VALID (plus VDD VSS; stdcells, from rtl/seq.sv by Yosys) |
+| seq | VDD VSS CLK EN RST VALID (from rtl/seq.sv by Yosys; two views: kit transistor cells, build/seq/seq.sp, and the gate-level netlist in d_cosim, cells/seq_cosim.sp) |
 | adc_top | VDD VSS VINP VINN VCM VREFP VREFN VR8P VR8N CLK EN DOUT VALID |
 
 CMFB phases: P1/P1B and P2/P2B are two non-overlapping phases and their complements; every stage
