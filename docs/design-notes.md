@@ -116,7 +116,7 @@ extracted or model.
   1e-3 to 1e-2, while pivtol 1e-11 changed nothing; removing any large block also let the 2 us run
   through. So the matrix's pivoting, not one device, is the likeliest cause. With reltol 1e-3 and a
   10 ns print step KLU did not help (the same decks stopped at 0.59 us, ss_cold, and 2.54 us,
-  ff_hot). Not yet tried on a whole 108 us run. The mechanism measured later (sign-off notes: one
+  ff_hot). Not yet tried on a whole 108 us run. The mechanism measured later (one
   Newton iteration diverging to NaN at a PSP103 gate node at a clock edge, half of the events in
   the sequencer's kit cells, and ngspice 45 retrying from the NaN iterate) pointed at the
   sequencer. Fix: the sequencer runs as its gate-level netlist in d_cosim (cells/seq_cosim.sp),

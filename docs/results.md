@@ -33,9 +33,10 @@ a factor of about 2.5 (docs/design-notes.md, Simulation: run time).
 
 What changed against the first circuit's runs, which all stopped with "timestep too small" (tt at
 18.76 us, ss_cold at 1.84 us, ff_hot at 4.50 us, CI): the sequencer's 302 MOS left the Newton
-matrix (d_cosim), and nothing else in the circuit or the solver settings. The figures match the
-diagnostic runs recorded in the sign-off notes with a rebuilt ngspice on the first circuit (0.47,
-12.3 and 0.27 % FS; idd 331, 189, 516 uA), which had the sequencer as transistors.
+matrix (d_cosim), and nothing else in the circuit or the solver settings. The figures are close to
+those of earlier diagnostic runs of the first circuit, with the sequencer as transistors, in an
+ngspice rebuilt to restore the last converged solution before retrying a cut step (a diagnosis,
+not a tool of this project): 0.47, 12.3 and 0.27 % FS; idd 331, 189, 516 uA.
 
 A scratch bench run in the same session (the whole circuit with the loop opened at D, D forced to a
 repeating pattern of mean +0.25, the DC mean read from int1's drift over 32 cycles; 22 us, 13 min
