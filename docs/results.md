@@ -23,6 +23,10 @@ installed ngspice 45 with no "timestep too small" (schematic):
 | ss_cold | 12.561 (0.12439) | 6.733 | 189.2 | 64.3 min (3859 s) | 403,152 | dc_all missed (pending); wake met |
 | ff_hot | 0.254 (0.24746) | 6.733 | 515.0 | 61.1 min (3663 s) | 388,105 | dc_all, wake met |
 
+CI's run of this revision (`.ci/run` on a clean clone, `signoff run`, 8 cores shared by every
+bench) gave the same figures and the same point counts. adc_dc took 67.1 min at tt (4024 s),
+68.8 min at ss_cold (4126 s) and 65.9 min at ff_hot (3953 s), and the whole of CI took 68.9 min
+(4131 s), against the 30-minute aim.
 Accepted points are ngspice's data rows of the run (its log). About 1,430 points a cycle at about
 9.6 ms a point. Devices in the run, counted from the netlist that signoff assembled (sg13_lv MOS,
 kit cells included): clkgen 169, gain2 98 (ota_g2 25, cmfb_g2 19), int1 71, int2 68, comp 35,
