@@ -13,19 +13,29 @@ pd_current: power-down current of the whole macro after EN falls, clock held hig
 .param tclk=390.625n vcm={vdd/2} vin_diff={0.25*0.3}
 .param t0=0.2u ten_off=3.4u tclk_low=6.0u tstop=8.2u
 
-* Supply: the regulated 1.2 V rail, straight from the source (its current is the macro's).
-* A series resistance here (0.5 ohm with 200 pF) made the kit's MOS models stop at clock edges
-* with "timestep too small" (docs/design-notes.md).
-VDDS vdd 0 {vdd}
-* Common mode and references: the reference buffers' outputs, straight from the sources. Fed
-* through 100 ohm with 50 pF, VCM stopped the kit's MOS models with "timestep too small"
-* (docs/design-notes.md); the buffers' output impedance is not simulated (signoff/pending:
-* ref_source_impedance).
-VCMS vcm 0 {vcm}
-VRPS vrefp 0 {vcm + vref/2}
-VRNS vrefn 0 {vcm - vref/2}
-VR8PS vr8p 0 {vcm + vref/16}
-VR8NS vr8n 0 {vcm - vref/16}
+* Supply: 0.5 ohm of package and grid; its current is measured at VDDS.
+VDDS vdds 0 {vdd}
+RVDD vdds vdd 0.5
+* The microcontroller's supply grid around the macro: 200 pF of decoupling.
+CVDD vdd 0 200p
+* Common mode and references from a reference buffer: 100 ohm output resistance, 50 pF decoupling.
+* Each window's mean current is read at the ideal source behind the resistance (the decoupling
+* capacitor's mean current is zero in a steady window).
+VCMS vcms 0 {vcm}
+RCM vcms vcm 100
+CCM vcm 0 50p
+VRPS vrps 0 {vcm + vref/2}
+RRP vrps vrefp 100
+CRP vrefp 0 50p
+VRNS vrns 0 {vcm - vref/2}
+RRN vrns vrefn 100
+CRN vrefn 0 50p
+VR8PS vr8ps 0 {vcm + vref/16}
+RR8P vr8ps vr8p 100
+CR8P vr8p 0 50p
+VR8NS vr8ns 0 {vcm - vref/16}
+RR8N vr8ns vr8n 100
+CR8N vr8n 0 50p
 VINPS vinps 0 {vcm + vin_diff/2}
 RINP vinps vinp 500
 VINNS vinns 0 {vcm - vin_diff/2}
@@ -47,9 +57,8 @@ VCLKS clks 0 pwl(0 0 {t0} 0 {t0+0.5n} {vdd}
 + {tclk_low} {vdd} {tclk_low+0.5n} 0)
 RCLK clks clk 50
 VENS ens 0 pwl(0 0 0.1u 0 0.102u {vdd} {ten_off} {vdd} {ten_off+2n} 0)
-* EN comes from the microcontroller's control register: a kit buffer drives the pin.
-* (Through 1 kohm from an ideal source the kit's MOS models stopped with "timestep too small".)
-XENB en ens vdd 0 sg13g2_buf_1
+* EN from the microcontroller's control register: 2 ns edges through 1 kohm.
+REN ens en 1k
 * Pin and wire capacitance of EN (about 200 um).
 CEN en 0 0.2p
 

@@ -137,3 +137,16 @@ extracted or model.
   error control on every node; that is the likeliest cause, not isolated by a run. The 25-minute
   budget a corner is missed; levers for the next revision: fewer clkgen devices (169, the largest
   block), the time-step cap, and the points that the bridges' edges add.
+- **Run time: two solver levers tried on the unchanged circuit (attempts 1 and 2, issue 6).**
+  Scratch copies of adc_dc with `.option xtrtol=7` (ngspice's override of the trtol of 1 that it
+  sets when XSPICE devices are present; 7 is its default without them), once with the 1 ns print
+  step and once with a 10 ns step (so a 10 ns cap on the step), six runs in parallel on 8 cores,
+  2026-12-23. Every one stopped with "timestep too small": with the 1 ns step at 20.51 us (tt,
+  after 498 s), 11.22 us (ss_cold, 262 s) and 2.55 us (ff_hot, 54 s); with the 10 ns step at
+  45.72 us (tt, 988 s), 2.56 us (ss_cold) and 37.31 us (ff_hot, 809 s). Their pace, 21-24 s of
+  wall time per simulated us, would have made 39-44 min a corner against 34 s/us (62 min) for the
+  configuration that completes. Cause: the same one (a Newton iteration that diverges at a clock
+  edge and is retried from its NaN iterate); a larger truncation tolerance or step puts larger
+  steps against the edges, and two of the stops sit at the same edge (cycle 6, 2.55 us, before
+  RST falls). State: adc_dc keeps trtol 1 and the 1 ns step; the 25-minute budget a corner stays
+  missed, and no solver setting is a lever in the installed ngspice.
