@@ -1,12 +1,13 @@
 # Argent-Delta: build and check targets. Run from the project's root.
 #   make adc_dc   the main job: the whole modulator in transistors at the typical corner
+#   make crossings  the blocks' benches at the crossings (outside CI)
 #   make test     everything CI runs: set-up, the build, `signoff run` on each configuration, pytest
 
 PYTHON ?= python3
 CONFIG := signoff/argent_delta.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all setup seq adc_dc test pytest signoff clean
+.PHONY: all setup seq adc_dc test pytest signoff crossings clean
 
 all: seq
 
@@ -33,6 +34,11 @@ seq: build/seq/seq.sp build/seq/seq.vvp
 
 adc_dc: setup seq
 	signoff sim $(CONFIG) adc_dc --corner tt
+
+# Outside CI: each block's shortest bench at the crossings (scripts/crossings.sh; about 30 min on
+# 4 cores). Results are recorded in docs/results.md, failures too.
+crossings: setup seq
+	sh scripts/crossings.sh 4
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

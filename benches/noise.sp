@@ -11,7 +11,7 @@ noise: the modulator's input-referred noise, 20 Hz to 10 kHz (estimate: .noise, 
 * Modulator (architecture): U = 2 VIN (gain2), x1 += (U - D vref)/16 (int1, Cs1/Cf1 = 2/32 pF),
 * x2 += 2 (x1 - D vref/8) (int2, Cs2/Cf2 = 1/0.5 pF); OSR 128, fs 2.56 MHz, band 10 kHz.
 * Networks (each a copy of its stability bench's network, loop closed, probes removed):
-*  G2 amplify phase (P2): per side Cf 4 pF ground to opposite output, storing capacitor 4 pF to VCM,
+*  G2 amplify phase (P2): per side Cf 6 pF ground to opposite output, storing capacitor 6 pF to VCM,
 *     int1's Cs1 2 pF on each output (stab_g2, suffix 2).
 *  G2 phase 1 (P1): storing capacitor in feedback, sampling capacitor to the input at VCM
 *     (suffix 1).
@@ -26,8 +26,8 @@ noise: the modulator's input-referred noise, 20 Hz to 10 kHz (estimate: .noise, 
 * copy, int1 and int2 and gives VICM; the second feeds G2's phase-1 copy.
 * Prints (uV rms at the modulator's differential input): kt_g2_uv, kt_i1_uv, kt_i2_uv,
 * ota_g2_th_uv (with its two phases ota_g2_th_ph2_uv, ota_g2_th_ph1_uv), ota_i1_th_uv, ota_i2_th_uv,
-* ota_g2_flicker_uv, ota_i1_flicker_uv, vn_uv (root sum of squares); w_i2 (int2's in-band weight),
-* temp_c (the analysis temperature).
+* ota_g2_flicker_uv (the chopped residue; ota_g2_flicker_unchopped_uv beside it), ota_i1_flicker_uv,
+* vn_uv (root sum of squares); w_i2 (int2's in-band weight), temp_c (the analysis temperature).
 .include $ROOT/cells/int1.sp
 .include $ROOT/cells/int2.sp
 
@@ -46,16 +46,19 @@ XCSP TSP BSP cap_cmim w=36.5u l=36.5u
 XCSN TSN BSN cap_cmim w=36.5u l=36.5u
 XCFP VG1N XP cap_cmim w=146u l=146u
 XCFN VG1P XN cap_cmim w=146u l=146u
-XSU_P BSP UP Q2 Q2B VDD VSS int1_tg wn=2u wp=4u
-XSU_N BSN UN Q2 Q2B VDD VSS int1_tg wn=2u wp=4u
-XST_P TSP VICM Q2E VSS int1_ns wn=2u
-XST_N TSN VICM Q2E VSS int1_ns wn=2u
-XDP_P BSP VREFP DP DPB VDD VSS int1_tg wn=2u wp=4u
-XDP_N BSN VREFN DP DPB VDD VSS int1_tg wn=2u wp=4u
-XDN_P BSP VREFN DN DNB VDD VSS int1_tg wn=2u wp=4u
-XDN_N BSN VREFP DN DNB VDD VSS int1_tg wn=2u wp=4u
-XIT_P TSP VG1N Q1E VSS int1_ns wn=2u
-XIT_N TSN VG1P Q1E VSS int1_ns wn=2u
+* sampling TGs as cells/int1.sp: straight pair on Q2 (cycle A's F1), crossed pair open (F2 low)
+XSU_PA BSP UP Q2 Q2B VDD VSS int1_tg wn=4u wp=8u m=13
+XSU_NA BSN UN Q2 Q2B VDD VSS int1_tg wn=4u wp=8u m=13
+XSU_PB BSP UN VSS VDD VDD VSS int1_tg wn=4u wp=8u m=13
+XSU_NB BSN UP VSS VDD VDD VSS int1_tg wn=4u wp=8u m=13
+XST_P TSP VICM Q2E VSS int1_ns wn=10u
+XST_N TSN VICM Q2E VSS int1_ns wn=10u
+XDP_P BSP VREFP DPB VDD int1_ps wp=4u
+XDP_N BSN VREFN DP VSS int1_ns wn=2u
+XDN_P BSP VREFN DN VSS int1_ns wn=2u
+XDN_N BSN VREFP DNB VDD int1_ps wp=4u
+XIT_P TSP VG1N Q1E VSS int1_ns wn=4u
+XIT_N TSN VG1P Q1E VSS int1_ns wn=4u
 XRST_GP VG1P VICM RST VSS int1_ns wn=1u
 XRST_GN VG1N VICM RST VSS int1_ns wn=1u
 XRST_P XP VCM RST RSTB VDD VSS int1_tg wn=1u wp=2u
@@ -65,14 +68,14 @@ XWG_N VG1N VSS cap_cmim w=3.16u l=3.16u
 XWO_P XP VSS cap_cmim w=4.47u l=4.47u
 XWO_N XN VSS cap_cmim w=4.47u l=4.47u
 * int2's input network on X1 (its sampling switch is open in this phase)
-XSX_P BS2P XP Q2 Q2B VDD VSS int2_tg wn=1u wp=2u
-XSX_N BS2N XN Q2 Q2B VDD VSS int2_tg wn=1u wp=2u
+XSX_P BS2P XP Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=3
+XSX_N BS2N XN Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=3
 XCS2P TS2P BS2P cap_cmim w=25.8u l=25.8u
 XCS2N TS2N BS2N cap_cmim w=25.8u l=25.8u
-XST2_P TS2P VICM Q2E VSS int2_ns wn=1u
-XST2_N TS2N VICM Q2E VSS int2_ns wn=1u
-XIT2_P TS2P VG2N Q1E VSS int2_ns wn=1u
-XIT2_N TS2N VG2P Q1E VSS int2_ns wn=1u
+XST2_P TS2P VICM Q2E VSS int2_ns wn=2u
+XST2_N TS2N VICM Q2E VSS int2_ns wn=2u
+XIT2_P TS2P VG2N Q1E VSS int2_ns wn=2u
+XIT2_N TS2N VG2P Q1E VSS int2_ns wn=2u
 RVG2P VG2P VICM 10k noisy=0
 RVG2N VG2N VICM 10k noisy=0
 * DC paths: each output to the opposite ground shifted by VCM - VICM (grounds at VICM), and a
@@ -98,16 +101,16 @@ XCSP TSP BSP cap_cmim w=25.8u l=25.8u
 XCSN TSN BSN cap_cmim w=25.8u l=25.8u
 XCFP VG2N XP cap_cmim w=18.25u l=18.25u
 XCFN VG2P XN cap_cmim w=18.25u l=18.25u
-XSX_P BSP UP Q2 Q2B VDD VSS int2_tg wn=1u wp=2u
-XSX_N BSN UN Q2 Q2B VDD VSS int2_tg wn=1u wp=2u
-XST_P TSP VICM Q2E VSS int2_ns wn=1u
-XST_N TSN VICM Q2E VSS int2_ns wn=1u
-XDP_P BSP VREFP DP DPB VDD VSS int2_tg wn=1u wp=2u
-XDP_N BSN VREFN DP DPB VDD VSS int2_tg wn=1u wp=2u
-XDN_P BSP VREFN DN DNB VDD VSS int2_tg wn=1u wp=2u
-XDN_N BSN VREFP DN DNB VDD VSS int2_tg wn=1u wp=2u
-XIT_P TSP VG2N Q1E VSS int2_ns wn=1u
-XIT_N TSN VG2P Q1E VSS int2_ns wn=1u
+XSX_P BSP UP Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=3
+XSX_N BSN UN Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=3
+XST_P TSP VICM Q2E VSS int2_ns wn=2u
+XST_N TSN VICM Q2E VSS int2_ns wn=2u
+XDP_P BSP VREFP DP DPB VDD VSS int2_tg wn=3u wp=6u m=2
+XDP_N BSN VREFN DP DPB VDD VSS int2_tg wn=3u wp=6u m=2
+XDN_P BSP VREFN DN DNB VDD VSS int2_tg wn=3u wp=6u m=2
+XDN_N BSN VREFP DN DNB VDD VSS int2_tg wn=3u wp=6u m=2
+XIT_P TSP VG2N Q1E VSS int2_ns wn=2u
+XIT_N TSN VG2P Q1E VSS int2_ns wn=2u
 XRST_GP VG2P VICM RST VSS int2_ns wn=1u
 XRST_GN VG2N VICM RST VSS int2_ns wn=1u
 XRST_P XP VCM RST RSTB VDD VSS int2_tg wn=1u wp=2u
@@ -169,11 +172,11 @@ XLD2 IBX2 IBX2 VDD VDD sg13_lv_pmos w=8u l=2u m=2 as=2.72p ad=2.72p ps=16.68u pd
 XA2 VDD 0 XP2 XN2 OP2 ON2 CM2 IBG2 PD ota_g2
 XC2 VDD 0 OP2 ON2 CM2 VCM IBG2 PD LO HI HI LO cmfb_g2
 VNI2 XP2 YP2 dc 0 ac 0
-* Cf 4 pF (51.6 um square), storing capacitor 4 pF to VCM
-XF2P YP2 ON2 cap_cmim w=51.6u l=51.6u
-XF2N XN2 OP2 cap_cmim w=51.6u l=51.6u
-XS2P YP2 VCM cap_cmim w=51.6u l=51.6u
-XS2N XN2 VCM cap_cmim w=51.6u l=51.6u
+* Cf 6 pF (63.2 um square), storing capacitor 6 pF to VCM
+XF2P YP2 ON2 cap_cmim w=63.2u l=63.2u
+XF2N XN2 OP2 cap_cmim w=63.2u l=63.2u
+XS2P YP2 VCM cap_cmim w=63.2u l=63.2u
+XS2N XN2 VCM cap_cmim w=63.2u l=63.2u
 * virtual-ground parasitics: reset and crossing switch junctions, top-plate wiring, 0.15 pF
 XG2P YP2 0 cap_cmim w=10u l=10u
 XG2N XN2 0 cap_cmim w=10u l=10u
@@ -193,10 +196,10 @@ XA1 VDD 0 XP1 XN1 OP1 ON1 CM1 IBG2B PD ota_g2
 XC1 VDD 0 OP1 ON1 CM1 VCM IBG2B PD HI LO LO HI cmfb_g2
 VNI1 XP1 YP1 dc 0 ac 0
 * storing capacitor in feedback, sampling capacitor from the input source at VCM
-XF1P YP1 ON1 cap_cmim w=51.6u l=51.6u
-XF1N XN1 OP1 cap_cmim w=51.6u l=51.6u
-XS1P YP1 VCM cap_cmim w=51.6u l=51.6u
-XS1N XN1 VCM cap_cmim w=51.6u l=51.6u
+XF1P YP1 ON1 cap_cmim w=63.2u l=63.2u
+XF1N XN1 OP1 cap_cmim w=63.2u l=63.2u
+XS1P YP1 VCM cap_cmim w=63.2u l=63.2u
+XS1N XN1 VCM cap_cmim w=63.2u l=63.2u
 XG1P YP1 0 cap_cmim w=10u l=10u
 XG1N XN1 0 cap_cmim w=10u l=10u
 XW1P OP1 0 cap_cmim w=5.8u l=5.8u
@@ -226,11 +229,11 @@ let osr = 128
 let fs = 2.56e6
 let fl = 20
 let fb = 10e3
-let c4 = 4e-12
+let cg2 = 6e-12
 let cs1 = 2e-12
 let cs2 = 1e-12
 * gain2's flicker factor (paper eq. 11): output (2 + C1/C1') vos, over the stage gain 2
-let kfl_g2 = (2 + c4/c4)/2
+let kfl_g2 = (2 + cg2/cg2)/2
 * int2's weight: in-band mean of |16 (1 - z^-1)|^2 = 256 * 4 sin^2(pi f/fs), 20 Hz to 10 kHz
 let nw = 4001
 let fw = fl + (fb - fl)*vector(nw)/(nw - 1)
@@ -239,16 +242,16 @@ echo "w_i2 = $&w_i2"
 
 * kT/C: 4kT/C differential over 0 to fs/2, 1/OSR in band
 * gain2: at VIN directly; int1: at U, /2 to VIN; int2: at X1, x 16(1 - z^-1) to U, /2 to VIN
-let kt_g2_uv = 1e6*sqrt(4*kb*tk/(c4*osr))
+let kt_g2_uv = 1e6*sqrt(4*kb*tk/(cg2*osr))
 let kt_i1_uv = 1e6*sqrt(4*kb*tk/(cs1*osr)/4)
 let kt_i2_uv = 1e6*sqrt(4*kb*tk/(cs2*osr)*w_i2/4)
 
 * Device lists: the switches of I1 and I2 (TG halves, NMOS switches), whose own noise is their
 * capacitor's kT/C (term 1); each OTA's devices for its 1/f sum (differential path and bias).
-set sw_i1 = ( xdp_p.xmn.nsg13_lv_nmos xdp_p.xmp.nsg13_lv_pmos xdp_n.xmn.nsg13_lv_nmos
-+ xdp_n.xmp.nsg13_lv_pmos xdn_p.xmn.nsg13_lv_nmos xdn_p.xmp.nsg13_lv_pmos xdn_n.xmn.nsg13_lv_nmos
-+ xdn_n.xmp.nsg13_lv_pmos xsu_p.xmn.nsg13_lv_nmos xsu_p.xmp.nsg13_lv_pmos xsu_n.xmn.nsg13_lv_nmos
-+ xsu_n.xmp.nsg13_lv_pmos xrst_p.xmn.nsg13_lv_nmos xrst_p.xmp.nsg13_lv_pmos
+set sw_i1 = ( xdp_p.xmp.nsg13_lv_pmos xdp_n.xmn.nsg13_lv_nmos xdn_p.xmn.nsg13_lv_nmos
++ xdn_n.xmp.nsg13_lv_pmos xsu_pa.xmn.nsg13_lv_nmos xsu_pa.xmp.nsg13_lv_pmos xsu_na.xmn.nsg13_lv_nmos
++ xsu_na.xmp.nsg13_lv_pmos xsu_pb.xmn.nsg13_lv_nmos xsu_pb.xmp.nsg13_lv_pmos xsu_nb.xmn.nsg13_lv_nmos
++ xsu_nb.xmp.nsg13_lv_pmos xrst_p.xmn.nsg13_lv_nmos xrst_p.xmp.nsg13_lv_pmos
 + xrst_n.xmn.nsg13_lv_nmos xrst_n.xmp.nsg13_lv_pmos xit_p.xmn.nsg13_lv_nmos
 + xit_n.xmn.nsg13_lv_nmos xst_p.xmn.nsg13_lv_nmos xst_n.xmn.nsg13_lv_nmos
 + xrst_gp.xmn.nsg13_lv_nmos xrst_gn.xmn.nsg13_lv_nmos )
@@ -263,8 +266,10 @@ set fl_g2 = ( xm1.nsg13_lv_pmos_flicker xm2.nsg13_lv_pmos_flicker xmn1.nsg13_lv_
 + xmn2.nsg13_lv_nmos_flicker xmc1.nsg13_lv_nmos_flicker xmc2.nsg13_lv_nmos_flicker
 + xmpc1.nsg13_lv_pmos_flicker xmpc2.nsg13_lv_pmos_flicker xmpt1.nsg13_lv_pmos_flicker
 + xmpt2.nsg13_lv_pmos_flicker xmib.nsg13_lv_pmos_flicker xmt.nsg13_lv_pmos_flicker
-+ xmb1.nsg13_lv_pmos_flicker xmnd.nsg13_lv_nmos_flicker xmb2.nsg13_lv_pmos_flicker
-+ xmncd.nsg13_lv_nmos_flicker xmb3.nsg13_lv_nmos_flicker xmpcd.nsg13_lv_pmos_flicker )
++ xmbf.nsg13_lv_pmos_flicker xmbc.nsg13_lv_pmos_flicker xmncd.nsg13_lv_nmos_flicker
++ xmnd.nsg13_lv_nmos_flicker xmb3.nsg13_lv_nmos_flicker xmpcd.nsg13_lv_pmos_flicker
++ xmd1.nsg13_lv_nmos_flicker xmd2.nsg13_lv_nmos_flicker xml1.nsg13_lv_pmos_flicker
++ xml2.nsg13_lv_pmos_flicker )
 set fl_i1 = ( xm1.nsg13_lv_pmos_flicker xm2.nsg13_lv_pmos_flicker xmsp.nsg13_lv_nmos_flicker
 + xmsn.nsg13_lv_nmos_flicker xmc1p.nsg13_lv_nmos_flicker xmc1n.nsg13_lv_nmos_flicker
 + xmc2p.nsg13_lv_nmos_flicker xmc2n.nsg13_lv_nmos_flicker xmcpp.nsg13_lv_pmos_flicker
@@ -328,6 +333,20 @@ let s_i2 = integ(onoise_spectrum^2 - sw)
 let v_i2 = s_i2[length(s_i2) - 1]
 let s_i2sw = integ(sw)
 let v_i2sw = s_i2sw[length(s_i2sw) - 1]
+* run 7 (noise13, noise14): stage chopping (architecture: pair 2 samples VIN crossed in cycle B,
+* int1 samples U crossed): the OTA's input noise reaches int1 multiplied by (-1)^n, so what lands
+* in band is its noise within fb of fs/2. Its 1/f parts there, referred to the OTA's input as in
+* run 3; run 3's in-band figure is printed as the unchopped term for comparison.
+let fc_lo = fs/2 - fb
+let fc_hi = fs/2 + fb
+noise v(op2,on2) vni2 lin 201 $&fc_lo $&fc_hi 1
+setplot noise13
+let fsum = onoise_spectrum*0
+foreach d $fl_g2
+  let fsum = fsum + onoise_n.xa2.$d^2
+end
+let s_g2ch = integ(fsum*(inoise_spectrum/onoise_spectrum)^2)
+let v_g2ch = s_g2ch[length(s_g2ch) - 1]
 
 setplot const
 * Referrals (variances in V^2, then uV rms at VIN):
@@ -346,8 +365,10 @@ let ota_i2_th_uv = 1e6*sqrt(noise11.v_i2*w_i2/osr/4)
 let sw_i1_uv = 1e6*sqrt(noise7.v_i1sw/osr/4)
 let sw_i2_uv = 1e6*sqrt(noise11.v_i2sw*w_i2/osr/4)
 * 1/f: gain2's slow input noise vos gives (2 + C1/C1') vos at U (eq. 11), /2 to VIN; int1's is an
-* error vos at U (Cs1 moves between VICM and VICM + vos), /2 to VIN
-let ota_g2_flicker_uv = 1e6*kfl_g2*sqrt(noise5.v_g2fl)
+* error vos at U (Cs1 moves between VICM and VICM + vos), /2 to VIN. gain2's term in the sum is
+* the chopped residue (run 7); the unchopped in-band figure (run 3) is printed beside it.
+let ota_g2_flicker_unchopped_uv = 1e6*kfl_g2*sqrt(noise5.v_g2fl)
+let ota_g2_flicker_uv = 1e6*kfl_g2*sqrt(noise13.v_g2ch)
 let ota_i1_flicker_uv = 1e6*sqrt(noise9.v_i1fl)/2
 let kt_sq = kt_g2_uv^2 + kt_i1_uv^2 + kt_i2_uv^2
 let th_sq = ota_g2_th_uv^2 + ota_i1_th_uv^2 + ota_i2_th_uv^2
@@ -362,6 +383,7 @@ echo "ota_g2_th_uv = $&ota_g2_th_uv"
 echo "ota_i1_th_uv = $&ota_i1_th_uv"
 echo "ota_i2_th_uv = $&ota_i2_th_uv"
 echo "ota_g2_flicker_uv = $&ota_g2_flicker_uv"
+echo "ota_g2_flicker_unchopped_uv = $&ota_g2_flicker_unchopped_uv"
 echo "ota_i1_flicker_uv = $&ota_i1_flicker_uv"
 echo "sw_i1_uv = $&sw_i1_uv"
 echo "sw_i2_uv = $&sw_i2_uv"

@@ -1,7 +1,14 @@
 stab_g2: ota_g2 and cmfb_g2 loop gains in the gain stage's phase-2 and phase-1 networks
-* Two copies of the stage: suffix 2 is the amplify phase (P2 high; per side Cf 4 pF from the virtual
-* ground to the opposite output, the storing capacitor 4 pF to VCM, int1's Cs1 2 pF on each output),
-* suffix 1 is phase 1 (P1 high, same beta, no Cs1). Each loop is cut by Tian's double injection:
+* Two copies of the stage: suffix 2 is the amplify phase (P2 high; per side Cf 6 pF from the virtual
+* ground to the opposite output, the storing capacitor 6 pF to VCM, int1's Cs1 2 pF on each output),
+* suffix 1 is phase 1 (P1 high, same beta, no Cs1). gain2's capacitors are 6 pF, four 1.5 pF units
+* each; here each is one instance of four 31.6 um square units (m=4). The networks hold no switch
+* devices yet (design review N5 asks for them; they come with gain2's new switches).
+* A third copy, suffix 3, is the OTA alone as in benches/swing.sp (inputs at VICM, differential output
+* held by a DC servo, output common mode at VCM): its small-signal gain at 1 kHz with the outputs at
+* +0.27 and -0.27 V per side (Vod = +-0.54 V) gives a0_027_db, the lesser of the two; a0_db is the
+* gain at the common mode in the amplify network. Copy 3 takes IBI2 from the bias block.
+* Each loop is cut by Tian's double injection:
 * a 0 V series source and a 0 A shunt source at the OTA inputs (differential) and at CMC (common
 * mode), so the cut keeps every DC path and both sides' loading.
 * T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(return)/v(forward), Ti = i(probe)/(1 - i(probe)).
@@ -19,9 +26,8 @@ RHI HIS HI 1k
 VLO LOS 0 0
 RLO LOS LO 1k
 
-* bias block: IBG2 feeds the phase-2 copy, IBI1 the phase-1 copy, IBI2 a PMOS diode as an OTA's
+* bias block: IBG2 feeds the phase-2 copy, IBI1 the phase-1 copy, IBI2 the open-loop copy 3
 XB VDD 0 EN IBG2 IBI1 IBI2 VICM bias
-XLD IBI2 IBI2 VDD VDD sg13_lv_pmos w=8u l=2u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * ---- phase 2 (amplify) ----
 * OTA supply through a 0 V meter: iota_ua is one ota_g2 with its 10 uA IB
@@ -34,11 +40,11 @@ VIN2 XN2 YN2 dc 0 ac 0
 IIN2 0 XN2 dc 0 ac 0
 VIC2 CX2 CY2 dc 0 ac 0
 IIC2 0 CX2 dc 0 ac 0
-* Cf 4 pF (51.6 um square), storing capacitor 4 pF to VCM
-XF2P YP2 ON2 cap_cmim w=51.6u l=51.6u
-XF2N YN2 OP2 cap_cmim w=51.6u l=51.6u
-XS2P YP2 VCM cap_cmim w=51.6u l=51.6u
-XS2N YN2 VCM cap_cmim w=51.6u l=51.6u
+* Cf 6 pF (4 x 1.5 pF, 31.6 um square units), storing capacitor 6 pF to VCM
+XF2P YP2 ON2 cap_cmim w=31.6u l=31.6u m=4
+XF2N YN2 OP2 cap_cmim w=31.6u l=31.6u m=4
+XS2P YP2 VCM cap_cmim w=31.6u l=31.6u m=4
+XS2N YN2 VCM cap_cmim w=31.6u l=31.6u m=4
 * virtual-ground parasitics: reset and crossing switch junctions, top-plate wiring, 0.15 pF
 XG2P YP2 0 cap_cmim w=10u l=10u
 XG2N YN2 0 cap_cmim w=10u l=10u
@@ -65,10 +71,10 @@ IIN1 0 XN1 dc 0 ac 0
 VIC1 CX1 CY1 dc 0 ac 0
 IIC1 0 CX1 dc 0 ac 0
 * storing capacitor in feedback, sampling capacitor from the input source (100 Ohm) at VCM
-XF1P YP1 ON1 cap_cmim w=51.6u l=51.6u
-XF1N YN1 OP1 cap_cmim w=51.6u l=51.6u
-XS1P YP1 VCM cap_cmim w=51.6u l=51.6u
-XS1N YN1 VCM cap_cmim w=51.6u l=51.6u
+XF1P YP1 ON1 cap_cmim w=31.6u l=31.6u m=4
+XF1N YN1 OP1 cap_cmim w=31.6u l=31.6u m=4
+XS1P YP1 VCM cap_cmim w=31.6u l=31.6u m=4
+XS1N YN1 VCM cap_cmim w=31.6u l=31.6u m=4
 XG1P YP1 0 cap_cmim w=10u l=10u
 XG1N YN1 0 cap_cmim w=10u l=10u
 XW1P OP1 0 cap_cmim w=5.8u l=5.8u
@@ -77,6 +83,23 @@ LD1P YP1 VICM 1e6
 LD1N YN1 VICM 1e6
 ES1 SV1 0 vol='V(IBI1) + (V(OP1)+V(ON1))/2 - V(VCM)'
 LS1 SV1 CY1 1e6
+
+* ---- copy 3: open loop, outputs held at +-0.27 V per side by a DC servo (as in benches/swing.sp) ----
+* Servos (bench instruments, open above 1 Hz): Vid = 10 (Vt - Vod) within +-0.5 V through 1e12 H, the
+* AC drive through 1 F; CMC = V(IB) + 10 (Vocm - VCM) within the rails through 1e12 H.
+VT3 VTN3 0 dc 0
+XA3 VDD 0 XP3 XN3 OP3 ON3 CX3 IBI2 PD ota_g2
+ESV3 SV3 0 vol='min(max(10*(V(VTN3) - (V(OP3) - V(ON3))), -0.5), 0.5)'
+EIP3 IP3 0 vol='V(VICM) + V(SV3)/2'
+EIN3 IN3 0 vol='V(VICM) - V(SV3)/2'
+LIP3 IP3 XP3 1e12
+LIN3 IN3 XN3 1e12
+CIP3 XP3 ACP3 1
+CIN3 XN3 ACN3 1
+VACP3 ACP3 0 dc 0 ac 0
+VACN3 ACN3 0 dc 0 ac 0
+ECM3 CS3 0 vol='min(max(V(IBI2) + 10*((V(OP3) + V(ON3))/2 - V(VCM)), 0), V(VDD))'
+LCM3 CS3 CX3 1e12
 
 .control
 set num_threads=1
@@ -168,5 +191,26 @@ echo "fc_ota_mhz = $&fc_ota_mhz"
 echo "fc_cmfb_mhz = $&fc_cmfb_mhz"
 echo "t0_cmfb_db = $&t0c"
 echo "beta = $&beta"
+* copy 3: gain at +0.27 and -0.27 V per side (its AC drive is off in the two loop runs above)
+alter VACP3 acmag=0.5
+alter VACN3 acmag=-0.5
+alter VT3 dc = 0.54
+op
+let okp = abs(v(op3) - v(on3) - 0.54) lt 2m
+set okp_v = $&okp
+ac lin 1 1k 1k
+let g3p = db(mag((v(op3) - v(on3))/(v(xp3) - v(xn3))))*$okp_v - 100*(1 - $okp_v)
+set g27p = $&g3p
+alter VT3 dc = -0.54
+op
+let okn = abs(v(op3) - v(on3) + 0.54) lt 2m
+set okn_v = $&okn
+ac lin 1 1k 1k
+let g3n = db(mag((v(op3) - v(on3))/(v(xp3) - v(xn3))))*$okn_v - 100*(1 - $okn_v)
+set g27n = $&g3n
+let a0_027_db = min($g27p, $g27n)
+echo "a0_027_db = $&a0_027_db"
+echo "a0_027_pos_db = $g27p"
+echo "a0_027_neg_db = $g27n"
 .endc
 .end

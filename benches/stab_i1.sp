@@ -29,16 +29,19 @@ XCSP TSP BSP cap_cmim w=36.5u l=36.5u
 XCSN TSN BSN cap_cmim w=36.5u l=36.5u
 XCFP VG1N XP cap_cmim w=146u l=146u
 XCFN VG1P XN cap_cmim w=146u l=146u
-XSU_P BSP UP Q2 Q2B VDD VSS int1_tg wn=2u wp=4u
-XSU_N BSN UN Q2 Q2B VDD VSS int1_tg wn=2u wp=4u
-XST_P TSP VICM Q2E VSS int1_ns wn=2u
-XST_N TSN VICM Q2E VSS int1_ns wn=2u
-XDP_P BSP VREFP DP DPB VDD VSS int1_tg wn=2u wp=4u
-XDP_N BSN VREFN DP DPB VDD VSS int1_tg wn=2u wp=4u
-XDN_P BSP VREFN DN DNB VDD VSS int1_tg wn=2u wp=4u
-XDN_N BSN VREFP DN DNB VDD VSS int1_tg wn=2u wp=4u
-XIT_P TSP VG1N Q1E VSS int1_ns wn=2u
-XIT_N TSN VG1P Q1E VSS int1_ns wn=2u
+* sampling TGs as cells/int1.sp: straight pair on Q2 (cycle A's F1), crossed pair open (F2 low)
+XSU_PA BSP UP Q2 Q2B VDD VSS int1_tg wn=4u wp=8u m=13
+XSU_NA BSN UN Q2 Q2B VDD VSS int1_tg wn=4u wp=8u m=13
+XSU_PB BSP UN VSS VDD VDD VSS int1_tg wn=4u wp=8u m=13
+XSU_NB BSN UP VSS VDD VDD VSS int1_tg wn=4u wp=8u m=13
+XST_P TSP VICM Q2E VSS int1_ns wn=10u
+XST_N TSN VICM Q2E VSS int1_ns wn=10u
+XDP_P BSP VREFP DPB VDD int1_ps wp=4u
+XDP_N BSN VREFN DP VSS int1_ns wn=2u
+XDN_P BSP VREFN DN VSS int1_ns wn=2u
+XDN_N BSN VREFP DNB VDD int1_ps wp=4u
+XIT_P TSP VG1N Q1E VSS int1_ns wn=4u
+XIT_N TSN VG1P Q1E VSS int1_ns wn=4u
 XRST_GP VG1P VICM RST VSS int1_ns wn=1u
 XRST_GN VG1N VICM RST VSS int1_ns wn=1u
 XRST_P XP VCM RST RSTB VDD VSS int1_tg wn=1u wp=2u
@@ -48,14 +51,14 @@ XWG_N VG1N VSS cap_cmim w=3.16u l=3.16u
 XWO_P XP VSS cap_cmim w=4.47u l=4.47u
 XWO_N XN VSS cap_cmim w=4.47u l=4.47u
 * int2's input network on X1 (as cells/int2.sp): sampling switch, Cs2, top switch to VICM
-XSX_P BS2P XP Q2 Q2B VDD VSS int2_tg wn=1u wp=2u
-XSX_N BS2N XN Q2 Q2B VDD VSS int2_tg wn=1u wp=2u
+XSX_P BS2P XP Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=3
+XSX_N BS2N XN Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=3
 XCS2P TS2P BS2P cap_cmim w=25.8u l=25.8u
 XCS2N TS2N BS2N cap_cmim w=25.8u l=25.8u
-XST2_P TS2P VICM Q2E VSS int2_ns wn=1u
-XST2_N TS2N VICM Q2E VSS int2_ns wn=1u
-XIT2_P TS2P VG2N Q1E VSS int2_ns wn=1u
-XIT2_N TS2N VG2P Q1E VSS int2_ns wn=1u
+XST2_P TS2P VICM Q2E VSS int2_ns wn=2u
+XST2_N TS2N VICM Q2E VSS int2_ns wn=2u
+XIT2_P TS2P VG2N Q1E VSS int2_ns wn=2u
+XIT2_N TS2N VG2P Q1E VSS int2_ns wn=2u
 * int2's virtual grounds held at VICM through the source resistance of its OTA's input (stand-in)
 RVG2P VG2P VICM 10k
 RVG2N VG2N VICM 10k

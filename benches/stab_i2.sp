@@ -28,16 +28,16 @@ XCSP TSP BSP cap_cmim w=25.8u l=25.8u
 XCSN TSN BSN cap_cmim w=25.8u l=25.8u
 XCFP VG1N XP cap_cmim w=18.25u l=18.25u
 XCFN VG1P XN cap_cmim w=18.25u l=18.25u
-XSX_P BSP UP Q2 Q2B VDD VSS int2_tg wn=1u wp=2u
-XSX_N BSN UN Q2 Q2B VDD VSS int2_tg wn=1u wp=2u
-XST_P TSP VICM Q2E VSS int2_ns wn=1u
-XST_N TSN VICM Q2E VSS int2_ns wn=1u
-XDP_P BSP VREFP DP DPB VDD VSS int2_tg wn=1u wp=2u
-XDP_N BSN VREFN DP DPB VDD VSS int2_tg wn=1u wp=2u
-XDN_P BSP VREFN DN DNB VDD VSS int2_tg wn=1u wp=2u
-XDN_N BSN VREFP DN DNB VDD VSS int2_tg wn=1u wp=2u
-XIT_P TSP VG1N Q1E VSS int2_ns wn=1u
-XIT_N TSN VG1P Q1E VSS int2_ns wn=1u
+XSX_P BSP UP Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=3
+XSX_N BSN UN Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=3
+XST_P TSP VICM Q2E VSS int2_ns wn=2u
+XST_N TSN VICM Q2E VSS int2_ns wn=2u
+XDP_P BSP VREFP DP DPB VDD VSS int2_tg wn=3u wp=6u m=2
+XDP_N BSN VREFN DP DPB VDD VSS int2_tg wn=3u wp=6u m=2
+XDN_P BSP VREFN DN DNB VDD VSS int2_tg wn=3u wp=6u m=2
+XDN_N BSN VREFP DN DNB VDD VSS int2_tg wn=3u wp=6u m=2
+XIT_P TSP VG1N Q1E VSS int2_ns wn=2u
+XIT_N TSN VG1P Q1E VSS int2_ns wn=2u
 XRST_GP VG1P VICM RST VSS int2_ns wn=1u
 XRST_GN VG1N VICM RST VSS int2_ns wn=1u
 XRST_P XP VCM RST RSTB VDD VSS int2_tg wn=1u wp=2u

@@ -10,7 +10,8 @@ swing: each OTA's output range at 1.08 V, slow and cold, inputs at VICM
 * linear in dB between steps; the range is the smaller of the two (0.45 V if the gain holds that far).
 * Prints, per OTA (g2, i1, i2): *_a0_db (gain at the common mode), *_range_mv, *_margin_mv = range
 * minus the stage's largest swing per side (g2 0.30 V, i1 0.08 V, i2 0.27 V), *_edge_gain_db = the
-* lesser gain at +-swing.
+* lesser gain at +-swing; for g2 also g2_gain_027_db, the lesser gain at +0.27 and -0.27 V per side
+* (Vod = +-0.54 V, the level of ota_g2's 72 dB budget).
 .param vcm={vdd/2} vicm=0.3 xt=0
 
 VDDS vdd 0 {vdd}
@@ -75,6 +76,7 @@ set a0_i2 = 0
 set fd_g2 = 0
 set edge_g2_p = 0.45
 set eg_g2_p = -999
+set g27_g2_p = -999
 set pg_g2 = 0
 set px_g2 = 0
 set fd_i1 = 0
@@ -116,6 +118,10 @@ foreach xv 0.000 0.005 0.010 0.015 0.020 0.025 0.030 0.035 0.040 0.045 0.050 0.0
   let atsw = abs(abs($xv) - 0.3) lt 1m
   if atsw
     set eg_g2_p = $g_g2
+  end
+  let at27 = abs(abs($xv) - 0.27) lt 1m
+  if at27
+    set g27_g2_p = $g_g2
   end
   set pg_g2 = $g_g2
   set px_g2 = $xv
@@ -169,6 +175,7 @@ end
 set fd_g2 = 0
 set edge_g2_n = 0.45
 set eg_g2_n = -999
+set g27_g2_n = -999
 set pg_g2 = 0
 set px_g2 = 0
 set fd_i1 = 0
@@ -210,6 +217,10 @@ foreach xv 0.000 -0.005 -0.010 -0.015 -0.020 -0.025 -0.030 -0.035 -0.040 -0.045 
   let atsw = abs(abs($xv) - 0.3) lt 1m
   if atsw
     set eg_g2_n = $g_g2
+  end
+  let at27 = abs(abs($xv) - 0.27) lt 1m
+  if at27
+    set g27_g2_n = $g_g2
   end
   set pg_g2 = $g_g2
   set px_g2 = $xv
@@ -271,6 +282,10 @@ echo "g2_margin_mv = $&mrg"
 echo "g2_edge_gain_db = $&egd"
 echo "g2_range_pos_mv = $&rp"
 echo "g2_range_neg_mv = $&rn"
+let g27 = min($g27_g2_p, $g27_g2_n)
+echo "g2_gain_027_db = $&g27"
+echo "g2_gain_027_pos_db = $g27_g2_p"
+echo "g2_gain_027_neg_db = $g27_g2_n"
 let rng = 1000*min($edge_i1_p, $edge_i1_n)
 let mrg = rng - 80
 let egd = min($eg_i1_p, $eg_i1_n)

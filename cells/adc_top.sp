@@ -1,6 +1,6 @@
 * adc_top: Argent-Delta, the whole modulator one level above its blocks.
 *
-* VIN -> gain2 (x2) -> U -> int1 (1/16, DAC vref) -> X1 -> int2 (x2, DAC vref/8) -> X2 -> comp -> D.
+* VIN -> gain2 (x2; input crossed in cycle B) -> U -> int1 (1/16, DAC vref; U crossed in cycle B) -> X1 -> int2 (x2, DAC vref/8) -> X2 -> comp -> D.
 * EN powers every block down at once (PD = not EN) and resets the sequencer, the clock generator's
 * A/B toggle and the comparator; the sequencer holds the stages in reset (RST) for 8 cycles after
 * EN is synchronised and raises VALID at 16. References and VCM come from outside.
@@ -21,7 +21,7 @@ XCLK VDD VSS CLK EN D DB RE R RB S1 S1B S2 S2B F1 F1B F2 F2B V1 V1B V2 V2B T1 T2
 XG2 VDD VSS VINP VINN UP UN VCM VICM IBG2 PD RST RE R RB S1 S1B S2 S2B F1 F1B F2 F2B
 + V1 V1B V2 V2B T1 T2 Q1 Q1B Q2 Q2B gain2
 XI1 VDD VSS UP UN X1P X1N VREFP VREFN VCM VICM IBI1 PD RST Q1 Q1B Q1E Q2 Q2B Q2E
-+ DP DPB DN DNB int1
++ F1 F1B F2 F2B DP DPB DN DNB int1
 XI2 VDD VSS X1P X1N X2P X2N VR8P VR8N VCM VICM IBI2 PD RST Q1 Q1B Q1E Q2 Q2B Q2E
 + DP DPB DN DNB int2
 XCMP VDD VSS X2P X2N Q2 RSTB D DB comp

@@ -16,9 +16,16 @@
 * EN low: every NAND3 core gate is held high, so every line is low and every complement high;
 * each RC sits at a rail with both ends equal, so no static current flows.
 * DP = Q1.D.!DB, DN = Q1.DB.!D: with D = DB (latch unresolved or reset) neither closes.
-* Loads assumed: gain-stage lines 50-100 fF plus wire, Q1/Q2/Q1B/Q2B up to 250 fF (every stage
-* and CMFB), DP/DN four gates of W 2 um plus wire (about 60 fF).
-* 169 MOS. Cells: sg13g2_stdcell (port order Y A B C VDD VSS).
+* Loads (benches/clk_order.sp models them as kit MOS gates plus 40-100 fF of estimated wire):
+* S1/S2 474 um NMOS, S1B/S2B 948 um PMOS, F1/F2 448 um NMOS, F1B/F2B 800 um PMOS, R 168 um NMOS,
+* RB 336 um PMOS, RE 96 um NMOS, T1/T2 48 um NMOS, V*/V*B two bootstrapped cells each, Q1/Q1B/Q2/Q2B
+* the CMFB switches (Q2/Q2B also int2's sampling TGs and comp), Q1E 12 um, Q2E 24 um, DP/DN 14 um
+* NMOS, DPB/DNB 28 um PMOS. In each TG pair the complement is driven from the true line and turns
+* off last; the gaps read the complements (hi1, hi2, hi3).
+* clk_order, schematic, 2026-12-23: min_gap_ns 6.86 (tt), 9.60 (ss_cold), 5.47 (ff_hot),
+* 9.04 (ss_cold at 85 C), 5.73 (ff_hot at 1.08 V); slowest 10-90 % edge 0.68 / 1.01 / 0.48 /
+* 1.07 / 0.62 ns (DP/DN, nor3_2); S*, F*, R, RE and complements 0.62 ns or less, T1/T2 0.87 ns.
+* 195 MOS. Cells: sg13g2_stdcell (port order Y A B C VDD VSS).
 .subckt clkgen VDD VSS CLK EN D DB RE R RB S1 S1B S2 S2B F1 F1B F2 F2B V1 V1B V2 V2B T1 T2
 + Q1 Q1B Q1E Q2 Q2B Q2E DP DPB DN DNB
 
@@ -32,13 +39,16 @@ XCd rcd VSS cap_cmim w=10u l=10u
 XIckd0 ckdb rcd VDD VSS sg13g2_inv_1
 XIckd1 ckd ckdb VDD VSS sg13g2_inv_1
 
-* ---- gap after phase 2: RC driven by the loaded Q2 line (51 kohm x 150 fF, about 5 ns at tt) ----
-XR2 Q2 rc2 VSS rppd w=0.5u l=100u
+* ---- gap after phase 2: RC (51 kohm x 150 fF, about 5 ns at tt) driven by hi2 = Q2 or F1 or F2,
+* taken from the loaded complement lines (each complement is the last of its pair to turn off:
+* it is driven from the true line) ----
+XNhi2 hi2 Q2B F1B F2B VDD VSS sg13g2_nand3_1
+XR2 hi2 rc2 VSS rppd w=0.5u l=100u
 XC2 rc2 VSS cap_cmim w=10u l=10u
 XIc2 c2 rc2 VDD VSS sg13g2_inv_1
 
-* ---- gap after phase 1 and G1: hi1 = Q1 or G1, from the loaded Q1B line and the G1 gate ----
-XNhi1 hi1 Q1B g1n VDD VSS sg13g2_nand2_1
+* ---- gap after phase 1 and G1: hi1 = Q1 or S1 or S2, from the loaded complement lines ----
+XNhi1 hi1 Q1B S1B S2B VDD VSS sg13g2_nand3_1
 XR1 hi1 rc1 VSS rppd w=0.5u l=100u
 XC1 rc1 VSS cap_cmim w=10u l=10u
 XIc1 c1 rc1 VDD VSS sg13g2_inv_1
@@ -67,16 +77,23 @@ XC40 rc40 VSS cap_cmim w=16.0u l=16.0u
 XMr40 rc40 Q1 VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XIt40 t40 rc40 VDD VSS sg13g2_inv_1
 XIt40a t40b t40 VDD VSS sg13g2_inv_1
-* RE = Q1 and not t40: falls at the trip; R falls d_e later (same 12.8 kohm x 150 fF delay)
-XRx t40b rcx VSS rppd w=0.5u l=25u
+* RE = Q1 and not t40: falls at the trip; R falls d_e later (same 12.8 kohm x 150 fF delay of t40;
+* t40xn = not t40, delayed). Each line is one inverter from an active-low gate:
+* RE (96 um NMOS gate) inv_8; R (168 um NMOS plus RB's input) inv_16; RB (336 um PMOS) inv_16
+* driven by the loaded R line, so RB is the last of the pair to turn off.
+XRx t40 rcx VSS rppd w=0.5u l=25u
 XCx rcx VSS cap_cmim w=10u l=10u
-XIt40x t40x rcx VDD VSS sg13g2_inv_1
-XDre RE q1n t40 VDD VSS sg13g2_nor2_2
-XDr R q1n t40x VDD VSS sg13g2_nor2_2
-XDrb RB R VDD VSS sg13g2_inv_2
+XIt40x t40xn rcx VDD VSS sg13g2_inv_1
+XNre ren Q1 t40b VDD VSS sg13g2_nand2_1
+XDre RE ren VDD VSS sg13g2_inv_8
+XNr rn Q1 t40xn VDD VSS sg13g2_nand2_2
+XDr R rn VDD VSS sg13g2_inv_16
+XDrb RB R VDD VSS sg13g2_inv_16
 
-* ---- gap after R: RC driven by the loaded R line (51 kohm x 150 fF) ----
-XR3 R rc3 VSS rppd w=0.5u l=100u
+* ---- gap after R: RC (51 kohm x 150 fF) driven by hi3 = V1 or V2, from the loaded V1B and V2B
+* lines: V* = R or F*, and V*B is driven from V*, so both high means R, V1 and V2 are all off ----
+XNhi3 hi3 V1B V2B VDD VSS sg13g2_nand2_1
+XR3 hi3 rc3 VSS rppd w=0.5u l=100u
 XC3 rc3 VSS cap_cmim w=10u l=10u
 XIc3 c3 rc3 VDD VSS sg13g2_inv_1
 
@@ -111,22 +128,33 @@ XMt2p X R tp1 VDD sg13_lv_pmos w=0.75u l=0.13u as=0.255p ad=0.255p ps=2.18u pd=2
 XMt2n X RB tn1 VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMt1n tn1 XA VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* ---- gain-stage lines (x2 drivers, 50-100 fF each) ----
+* ---- gain-stage lines ----
+* Loads (gate widths, L 0.13 um): S1, S2 474 um NMOS; S1B, S2B 948 um PMOS; F1, F2 448 um NMOS;
+* F1B, F2B 800 um PMOS (gain2's TGs and crossed tops, int1's sampling TGs). Each true line is one
+* inv_16 from an active-low nand2_2 (the predriver: inv_16's input is about 30 um of gate), and
+* its complement is an inv_16 driven by the loaded true line, so in every pair the complement
+* turns off last; the gap RCs (hi1, hi2) read the complements. Edges: benches/clk_order.sp.
 * S1 = G1.A, S2 = G1.B, F1 = Q2.A, F2 = Q2.B
-XDs1 S1 g1n X VDD VSS sg13g2_nor2_2
-XDs2 S2 g1n XA VDD VSS sg13g2_nor2_2
-XDf1 F1 q2n X VDD VSS sg13g2_nor2_2
-XDf2 F2 q2n XA VDD VSS sg13g2_nor2_2
-XDs1b S1B S1 VDD VSS sg13g2_inv_2
-XDs2b S2B S2 VDD VSS sg13g2_inv_2
-XDf1b F1B F1 VDD VSS sg13g2_inv_2
-XDf2b F2B F2 VDD VSS sg13g2_inv_2
-* V1 = R or F2, V2 = R or F1 (complement first, true line from it)
-XDv1b V1B R F2 VDD VSS sg13g2_nor2_2
-XDv2b V2B R F1 VDD VSS sg13g2_nor2_2
-XDv1 V1 V1B VDD VSS sg13g2_inv_2
-XDv2 V2 V2B VDD VSS sg13g2_inv_2
-* T1 = V1 or G1E, T2 = V2 or G1E
+XIg1 G1 g1n VDD VSS sg13g2_inv_2
+XNs1 s1n G1 XA VDD VSS sg13g2_nand2_2
+XNs2 s2n G1 X VDD VSS sg13g2_nand2_2
+XNf1 f1n Q2 XA VDD VSS sg13g2_nand2_2
+XNf2 f2n Q2 X VDD VSS sg13g2_nand2_2
+XDs1 S1 s1n VDD VSS sg13g2_inv_16
+XDs2 S2 s2n VDD VSS sg13g2_inv_16
+XDf1 F1 f1n VDD VSS sg13g2_inv_16
+XDf2 F2 f2n VDD VSS sg13g2_inv_16
+XDs1b S1B S1 VDD VSS sg13g2_inv_16
+XDs2b S2B S2 VDD VSS sg13g2_inv_16
+XDf1b F1B F1 VDD VSS sg13g2_inv_16
+XDf2b F2B F2 VDD VSS sg13g2_inv_16
+* V1 = R or F2, V2 = R or F1, from the loaded complements (two bootstrapped cells a line, about
+* 5 um of gate on V*, 4 um on V*B); V*B from V*, so V*B turns off last (hi3 reads it)
+XDv1 V1 RB F2B VDD VSS sg13g2_nand2_2
+XDv2 V2 RB F1B VDD VSS sg13g2_nand2_2
+XDv1b V1B V1 VDD VSS sg13g2_inv_2
+XDv2b V2B V2 VDD VSS sg13g2_inv_2
+* T1 = V1 or G1E, T2 = V2 or G1E (48 um NMOS each)
 XDt1 T1 V1B g1en VDD VSS sg13g2_nand2_2
 XDt2 T2 V2B g1en VDD VSS sg13g2_nand2_2
 

@@ -5,11 +5,21 @@
 * DN: swapped), the top joins the virtual ground: x2 += 2 (x1 - D/8). Same polarity as int1: the
 * P-side capacitor's top joins VG2N (= INN of the OTA), whose loop closes through XP.
 * RST (sequencer) empties Cf2.
+*
+* Switch sizes from the path rule (architecture; benches/sw_ron.sp prints each path's time constant
+* and residue): sum of switch resistances times the capacitance (x1.1 for cap bcs) plus the driving
+* OTA's time constant <= a tenth of the shortest slot, switches at ss, 1.08 V, -40 C. X1 sits within
+* about VCM +- 0.1 V and VR8P/N at VCM +- 37.5 mV, near mid-rail where a TG is weakest; on 1 pF a
+* 9u/18u (sampling) and 6u/12u (VR8) TG still meets the rule with ota_i1's (sampling) and ota_i2's
+* (DAC) loop time constants (stab_i1, stab_i2 at ss_cold, 2026-12-23, schematic), so no bootstrapped
+* switch is needed here. sw_ron at ss_cold (2026-12-23, schematic): sampling TG 9.4 kohm, VR8 TG
+* 8.5 kohm, tops 1.77 kohm; path tau 13.8 ns (sampling) and 14.1 ns (DAC) against 18.2 and 18.3.
 
-* Transmission gate; Wn 1u / Wp 2u is about 4.5 kohm at 0.6 V, tau = 4.5 ns on 1 pF.
-.subckt int2_tg A B C CB VDD VSS wn=1u wp=2u
-XMN A C B VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-XMP A CB B VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+* Transmission gate and NMOS switch (sizes per instance).
+* m parallel copies of one finger each (wide single-finger PMOS: see cells/int1.sp).
+.subckt int2_tg A B C CB VDD VSS wn=1u wp=2u m=1
+XMN A C B VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} m={m}
+XMP A CB B VDD sg13_lv_pmos w={wp} l=0.13u as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} m={m}
 .ends int2_tg
 
 .subckt int2_ns A B C VSS wn=1u
@@ -30,17 +40,19 @@ XCFP VG2N XP cap_cmim w=18.25u l=18.25u
 XCFN VG2P XN cap_cmim w=18.25u l=18.25u
 
 * Phase 2: sample X1.
-XSX_P BSP XIP Q2 Q2B VDD VSS int2_tg wn=1u wp=2u
-XSX_N BSN XIN Q2 Q2B VDD VSS int2_tg wn=1u wp=2u
-XST_P TSP VICM Q2E VSS int2_ns wn=1u
-XST_N TSN VICM Q2E VSS int2_ns wn=1u
+* TG 9u/18u (3 x 3u/6u) on X1; top NMOS 2u at VICM.
+XSX_P BSP XIP Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=3
+XSX_N BSN XIN Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=3
+XST_P TSP VICM Q2E VSS int2_ns wn=2u
+XST_N TSN VICM Q2E VSS int2_ns wn=2u
 * Phase 1: eighth-scale DAC level on the bottom, top to the ground.
-XDP_P BSP VR8P DP DPB VDD VSS int2_tg wn=1u wp=2u
-XDP_N BSN VR8N DP DPB VDD VSS int2_tg wn=1u wp=2u
-XDN_P BSP VR8N DN DNB VDD VSS int2_tg wn=1u wp=2u
-XDN_N BSN VR8P DN DNB VDD VSS int2_tg wn=1u wp=2u
-XIT_P TSP VG2N Q1E VSS int2_ns wn=1u
-XIT_N TSN VG2P Q1E VSS int2_ns wn=1u
+* VR8 switches TG 6u/12u (2 x 3u/6u; mid-rail levels); top NMOS 2u at VICM.
+XDP_P BSP VR8P DP DPB VDD VSS int2_tg wn=3u wp=6u m=2
+XDP_N BSN VR8N DP DPB VDD VSS int2_tg wn=3u wp=6u m=2
+XDN_P BSP VR8N DN DNB VDD VSS int2_tg wn=3u wp=6u m=2
+XDN_N BSN VR8P DN DNB VDD VSS int2_tg wn=3u wp=6u m=2
+XIT_P TSP VG2N Q1E VSS int2_ns wn=2u
+XIT_N TSN VG2P Q1E VSS int2_ns wn=2u
 
 * RST hold (static).
 XRSTI RSTB RST VDD VSS sg13g2_inv_1

@@ -7,24 +7,33 @@
 * Swing: +-0.08 V per side about VCM; the NMOS stack takes ~0.2 V (sinks) + 0.12 V (first cascodes) below
 * the second cascodes, which keep >0.13 V at the lowest output (0.46 V at 1.08 V, -40 C).
 * Currents (IB = 10 uA): tail 30 uA, branches 2 x 10 uA, bias 3 x 2.5 uA, IB 10 uA: 67.5 uA nominal
-* (67-72 uA over the corners).
+* (69 uA at tt from the bias block's 9.75 uA; scratch .op, 2026-12-23, schematic).
+* 1/f (design review N7): input pair, sinks and branch sources sized for flicker noise; noise bench
+* at 85 C, 2026-12-23, schematic: ota_i1_flicker_uv 5.05 (tt), 5.17 (ss_cold), 4.93 (ff_hot), from
+* 17.1 with the first cut's 12 um2 pair, 2u/2u sinks and 2u/1u PMOS units. Per side at tt
+* (scratch .noise of the bench's network): pair 2.10 uV, sinks 1.67, branch sources 2.33, first
+* cascodes 0.30; the IB, tail and bias devices are common mode (below 0.001 uV).
 * PD high: IB, CMC and VCP to VDD; VBN, VCN1 and VCN2 to VSS; every branch off.
 .subckt ota_i1 VDD VSS INP INN OUTP OUTN CMC IB PD
 * power-down inverter (minimum devices, no static current)
 XMPI PDB PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNI PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* IB diode: 4 units of 2u/1u (2.5 uA a unit, Vsg ~0.51 V at tt); small units keep CMC's gate load
-* (branch sources) near 0.25 pF
-XMIB IB IB VDD VDD sg13_lv_pmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* tail: 12 units = 30 uA (input gm ~0.5 mS for ~20 MHz GBW on 2.4 pF)
-XMT TAIL IB VDD VDD sg13_lv_pmos w=2u l=1u m=12 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* input pair: 15 uA each in weak inversion (gm/Id ~17); bulk on TAIL (own n-well: no body effect at
-* VICM 0.3 V); INP drives the fold under OUTN so that OUTP follows INP
-XM1 FN INP TAIL TAIL sg13_lv_pmos w=8u l=0.5u m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM2 FP INN TAIL TAIL sg13_lv_pmos w=8u l=0.5u m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* folding sinks: 11 units of 2u/2u = 25 uA at their 0.15 V drain (15 uA input + 10 uA branch), from VBN
-XMSP FP VBN VSS VSS sg13_lv_nmos w=2u l=2u m=11 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMSN FN VBN VSS VSS sg13_lv_nmos w=2u l=2u m=11 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* IB diode: 4 units of 5u/2.5u (2.5 uA a unit). The unit is set by the branch sources' 1/f (their
+* input-referred share falls as 1/L at a fixed W/L); the price is CMC's gate load, about 100 um2 of
+* branch-source gate (stab_i1 at tt: CM loop gain at 10 Hz 10.3 dB against 18.9 dB with 2u/1u units,
+* CM crossover 2.7 MHz against 6.2 MHz; phase margins 91-95 deg)
+XMIB IB IB VDD VDD sg13_lv_pmos w=5u l=2.5u m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* tail: 12 units = 30 uA (stab_i1 phase-1 crossover 10.7 MHz at tt, 2026-12-23, schematic)
+XMT TAIL IB VDD VDD sg13_lv_pmos w=5u l=2.5u m=12 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* input pair: 15 uA each, 15 x 8u/2u = 240 um2 a side for 1/f (about 2 pF of gate oxide, near Cs1, as the
+* architecture's noise table advises); bulk on TAIL (own n-well: no body effect at VICM 0.3 V);
+* INP drives the fold under OUTN so that OUTP follows INP
+XM1 FN INP TAIL TAIL sg13_lv_pmos w=8u l=2u m=15 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM2 FP INN TAIL TAIL sg13_lv_pmos w=8u l=2u m=15 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* folding sinks: 11 units of 5u/5u = 25 uA at their 0.15 V drain (15 uA input + 10 uA branch), from VBN;
+* W/L as the first cut's 2u/2u (same saturation voltage), L = 5u for 1/f (275 um2 a side)
+XMSP FP VBN VSS VSS sg13_lv_nmos w=5u l=5u m=11 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMSN FN VBN VSS VSS sg13_lv_nmos w=5u l=5u m=11 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * first NMOS cascodes (VCN1): 10 uA, 8u/1u, weak inversion, Vds ~0.12 V
 XMC1P MP VCN1 FP VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMC1N MN VCN1 FN VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -35,21 +44,21 @@ XMC2N OUTN VCN2 MN VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.
 XMCPP OUTP VCP SP VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMCPN OUTN VCP SN VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * branch sources on CMC: 4 units = 10 uA each at CMC = V(IB)
-XMPSP SP CMC VDD VDD sg13_lv_pmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPSN SN CMC VDD VDD sg13_lv_pmos w=2u l=1u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPSP SP CMC VDD VDD sg13_lv_pmos w=5u l=2.5u m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMPSN SN CMC VDD VDD sg13_lv_pmos w=5u l=2.5u m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * bias: VBN diode (one sink unit at 2.5 uA)
-XMB1 VBN IB VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMNB VBN VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB1 VBN IB VDD VDD sg13_lv_pmos w=5u l=2.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMNB VBN VBN VSS VSS sg13_lv_nmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * bias: one 2.5 uA branch: VCN2 -[RA 48k]- VCN1 = Vgs(replica 1u/1u, twice the cascodes' density) + 2.5 uA
 * x RB 56k; the density step adds ~n Ut ln2 (PTAT, as saturation needs): sinks' Vds 0.18-0.2 V, first
 * cascodes' Vds ~0.115 V
-XMB2 VCN2 IB VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB2 VCN2 IB VDD VDD sg13_lv_pmos w=5u l=2.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XRA VCN2 VCN1 VSS rppd w=0.5u l=92u b=0
 XMCB VCN1 VCN1 RCN VSS sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRB RCN VSS VSS rppd w=0.5u l=108u b=0
 * bias: VCP = VDD - 2.5 uA x 100k - Vsg(replica 1u/1u, twice the cascodes' density): sources' Vsd
 * ~0.27 V (the PMOS half of the output resistance; the top has 0.46 V above the highest output)
-XMB3 VCP VBN VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB3 VCP VBN VSS VSS sg13_lv_nmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMCPB VCP VCP RCP VDD sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRCP VDD RCP VSS rppd w=0.5u l=192u b=0
 * power-down clamps
