@@ -9,10 +9,37 @@ extracted or model.
   0.54 V at ss, 1.08 V, -40 C (scratch .op sweep of the kit's devices, schematic), against 1.1 kohm at
   0.6 V at tt. The NMOS's threshold with body effect at a 0.54 V source leaves almost no overdrive,
   and the PMOS has none (|Vtp| 0.50 V): the review's "about 0.1 V of NMOS overdrive" does not hold at
-  the switch's own source level. A gate driven to 1.7 V brings a 1u NMOS to 0.9 kohm there. Cause: a
+  the switch's own source level. A gate driven to 1.7 V brings a 1u NMOS to 0.9 kohm there (a scratch figure only: 1.7 V is
+  above the kit's 1.6 V lv ratings, so no switch is driven that way). Cause: a
   1.08 V supply with mid-rail VCM. Fix (open): boosted gate drive for the VCM-level switches of gain2
   and int1, or a lower VCM, before the slow-cold corner can close; the first cut sizes the switches
-  for the typical corner.
+  for the typical corner. State: replaced by the path-rule sizing below.
+
+- **Switches under the path rule (issue 6; benches/sw_ron.sp, schematic, 2026-12-23).** The
+  architecture's rule (per charge path: sum of Ron times C plus the driving OTA's time constant at
+  most a tenth of the shortest slot, weakest switches at ss, 1.08 V, -40 C) now sizes every switch of
+  gain2, int1 and int2. Failures met on the way:
+  - A single-finger sg13_lv_pmos wider than about 15 um loses conductance in the kit's model: a
+    40u/80u TG read 144 kohm (scratch .op; per-um Ron x2.3 at 20 um and x170 at 40 um, at ss_cold
+    and tt). Fix: wide gates as m fingers of 4u/8u or 5u/10u (one model instance each).
+  - The kit's lv ratings (sg13g2_moslv_parm.lib: every terminal pair 1.6 V) bound a bootstrapped
+    gate: its discharge NMOS has a drain junction and gate-to-drain on the boosted node. At VCM
+    (0.66 V at 1.32 V) that allows a boost of 0.71 VDD; a terminal that swings towards VDD (VIN, U,
+    X1, up to about 1.0 V at a 1.2 FS overload) would allow 0.44 VDD, weaker than a plain gate. Fix:
+    cells/sw_boot.sp (8 MOS, 96 fF boot capacitor, boot terminal at VCM) for the bottoms' VCM
+    switches only; every switch whose terminals swing is a widened TG. Its conducting gate-to-channel
+    maximum is 1.179 V at ss_cold against the VDD + 0.1 V limit of 1.18 V (1 mV of margin; likeliest
+    cause, not isolated: CK feedthrough into the top-plate node at CK's rise).
+  - Booster details that failed first: a bottom-plate device gated by the boosted gate let the
+    bottom plate float (-0.45 V, 1.54 V across a device); the top-plate PMOS's gate taken to the
+    terminal gave only 0.54 V of drive (27 ns to 90 %) and put the gate above 1.6 V at ff; a 9 um
+    boot capacitor put the gate at 1.61 V at ff_hot. Fixes: gate by CK, gate to the bottom plate,
+    8 um capacitor with an 18 um switch (1.54 V).
+  - First TG sizes left path residues of 1e-4 to 6e-4 at ss_cold. Fix: sized from the path sums:
+    gain2's feedback TG 43 x 4u/8u and flip TG 37 x 4u/8u are wide because ota_g2's own time
+    constant (14.1 ns at ss_cold in the amplify phase) takes most of each path's budget.
+  - Bench traps: `lt`/`gt` are not valid inside .param (use < and >); `if $v eq name` reads the
+    name as a vector (use numeric loop indices); the 10 mV / I scaling to kohm.
 
 ## Bias and gain-stage amplifier (schematic, plain ngspice scratch runs and stab_g2/bias_start)
 
@@ -30,6 +57,24 @@ extracted or model.
   (current rises with L at fixed W/L), so the plain folded cascode stops at 52-55 dB (stab_g2 a0_db:
   53.2 tt, 55.4 ss_cold, 52.1 ff_hot, schematic) against the 70 dB that the 0.2 % gain row needs
   (error about 3.2/A). Fix (in progress): gain-boosted cascodes.
+
+- **VICM without a buffer (issue 6, N3; bias_start and scratch gain_ab runs, schematic, tt).** The
+  first circuit's VICM came from a replica behind about 214 kohm: in gain_ab it was still rising at
+  cycle 19 (0.226 V) and the grounds' common mode sat 46 mV below it; with an ideal VICM the steady
+  R slot's net charge is about zero, so the "-44 mV at each R slot" was mostly the grounds dragged
+  towards a VICM still rising. Fix: a flipped-voltage-follower buffer in cells/bias.sp (about 1 kohm
+  at DC, 20 pF). Failures on the way: with 4 sink units and 3 pull-up units it recovered too slowly
+  when pushed up (4.4 mV left one cycle after a 0.8 pC push at ss_cold: the follower sinks only its
+  static current); fix 7 and 6 units (0.31 mV). The compensation resistor: 35 kohm left 0.93 mV at
+  ss_cold, 50 kohm leaves 0.31 mV with a well-damped 0.94 mV overshoot at ff_hot.
+- **ota_i1's flicker noise (issue 6, N7; noise bench, schematic, 85 C).** 17.1 uV input-referred
+  with a 12 um2 pair. Fix: pair 15 x 8u/2u (240 um2 a side), sinks 5u/5u, PMOS units 5u/2.5u: 5.05
+  uV at tt. Side effects: the pair's gate loads int1's output through Cf1 (phase-1 crossover 16.0 ->
+  10.7 MHz at tt) and the longer branch sources load CMC (CM loop gain at 10 Hz 18.9 -> 10.3 dB at
+  tt, -0.15 dB at ff_hot): margins still met (stab_i1), int1's settling in 145 ns not yet rerun.
+- **Scratch runs outside signoff.** Plain ngspice found no PSP model ("Unknown model type
+  psp103va"): signoff loads the kit's OSDI files itself; a scratch run needs a .spiceinit with the
+  kit's osdi lines. And `signoff sim` empties its --out folder: one folder per corner.
 
 ## Integrator amplifiers (schematic; stab_i1, stab_i2, swing and scratch transients)
 
