@@ -76,6 +76,32 @@ extracted or model.
   psp103va"): signoff loads the kit's OSDI files itself; a scratch run needs a .spiceinit with the
   kit's osdi lines. And `signoff sim` empties its --out folder: one folder per corner.
 
+- **ota_g2 as a two-stage Miller OTA (issue 6, N9; stab_g2, swing and scratch runs, schematic,
+  2026-12-23).** A gain-boosted cascode was set aside: the swing row leaves 0.24 V to each rail at
+  ss_cold, one device per side. Failures on the way:
+  - Stage 1's output too low at ff_hot: NMOS drivers of W/L 96 put it at 0.22-0.30 V and squeezed the
+    NMOS cascode (stage 1 gave 20-30 dB, 48-57 dB in all). Fix: drivers of W/L 24 at L = 0.5 um
+    (higher threshold than at L = 1-2 um).
+  - A strong-inversion cascode-bias diode stayed at 0.62-0.64 V at every corner while the drivers'
+    VGS fell from 0.435 to 0.303 V. Fix: two stacked diodes of the sinks' and cascodes' own units.
+  - Width ratios are off in the kit's model: one 16u/2u NMOS carried 36 % more current than
+    2 x 8u/2u at the same bias, which left the sinks 30 % short (output common mode 0.385 V at tt).
+    Fix: every ratio by m of identical units.
+  - The common-mode loop met the VN node's pole (2.8 pF of sink gate): with CMC on half the VN
+    branch, 10-13 MHz crossover and 11-22 deg. Fix: CMC on one unit in four, shorter sinks.
+  - Miller capacitance to the fold node (indirect compensation) peaked near 100 MHz with under 1 dB
+    of gain margin at ff_hot. Fix: plain Miller to stage 1's output with a series rppd.
+  - A tail above twice a branch cut a cascode off while slewing (1e-4 settling 131 ns instead of
+    113 ns at ss_cold); a longer series resistor brought the zero near the crossover (149-169 ns).
+  - Open: the sampled thermal noise is 11.6 uV (against 5.5): the Miller capacitance (1.64 pF), not
+    the 5 pF load, sets the noise bandwidth (noise_in pending). GBW 27.4 MHz at ss_cold (30 asked;
+    every faster variant settled slower).
+- **Power-down current after the two-stage OTA (pd_current, ff_hot, schematic).** 45.0 uA with
+  the clock held high (1 us after EN falls), 2.7 uA an extra 3 us later: 42.8 uA came from VCM.
+  Cause: in power-down the tail and both cascodes are off, stage 1's outputs float at their working
+  level and keep the NMOS drivers on, while RST ties the outputs to VCM. Fix: two 0.5u NMOS clamp
+  stage 1's outputs to VSS on PD; 2.71 uA (row 5 uA).
+
 ## Integrator amplifiers (schematic; stab_i1, stab_i2, swing and scratch transients)
 
 - **One NMOS cascode is not enough here.** The kit's NMOS gives gm/gds of 20-30 at 0.15-0.4 V, so a
@@ -122,6 +148,15 @@ extracted or model.
   time point fell inside the band. Fix: one threshold at half the supply (cells/seq_cosim.sp);
   RST then fell at 4.1085 us in the whole circuit (scratch run to 4.5 us, tt).
 
+- **Clock drivers sized for stand-in loads (issue 6; clk_order, schematic).** With the path-rule
+  switches each gain-stage line drives 0.1-0.95 mm of gate, not the 50-100 fF of cmim stand-ins that
+  clk_order had: the old drivers gave S2 a 5.9 ns edge at ss_cold and the A-cycle lines never pulsed
+  there. Fix: each of S1, S2, F1, F2 and R an inv_16 from an active-low nand2, each complement an
+  inv_16 driven from its loaded true line; clk_order loads each line with kit MOS gates of the widths
+  the cells put on it. Two gaps read the wrong node (phase 1's from the internal G1 gate, R's from R
+  while V1/V2 fall after it): each gap now starts from a gate on the loaded complements. Bench: the
+  A/B- and D-gated lines have no complete second pulse before EN falls, so only their first edges
+  are measured. clkgen: 195 MOS (was 169), 27.8 uA at tt.
 ## Gain stage: gain error (gain_ab, 8 mismatch samples at tt, schematic)
 
 - **Attempt 1, plain folded cascode (53 dB).** gain_err_pct 0.115-0.230 % over 7 samples (one run
@@ -137,6 +172,15 @@ extracted or model.
   the boosters' slow doublets. The plain OTA stays in; the booster design stays out of the tree.
   Next: measure the phase-2 settling residue directly and the stage's gain with D held, to split
   the two.
+
+- **Attempt 3, settled reading (issue 6, N1; gain_ab, schematic, 2026-12-23).** The bench reads
+  VID at G1E's fall and U at Q2E's fall of the same cycle, 8 A and 8 B cycles a polarity, and a
+  held-D pair of segments. With 6 pF, chopping and the old switches and plain OTA (8 samples, tt):
+  +0.94 to +1.50 % (held D +1.8 to +3.1 %), the grounds' differential 10 mV at RE's fall: the R
+  slot's memory of the previous output, with VICM still rising (0.21-0.25 V, 150 mV of ripple).
+  With the path-rule switches, the VICM buffer and the two-stage OTA, nominal tt: gain_a 1.99793,
+  gain_b 1.99794, 0.103 % (held D 0.104 %), grounds' differential 0.13 mV at RE's fall. Samples and
+  the other corners: not yet from a completed run (next entry).
 
 ## Simulation (whole-circuit and stage transients)
 
@@ -195,3 +239,14 @@ extracted or model.
   steps against the edges, and two of the stops sit at the same edge (cycle 6, 2.55 us, before
   RST falls). State: adc_dc keeps trtol 1 and the 1 ns step; the 25-minute budget a corner stays
   missed, and no solver setting is a lever in the installed ngspice.
+- **This revision's transients stop more often (issue 6).** With the new blocks (wider switches,
+  inv_16 clock drivers, the two-stage OTA), every gain_ab nominal run with VDD through 0.5 ohm and
+  200 pF stopped with "timestep too small" at node vdd (tt 14.3 us, ss_cold 2.95 us, ff_hot 6.84
+  us); with VDD from the source the tt run completed. pd_current stopped at tt at 3.39 us (node
+  vdd, at EN's fall) and completed at ff_hot. adc_dc stopped at ss_cold at 6.545 us (after 421 s);
+  its pace there, 64 s of wall time per simulated us (about 1,720 points a cycle at about 15 ms a
+  point) against 34 s/us for the previous circuit, would make about 116 min a corner. Cause: the
+  same Newton divergence at clock edges; the larger switch arrays and drivers put larger currents
+  through the supply at each edge. State: gain_ab takes VDD from the source; dc_all and wake are
+  pending with 'tool:' reasons; the whole-circuit run time is the next issue's first lever (device
+  count: clkgen 195 MOS, gain2's four bootstrapped switches 32).

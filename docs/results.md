@@ -7,7 +7,72 @@ or extracted yet, and no figure comes from the model. Corners: tt (1.2 V, 27 C),
 `signoff sim signoff/argent_delta.toml BENCH --corner ...` on this machine, one thread per ngspice
 run, on 2026-12-23; CI's own run prints the same table in build/signoff/argent_delta/.
 
-## Whole circuit (adc_dc, pd_current)
+## This revision (issue 6): the blocks rebuilt for the corners
+
+The blocks changed in this revision: gain2 chopped at the A/B rate with 6 pF capacitors (16 units of
+1.5 pF) and switches sized by the architecture's path rule, bootstrapped VCM switches
+(cells/sw_boot.sp), int1 sampling U crossed in cycle B, int1/int2 switches under the same rule,
+ota_g2 a two-stage Miller OTA, VICM from a buffer, ota_i1 resized for 1/f, clkgen's line drivers for
+the real gate loads. Runs: `signoff sim ... --corner C`, 2026-12-23, schematic.
+
+### Whole circuit
+
+| bench | corner | result | wall time | row |
+|---|---|---|---|---|
+| adc_dc | ss_cold | stopped with "timestep too small" at 6.545 us (28,834 accepted points, about 1,720 a cycle) | 421 s to the stop (64 s per simulated us, about 116 min for the whole run at that pace) | dc_all, wake: pending ('tool:') |
+| adc_dc | tt, ff_hot | runs stopped by hand after 20 min (to free the cores for CI); CI's runs of the same decks give the result (the closing note of this revision) | - | - |
+| pd_current | ff_hot | ipd_ua 2.71 (VDD 2.28 uA, VCM 0.42 uA with the clock held high; 2.61 uA held low); every source through its impedance | about 5 min | idd_pd met |
+| pd_current | tt | stopped at 3.39 us (at EN's fall, node vdd) | - | (the row is at ff_hot) |
+
+Devices in the whole circuit (sg13_lv MOS instances; an m-multiplied device is one instance):
+clkgen 195, ota_g2 30, the four bootstrapped VCM switches 32 (8 each); the rest as counted in the
+netlists.
+
+### gain_ab (nominal, --samples 0)
+
+| corner | VDD | result |
+|---|---|---|
+| tt | from the source | gain_a 1.99793, gain_b 1.99794, gain_err_pct 0.103 (row 0.2: met nominally), held-D 0.104 %, grounds' differential at RE's fall 0.13 mV, VICM 0.360 V with 32 mV of ripple over the read cycles, vgcm_step -1.07 mV; about 17 min |
+| tt, ss_cold, ff_hot | through 0.5 ohm, 200 pF | stopped with "timestep too small" at node vdd at 14.3, 2.95 and 6.84 us |
+
+An earlier run of the new bench (8 samples at tt, old switches and plain OTA, unbuffered VICM) read
++0.94 to +1.50 %: the R slot's memory (docs/design-notes.md, gain stage, attempt 3).
+
+### Blocks (schematic)
+
+| bench | figure | tt | ss_cold | ff_hot | row |
+|---|---|---|---|---|---|
+| stab_g2 | pm_ota_deg, pm_cmfb_deg (amplify phase) | 85.4, 72.2 | 84.6, 73.6 | 84.1, 69.3 | >= 60, >= 55 |
+| stab_g2 | pm_ota_ph1_deg, pm_cmfb_ph1_deg | 94.8, 74.6 | 94.2, 75.0 | 93.7, 71.6 | printed |
+| stab_g2 | a0_db, a0_027_db (at +-0.27 V a side) | 76.9, 76.1 | 79.2, 78.5 | 75.3, 74.4 | budget 72 dB: met |
+| stab_g2 | ugf_mhz, iota_ua | 37.8, 327 | 27.4, 196 | 49.5, 491 | budget 30 MHz: missed at ss_cold |
+| stab_i1 | pm_ota_deg, pm_cmfb_deg; ph2 | 82.6, 90.2; 79.5, 86.2 | 86.6, 92.6; 85.0, 96.1 | 80.6, 89.5; 76.9, 86.3 | met |
+| stab_i1 | a0_db | 71.0 | 75.0 | 62.9 | budget 60 |
+| stab_i2 | pm_ota_deg, pm_cmfb_deg; ph2 | 89.8, 85.3; 72.5, 71.7 | 106.8, 96.2; 64.8, 75.8 | 87.7, 84.7; 67.1, 73.3 | met |
+| stab_i2 | a0_db | 52.1 | 54.0 | 47.7 | budget 50: missed at ff_hot |
+| swing | g2_margin_mv, g2_gain_027_db | 105.8, 76.0 | 75.1, 77.6 | 138.7, 74.1 (separate run) | swing_g2 >= 0 at ss_cold: met |
+| swing | i1_margin_mv, i2_margin_mv | 90.5, 56.5 | 50.8, 29.9 | 134.6, 94.0 | met |
+| bias_start | t_settle_us | 0.204 | 0.272 | 0.074 | <= 2 |
+| bias_start | vicm_v, vicm_settle_us, vicm_recover_mv | 0.360, 1.66, 0.094 | 0.330, 2.06, 0.31 | 0.386, 1.27, 0.099 | project rows vicm_settle <= 6, vicm_recover <= 1 |
+| bias_start | ibias_ua (the block's own) | 26.7 | 16.4 | 39.7 | with the three 10 uA outputs 55.9 at tt (budget 60) |
+| clk_order | min_gap_ns, min_gap_tg_ns | 6.86, 6.95 | 9.60, 9.69 | 5.47, 5.62 | project rows >= 3 |
+| clk_order | r_width_ns, s1_width_ns, f1_width_ns | 50.4, 129.7, 187.7 | 72.0, 101.7, 184.5 | 39.8, 143.4, 189.2 | printed |
+| comp_res | t_res_pos_ns | 0.60 | 1.12 | 0.42 | <= 10 |
+| sw_ron | ron_fb_vcm_kohm (outputs to VCM) | 0.094 | 0.892 | 0.074 | sw_ron_vcm <= 1: met |
+| sw_ron | path_max_res (worst charge path) | 4.8e-6 | 3.8e-5 | 4.0e-6 | sw_path <= 4.5e-5 |
+| sw_ron | boot_on_margin_mv, boot_junc_max_v | 38.0, 1.44 | 0.98, 1.31 | 63.7, 1.54 | boot_stress >= 0, boot_junction <= 1.6 |
+| noise (85 C) | vn_uv | 15.07 | 14.50 | 15.74 | <= 13: missed (pending) |
+| noise (85 C) | ota_g2_th_uv, ota_i1_th_uv, ota_i2_th_uv | 11.60, 3.84, 1.75 | 10.87, 3.65, 1.63 | 12.43, 4.03, 1.86 | printed |
+| noise (85 C) | ota_g2_flicker_uv (chopped; unchopped), ota_i1_flicker_uv | 1.53 (30.3), 5.05 | 1.58 (31.3), 5.17 | 1.48 (29.5), 4.93 | printed |
+| noise (85 C) | kt_g2/i1/i2_uv | 5.07/4.39/1.41 | same | same | printed |
+
+The swing figures at ff_hot are from a separate `signoff sim` run of the same cells on 2026-12-23
+(not rerun after the last commit); the rest are the runs named above. clk_order's r_width at ff_hot (39.8 ns) is the shortest R slot;
+sw_ron's paths take 36.6 ns for it.
+
+## Previous revision (the first circuit, the sequencer in d_cosim)
+
+### Whole circuit (adc_dc, pd_current), previous revision
 
 adc_dc runs the whole modulator from EN low with the bias at zero current: every analog block as
 transistors, the sequencer as its synthesised gate-level netlist in d_cosim (Icarus; cells/
@@ -51,7 +116,7 @@ pd_current, ff_hot: ipd_ua 1.73 (VDD 1.07 uA with the clock held high, 1.08 uA h
 VCM, which the stages' reset switches still tie to the OTA outputs while RST is high; references
 and inputs below 0.2 nA each). Run time 2.5 min.
 
-## Blocks (schematic)
+### Blocks (schematic), previous revision
 
 | bench | figure | tt | ss_cold | ff_hot | row |
 |---|---|---|---|---|---|
@@ -86,7 +151,7 @@ and inputs below 0.2 nA each). Run time 2.5 min.
 comp_offset, tt, 12 fixed-seed mismatch samples: offset sigma 3.02 mV (project row <= 10, met),
 from -6.25 to +3.25 mV; hysteresis 0.54 mV. swing and comp_offset together took 3.0 min on 4 cores.
 
-## gain_ab (gain2 + clkgen + bias, loaded by int1 with a comparator closing its DAC; 8 samples)
+### gain_ab, previous revision (gain2 + clkgen + bias, loaded by int1 with a comparator closing its DAC; 8 samples)
 
 | OTA in gain2 | corner | gain_err_pct over 8 samples | gain_a, gain_b | vgcm_step_mv | run |
 |---|---|---|---|---|---|
