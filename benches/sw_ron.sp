@@ -19,19 +19,34 @@ sw_ron: every switch kind of gain2 (6 pF), int1 and int2 at its level; path time
 * inside the kit's lv ratings (sg13g2_moslv_parm.lib: 1.6 V).
 * Part 3: each charge path's time constant, tau = sum(Ron) * C * 1.1 (cmim bcs) + the driving OTA's
 * loop time constant, and residue exp(-slot/tau), against the shortest slot the path gets. Slots:
-* clk_order lines measured at 50 % in scratch runs of benches/clk_order.sp (2026-12-23, schematic):
-* RE 36.6 ns (ff_hot, bcs: the shortest R slot), S1 (gain2's phase 1) 115.5 ns, F1 184.4 ns, Q2E
-* 182.0 ns, Q1E 183.3 ns (ss_cold). OTA loop time constants 1/(2 pi f_c) from the stab benches at
-* ss_cold (2026-12-23, schematic, the OTAs in the tree then): ota_g2 amplify phase 11.29 MHz
-* (14.10 ns), phase 1 20.50 MHz (7.76 ns); ota_i1 integrate 19.64 MHz (8.11 ns), hold 104.7 MHz
-* (1.52 ns); ota_i2 integrate 58.26 MHz (2.73 ns). The rule is tau <= slot / 10 (residue <= 4.5e-5)
-* with the switches at ss_cold; at tt and ff_hot the same figures use that corner's Ron.
+* clk_order lines measured at 50 %: RE 36.6 ns (ff_hot, bcs: the shortest R slot; scratch run of
+* clk_order, 2026-12-23), S1 (gain2's phase 1) 101.7 ns and F1 184.5 ns (clk_order s1_width_ns and
+* f1_width_ns at ss_cold with this revision's clkgen, 2026-12-23), Q2E 182.0 ns, Q1E 183.3 ns
+* (ss_cold, scratch run); the shortest of the corners is used at every corner. OTA loop time
+* constants 1/(2 pi f_c), f_c each phase's differential loop crossover, typed in per corner from
+* the stab benches (2026-12-23, schematic, this revision's OTAs): ota_g2 amplify (stab_g2 fd2) 17.67
+* / 13.20 / 23.13 MHz and phase 1 (fd1) 19.19 / 14.24 / 25.46 MHz; ota_i1 integrating (stab_i1
+* ugf_mhz) 10.52 / 11.85 / 9.41 MHz and holding (ugf_ph2_mhz) 13.10 / 20.82 / 11.42 MHz; ota_i2
+* integrating (stab_i2 ugf_mhz) 7.59 / 9.26 / 7.12 MHz (tt / ss_cold / ff_hot). They are constants
+* here: a change to an OTA needs them typed in again. The rule is tau <= slot / 10 (residue <=
+* 4.5e-5); each corner's figures use that corner's Ron and OTA time constants.
 .include $ROOT/cells/gain2.sp
 .include $ROOT/cells/int1.sp
 .include $ROOT/cells/int2.sp
 .csparam vsup={vdd}
 .param vcm={vdd/2}
 .param vicm={vdd < 1.1 ? 0.326 : (vdd > 1.3 ? 0.382 : 0.358)}
+* OTA loop time constants of this corner (see above), in seconds
+.param ftg2a={vdd < 1.1 ? 13.20e6 : (vdd > 1.3 ? 23.13e6 : 17.67e6)}
+.param ftg2p1={vdd < 1.1 ? 14.24e6 : (vdd > 1.3 ? 25.46e6 : 19.19e6)}
+.param fti1i={vdd < 1.1 ? 11.85e6 : (vdd > 1.3 ? 9.41e6 : 10.52e6)}
+.param fti1h={vdd < 1.1 ? 20.82e6 : (vdd > 1.3 ? 11.42e6 : 13.10e6)}
+.param fti2i={vdd < 1.1 ? 9.26e6 : (vdd > 1.3 ? 7.12e6 : 7.59e6)}
+.csparam tg2a={1/(6.283185307*ftg2a)}
+.csparam tg2p1={1/(6.283185307*ftg2p1)}
+.csparam ti1i={1/(6.283185307*fti1i)}
+.csparam ti1h={1/(6.283185307*fti1h)}
+.csparam ti2i={1/(6.283185307*fti2i)}
 .csparam vicmv={vicm}
 VDDS vdd 0 {vdd}
 
@@ -361,7 +376,7 @@ if res > pmax
 end
 * phase 1 input: 500 ohm source + input TG + top switch (the source drives it)
 let tau = (500 + rin + rt)*c6
-let res = exp(-115.5n/tau)
+let res = exp(-101.7n/tau)
 let tn = tau*1e9
 echo "path_g2_in_tau_ns = $&tn"
 echo "path_g2_in_res = $&res"
@@ -369,8 +384,8 @@ if res > pmax
   let pmax = res
 end
 * phase 1 feedback: storing pair's bottom to the output + top on its ground, ota_g2 phase 1
-let tau = (rfb + rt)*c6 + 7.76n
-let res = exp(-115.5n/tau)
+let tau = (rfb + rt)*c6 + tg2p1
+let res = exp(-101.7n/tau)
 let tn = tau*1e9
 echo "path_g2_fb_tau_ns = $&tn"
 echo "path_g2_fb_res = $&res"
@@ -378,7 +393,7 @@ if res > pmax
   let pmax = res
 end
 * phase 2 flip: bottom to the output + crossed top (24u NMOS as T), ota_g2 amplify phase
-let tau = (rfl + rt)*c6 + 14.10n
+let tau = (rfl + rt)*c6 + tg2a
 let res = exp(-184.4n/tau)
 let tn = tau*1e9
 echo "path_g2_fl_tau_ns = $&tn"
@@ -387,7 +402,7 @@ if res > pmax
   let pmax = res
 end
 * phase 2 storing pair's dump: bottom to VCM (bootstrapped) + top on its ground
-let tau = (rcm + rt)*c6 + 14.10n
+let tau = (rcm + rt)*c6 + tg2a
 let res = exp(-184.4n/tau)
 let tn = tau*1e9
 echo "path_g2_v_tau_ns = $&tn"
@@ -396,7 +411,7 @@ if res > pmax
   let pmax = res
 end
 * int1 sampling U: TG + top to VICM, driven by ota_g2 (amplify phase)
-let tau = (rsu + rst1)*c2 + 14.10n
+let tau = (rsu + rst1)*c2 + tg2a
 let res = exp(-182.0n/tau)
 let tn = tau*1e9
 echo "path_i1_s_tau_ns = $&tn"
@@ -405,7 +420,7 @@ if res > pmax
   let pmax = res
 end
 * int1 phase 1: DAC device (the weaker of VREFP/VREFN) + top into the ground, ota_i1 integrating
-let tau = (rdac + rit1)*c2 + 8.11n
+let tau = (rdac + rit1)*c2 + ti1i
 let res = exp(-183.3n/tau)
 let tn = tau*1e9
 echo "path_i1_d_tau_ns = $&tn"
@@ -414,7 +429,7 @@ if res > pmax
   let pmax = res
 end
 * int2 sampling X1: TG + top to VICM, driven by ota_i1 (hold phase)
-let tau = (rsx + rst2)*c1 + 1.52n
+let tau = (rsx + rst2)*c1 + ti1h
 let res = exp(-182.0n/tau)
 let tn = tau*1e9
 echo "path_i2_s_tau_ns = $&tn"
@@ -423,7 +438,7 @@ if res > pmax
   let pmax = res
 end
 * int2 phase 1: VR8 TG + top into the ground (2u NMOS as the sampling top), ota_i2 integrating
-let tau = (rvr8 + rst2)*c1 + 2.73n
+let tau = (rvr8 + rst2)*c1 + ti2i
 let res = exp(-183.3n/tau)
 let tn = tau*1e9
 echo "path_i2_d_tau_ns = $&tn"

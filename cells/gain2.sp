@@ -1,13 +1,14 @@
 * gain2: capacitor-mismatch-compensated gain-of-2 switched-capacitor stage (fully differential).
 *
 * Four capacitors C1a, C1b (pair 1) and C2a, C2b (pair 2) of 6 pF, each four separate 1.5 pF
-* cap_cmim units so that every unit draws its own mismatch (16 units: a 4 x 4 common centroid). In cycle A pair 1 samples VIN in phase 1 (bottoms to VIN,
-* tops on their own virtual ground) while pair 2, emptied in the R slot, sits in feedback and takes
-* the sampled charge; in phase 2 pair 1 is flipped (tops crossed to the other ground, bottoms to the
-* output that closes that ground's loop) and pair 2's bottoms go to VCM, dumping the stored charge
-* into it: per side 1 + C1a/C1b, differentially 2 + (e^2)/2 (Lee, Choi, Maloberti, "SC amplifier
-* and SC integrator with an accurate gain of 2", Section III-A, eq. 3). Cycle B swaps the pairs
-* (Section III-B), so the pairs' remaining difference alternates at fs/2.
+* cap_cmim units so that every unit draws its own mismatch (16 units: a 4 x 4 common centroid).
+* In cycle A pair 1 samples VIN in phase 1 (bottoms to VIN, tops on their own virtual ground) while
+* pair 2, emptied in the R slot, sits in feedback and takes the sampled charge; in phase 2 pair 1 is
+* flipped (tops crossed to the other ground, bottoms to the output that closes that ground's loop)
+* and pair 2's bottoms go to VCM, dumping the stored charge into it: per side 1 + C1a/C1b,
+* differentially 2 + (e^2)/2 (Lee, Choi, Maloberti, "SC amplifier and SC integrator with an accurate
+* gain of 2", Section III-A, eq. 3). Cycle B swaps the pairs (Section III-B), so the pairs'
+* remaining difference alternates at fs/2.
 * Stage chopping at the A/B rate (architecture): in cycle B pair 2 samples the input crossed (C2a
 * takes VINN, C2b VINP), so U = -2 VIN in cycle B, and int1 samples U crossed in cycle B. int1 sees
 * +2 VIN in both cycles while the OTA's offset and 1/f noise, which enter U with the same sign in
@@ -30,9 +31,11 @@
 * Switch sizes follow the architecture's path rule: along each charge path the sum of the switch
 * resistances times its capacitance, plus the OTA's own time constant where it drives the path, is at
 * most a tenth of the shortest slot the path gets, with the weakest switches (ss, 1.08 V, -40 C).
-* benches/sw_ron.sp prints each path's time constant and residue (schematic, 2026-12-23, ss_cold:
-* R slot 2.3 ns against 3.7, phase 1 input 11.1 against 11.6, feedback 11.3 against 11.6, flip 18.1
-* against 18.4, bottoms to VCM 15.9 against 18.4; the OTA's own time constant is most of each).
+* benches/sw_ron.sp prints each path's time constant and residue. The sizes were chosen against a
+* 115.5 ns phase 1 and the previous ota_g2; with this revision's clkgen phase 1 is 101.7 ns at
+* ss_cold and with this ota_g2 the paths read (sw_ron, ss_cold, 2026-12-23, schematic): R slot 2.3
+* ns against 3.7, phase 1 input 11.1 and feedback 14.7 against 10.2 (missed), flip 16.1 and bottoms
+* to VCM 13.8 against 18.4; ota_g2's own time constant is most of each (signoff/pending: sw_path).
 * Transmission gate built from m fingers of wn/wp: a single-finger sg13_lv_pmos wider than about
 * 15 um loses conductance in the kit's model (scratch runs), and an m-device is one model instance.
 .subckt gain2_tg A B C CB VDD VSS wn=4u wp=8u m=1

@@ -44,7 +44,7 @@ yet, and no figure comes from a model. Limits are the specification's (signoff/a
 | seq_* (logic bench and flow) | seq_sim, seq_flow | not built | - | - |
 | clk_gap, clk_gap_tg (project, >= 3 ns) | clk_order.min_gap_ns, min_gap_tg_ns | 5.47, 5.62 | clk_order, 3 corners | schematic |
 | sw_ron_vcm (project, <= 1 kohm) | sw_ron.ron_fb_vcm_kohm | 0.892 at ss_cold (met) | sw_ron, 3 corners | schematic |
-| sw_path (project, <= 4.5e-5) | sw_ron.path_max_res | 3.8e-5 at ss_cold | sw_ron, 3 corners | schematic |
+| sw_path (project, <= 4.5e-5) | sw_ron.path_max_res | 1.6e-3 at ss_cold (missed: int2's integrating path, gain2's phase 1) | sw_ron, 3 corners | schematic |
 | boot_stress, boot_junction (project) | sw_ron | 0.98 mV of margin at ss_cold; 1.54 V at ff_hot | sw_ron, 3 corners | schematic |
 | vicm_settle, vicm_recover (project) | bias_start | 2.06 us, 0.31 mV at ss_cold | bias_start, 3 corners | schematic |
 | comp_resolve / comp_offset_sigma (project) | comp_res, comp_offset | 1.12 ns / 3.02 mV | comp_res 3 corners; comp_offset tt, 12 samples (previous revision) | schematic |

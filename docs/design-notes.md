@@ -250,3 +250,11 @@ extracted or model.
   through the supply at each edge. State: gain_ab takes VDD from the source; dc_all and wake are
   pending with 'tool:' reasons; the whole-circuit run time is the next issue's first lever (device
   count: clkgen 195 MOS, gain2's four bootstrapped switches 32).
+- **A path check that read its OTAs from the past (sw_ron, issue 6).** The first cut of the path
+  figures took the OTAs' loop time constants from stab runs of the previous OTAs (ota_i2's from its
+  holding phase instead of its integrating one) and gain2's phase 1 from the previous clkgen (115.5
+  ns; 101.7 ns now at ss_cold): it read a worst residue of 3.8e-5 and the project row sw_path
+  passed. Typed in again from this revision's stab and clk_order runs, per corner: 1.6e-3 at
+  ss_cold, missed. Cause: constants in a bench that are not tied to the runs they came from. Fix:
+  per-corner constants with the run named beside them; the row is pending until ota_i2 and the
+  phase-1 paths are mended. (The row's first pass stood in CI's run of commit 741d865.)

@@ -59,7 +59,9 @@ An earlier run of the new bench (8 samples at tt, old switches and plain OTA, un
 | clk_order | r_width_ns, s1_width_ns, f1_width_ns | 50.4, 129.7, 187.7 | 72.0, 101.7, 184.5 | 39.8, 143.4, 189.2 | printed |
 | comp_res | t_res_pos_ns | 0.60 | 1.12 | 0.42 | <= 10 |
 | sw_ron | ron_fb_vcm_kohm (outputs to VCM) | 0.094 | 0.892 | 0.074 | sw_ron_vcm <= 1: met |
-| sw_ron | path_max_res (worst charge path) | 4.8e-6 | 3.8e-5 | 4.0e-6 | sw_path <= 4.5e-5 |
+| sw_ron | path_max_res (worst charge path) | 3.1e-4 | 1.6e-3 | 3.8e-4 | sw_path <= 4.5e-5: missed (pending) |
+| sw_ron | path tau_ns: g2 R / in / fb / fl / v (limit 3.7 / 10.2 / 10.2 / 18.4 / 18.4) | 1.3 / 4.1 / 8.8 / 9.5 / 10.0 | 2.3 / 11.1 / 14.7 / 16.1 / 13.8 | 1.0 / 3.7 / 6.6 / 7.2 / 7.6 | printed |
+| sw_ron | path tau_ns: i1 s / d, i2 s / d (limit 18.2 / 18.3) | 9.5 / 17.8, 13.6 / above 18.3 | 15.9 / 17.9, 20.0 / 28.5 | printed in the run log | printed |
 | sw_ron | boot_on_margin_mv, boot_junc_max_v | 38.0, 1.44 | 0.98, 1.31 | 63.7, 1.54 | boot_stress >= 0, boot_junction <= 1.6 |
 | noise (85 C) | vn_uv | 15.07 | 14.50 | 15.74 | <= 13: missed (pending) |
 | noise (85 C) | ota_g2_th_uv, ota_i1_th_uv, ota_i2_th_uv | 11.60, 3.84, 1.75 | 10.87, 3.65, 1.63 | 12.43, 4.03, 1.86 | printed |
@@ -68,7 +70,9 @@ An earlier run of the new bench (8 samples at tt, old switches and plain OTA, un
 
 The swing figures at ff_hot are from a separate `signoff sim` run of the same cells on 2026-12-23
 (not rerun after the last commit); the rest are the runs named above. clk_order's r_width at ff_hot (39.8 ns) is the shortest R slot;
-sw_ron's paths take 36.6 ns for it.
+sw_ron's paths take 36.6 ns for it. sw_ron's path figures use each corner's Ron and the OTAs'
+loop time constants typed in from these stab runs (an earlier cut of the bench took them from the
+previous OTAs and read 3.8e-5 at worst: docs/design-notes.md).
 
 ## Previous revision (the first circuit, the sequencer in d_cosim)
 
