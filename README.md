@@ -33,7 +33,7 @@ yet, and no figure comes from a model. Limits are the specification's (signoff/a
 | wake (<= 10 us) | adc_dc.t_valid_us | ss_cold stops before VALID (pending, 'tool:'); previous revision 6.733 | adc_dc | schematic |
 | idd_active (<= 800 uA, tt) | adc_dc.idd_ua | this revision: CI's run; previous revision 330.7 | adc_dc, tt | schematic |
 | idd_pd (<= 5 uA, ff_hot) | pd_current.ipd_ua | 2.71 (met) | pd_current, ff_hot | schematic |
-| gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct | nominal tt 0.103; samples and corners pending | gain_ab, tt, --samples 0 | schematic |
+| gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct | tt 0.098-0.111 (7 samples, 1 stopped), ff_hot 0.100-0.111 met; ss_cold 0.34-0.92 missed | gain_ab, CI's run of 741d865 | schematic |
 | pm_ota_g2 / pm_cmfb_g2 (>= 60 / 55 deg) | stab_g2 | 84.1 / 69.3 | stab_g2, 3 corners | schematic |
 | pm_ota_i1 / pm_cmfb_i1 | stab_i1 | 80.6 / 89.5 | stab_i1, 3 corners | schematic |
 | pm_ota_i2 / pm_cmfb_i2 | stab_i2 | 87.7 / 84.7 | stab_i2, 3 corners | schematic |
@@ -50,7 +50,8 @@ yet, and no figure comes from a model. Limits are the specification's (signoff/a
 | comp_resolve / comp_offset_sigma (project) | comp_res, comp_offset | 1.12 ns / 3.02 mV | comp_res 3 corners; comp_offset tt, 12 samples (previous revision) | schematic |
 
 This revision rebuilt the blocks for the corners (docs/results.md): every block's rows hold at the
-three corners, and the stage's gain reads 0.103 % low at tt nominally. The whole-circuit run with
+three corners except the charge-path rule (sw_path), and the stage's gain error with mismatch is
+0.10-0.11 % at tt and ff_hot but 0.34-0.92 % at ss_cold. The whole-circuit run with
 the new blocks stops in the installed ngspice at ss_cold (6.545 us), so dc_all and wake are pending
 with 'tool:' reasons; the whole-circuit run also costs about twice the previous one a corner
 (docs/design-notes.md, Simulation). Every row that is not met, and every part not built yet,

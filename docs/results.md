@@ -35,6 +35,19 @@ netlists.
 | tt | from the source | gain_a 1.99793, gain_b 1.99794, gain_err_pct 0.103 (row 0.2: met nominally), held-D 0.104 %, grounds' differential at RE's fall 0.13 mV, VICM 0.360 V with 32 mV of ripple over the read cycles, vgcm_step -1.07 mV; about 17 min |
 | tt, ss_cold, ff_hot | through 0.5 ohm, 200 pF | stopped with "timestep too small" at node vdd at 14.3, 2.95 and 6.84 us |
 
+CI's run of commit 741d865 (`.ci/run`, gain_ab with 8 fixed-seed mismatch samples a corner, VDD from
+the source; the circuit is that of the final commit):
+
+| corner | gain_err_pct over the samples | row (0.2 %) |
+|---|---|---|
+| tt | 0.098 to 0.111 (7 samples; sample 8 stopped with "timestep too small" at node vcm, 19.5 us) | met in every completed sample |
+| ss_cold | 0.34 to 0.92 (7 samples; sample 5 stopped at node vcm, 12.3 us); sample 1: gain_a 1.98755, gain_b 1.98757, grounds' differential 0.17 mV | missed |
+| ff_hot | 0.100 to 0.111 (8 samples) | met |
+
+At ss_cold both cycles read equally low, so the error is not the capacitors' mismatch; the likeliest
+cause (not yet isolated) is settling: gain2's phase-1 paths and ota_g2's GBW at ss_cold are short of
+their budgets (sw_path, stab_g2 ugf_mhz).
+
 An earlier run of the new bench (8 samples at tt, old switches and plain OTA, unbuffered VICM) read
 +0.94 to +1.50 %: the R slot's memory (docs/design-notes.md, gain stage, attempt 3).
 
