@@ -28,10 +28,10 @@ yet, and no figure comes from a model. Limits are the specification's (signoff/a
 
 | row (limit) | figure | worst over the corners run | run | source |
 |---|---|---|---|---|
-| dc_typ (<= 1 % FS, tt) | adc_dc.dc_err_pct | this revision: CI's run (closing note); previous revision 0.509 | adc_dc, tt | schematic |
-| dc_all (<= 1 % FS, every corner) | adc_dc.dc_err_pct | this revision: ss_cold stops in ngspice at 6.545 us (pending, 'tool:'); previous revision ss_cold 12.56 | adc_dc | schematic |
-| wake (<= 10 us) | adc_dc.t_valid_us | ss_cold stops before VALID (pending, 'tool:'); previous revision 6.733 | adc_dc | schematic |
-| idd_active (<= 800 uA, tt) | adc_dc.idd_ua | this revision: CI's run; previous revision 330.7 | adc_dc, tt | schematic |
+| dc_typ (<= 1 % FS, tt) | adc_dc.dc_err_pct | 0.024 (met) |  adc_dc, tt | schematic |
+| dc_all (<= 1 % FS, every corner) | adc_dc.dc_err_pct | tt 0.024, ff_hot 0.036 met; ss_cold stops in ngspice at 6.545 us (pending, 'tool:') | adc_dc | schematic |
+| wake (<= 10 us) | adc_dc.t_valid_us | 6.733 at tt and ff_hot; ss_cold stops before VALID (pending, 'tool:') | adc_dc | schematic |
+| idd_active (<= 800 uA, tt) | adc_dc.idd_ua | 474.9 (met) | adc_dc, tt | schematic |
 | idd_pd (<= 5 uA, ff_hot) | pd_current.ipd_ua | 2.71 (met) | pd_current, ff_hot | schematic |
 | gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct | tt 0.098-0.111 (7 samples, 1 stopped), ff_hot 0.100-0.111 met; ss_cold 0.34-0.92 missed | gain_ab, CI's run of 741d865 | schematic |
 | pm_ota_g2 / pm_cmfb_g2 (>= 60 / 55 deg) | stab_g2 | 84.1 / 69.3 | stab_g2, 3 corners | schematic |

@@ -20,7 +20,9 @@ the real gate loads. Runs: `signoff sim ... --corner C`, 2026-12-23, schematic.
 | bench | corner | result | wall time | row |
 |---|---|---|---|---|
 | adc_dc | ss_cold | stopped with "timestep too small" at 6.545 us (28,834 accepted points, about 1,720 a cycle) | 421 s to the stop (64 s per simulated us, about 116 min for the whole run at that pace) | dc_all, wake: pending ('tool:') |
-| adc_dc | tt, ff_hot | runs stopped by hand after 20 min (to free the cores for CI); CI's runs of the same decks give the result (the closing note of this revision) | - | - |
+| adc_dc | tt (CI's run of 741d865) | completed: dc_err_pct 0.024 (dc_mean 0.24976), t_valid_us 6.733, idd_ua 474.9 | about 114 min in CI (8 cores shared) | dc_typ, idd_active met; wake met at tt |
+| adc_dc | ff_hot (CI's run of 741d865) | completed: dc_err_pct 0.036, t_valid_us 6.733, idd_ua 713.8; 491,395 accepted points | about 113 min in CI | dc_all, wake met at ff_hot |
+| adc_dc | ss_cold (CI's run) | stopped at 6.545 us, as in the scratch run above (the stop is deterministic) | - | dc_all, wake pending ('tool:') |
 | pd_current | ff_hot | ipd_ua 2.71 (VDD 2.28 uA, VCM 0.42 uA with the clock held high; 2.61 uA held low); every source through its impedance | about 5 min | idd_pd met |
 | pd_current | tt | stopped at 3.39 us (at EN's fall, node vdd) | - | (the row is at ff_hot) |
 
