@@ -15,7 +15,7 @@ extracted or model.
   and int1, or a lower VCM, before the slow-cold corner can close; the first cut sizes the switches
   for the typical corner. State: replaced by the path-rule sizing below.
 
-- **Switches under the path rule (issue 6; benches/sw_ron.sp, schematic, 2026-12-23).** The
+- **Switches under the path rule (this revision; benches/sw_ron.sp, schematic, 2026-12-23).** The
   architecture's rule (per charge path: sum of Ron times C plus the driving OTA's time constant at
   most a tenth of the shortest slot, weakest switches at ss, 1.08 V, -40 C) now sizes every switch of
   gain2, int1 and int2. Failures met on the way:
@@ -58,7 +58,7 @@ extracted or model.
   53.2 tt, 55.4 ss_cold, 52.1 ff_hot, schematic) against the 70 dB that the 0.2 % gain row needs
   (error about 3.2/A). Fix (in progress): gain-boosted cascodes.
 
-- **VICM without a buffer (issue 6, N3; bias_start and scratch gain_ab runs, schematic, tt).** The
+- **VICM without a buffer (this revision, N3; bias_start and scratch gain_ab runs, schematic, tt).** The
   first circuit's VICM came from a replica behind about 214 kohm: in gain_ab it was still rising at
   cycle 19 (0.226 V) and the grounds' common mode sat 46 mV below it; with an ideal VICM the steady
   R slot's net charge is about zero, so the "-44 mV at each R slot" was mostly the grounds dragged
@@ -67,7 +67,7 @@ extracted or model.
   when pushed up (4.4 mV left one cycle after a 0.8 pC push at ss_cold: the follower sinks only its
   static current); fix 7 and 6 units (0.31 mV). The compensation resistor: 35 kohm left 0.93 mV at
   ss_cold, 50 kohm leaves 0.31 mV with a well-damped 0.94 mV overshoot at ff_hot.
-- **ota_i1's flicker noise (issue 6, N7; noise bench, schematic, 85 C).** 17.1 uV input-referred
+- **ota_i1's flicker noise (this revision, N7; noise bench, schematic, 85 C).** 17.1 uV input-referred
   with a 12 um2 pair. Fix: pair 15 x 8u/2u (240 um2 a side), sinks 5u/5u, PMOS units 5u/2.5u: 5.05
   uV at tt. Side effects: the pair's gate loads int1's output through Cf1 (phase-1 crossover 16.0 ->
   10.7 MHz at tt) and the longer branch sources load CMC (CM loop gain at 10 Hz 18.9 -> 10.3 dB at
@@ -76,7 +76,7 @@ extracted or model.
   psp103va"): signoff loads the kit's OSDI files itself; a scratch run needs a .spiceinit with the
   kit's osdi lines. And `signoff sim` empties its --out folder: one folder per corner.
 
-- **ota_g2 as a two-stage Miller OTA (issue 6, N9; stab_g2, swing and scratch runs, schematic,
+- **ota_g2 as a two-stage Miller OTA (this revision, N9; stab_g2, swing and scratch runs, schematic,
   2026-12-23).** A gain-boosted cascode was set aside: the swing row leaves 0.24 V to each rail at
   ss_cold, one device per side. Failures on the way:
   - Stage 1's output too low at ff_hot: NMOS drivers of W/L 96 put it at 0.22-0.30 V and squeezed the
@@ -148,7 +148,7 @@ extracted or model.
   time point fell inside the band. Fix: one threshold at half the supply (cells/seq_cosim.sp);
   RST then fell at 4.1085 us in the whole circuit (scratch run to 4.5 us, tt).
 
-- **Clock drivers sized for stand-in loads (issue 6; clk_order, schematic).** With the path-rule
+- **Clock drivers sized for stand-in loads (this revision; clk_order, schematic).** With the path-rule
   switches each gain-stage line drives 0.1-0.95 mm of gate, not the 50-100 fF of cmim stand-ins that
   clk_order had: the old drivers gave S2 a 5.9 ns edge at ss_cold and the A-cycle lines never pulsed
   there. Fix: each of S1, S2, F1, F2 and R an inv_16 from an active-low nand2, each complement an
@@ -173,7 +173,7 @@ extracted or model.
   Next: measure the phase-2 settling residue directly and the stage's gain with D held, to split
   the two.
 
-- **Attempt 3, settled reading (issue 6, N1; gain_ab, schematic, 2026-12-23).** The bench reads
+- **Attempt 3, settled reading (this revision, N1; gain_ab, schematic, 2026-12-23).** The bench reads
   VID at G1E's fall and U at Q2E's fall of the same cycle, 8 A and 8 B cycles a polarity, and a
   held-D pair of segments. With 6 pF, chopping and the old switches and plain OTA (8 samples, tt):
   +0.94 to +1.50 % (held D +1.8 to +3.1 %), the grounds' differential 10 mV at RE's fall: the R
@@ -199,7 +199,7 @@ extracted or model.
   configuration's reltol 1e-4 with a 1 ns print step (so a 1 ns cap on the step): it ran 20 us and
   23 us at tt and every gain_ab sample, but stopped at 1.8 us (ss_cold) and 4.5 us (ff_hot).
   reltol 1e-3, or a 2 ns or 10 ns print step, stopped within 1-7 us at every corner. Root cause not
-  found in this revision's runs; a lead found after them: the CI runs' stops are deterministic
+  found in those runs; a clue found after them: the CI runs' stops are deterministic
   (ss_cold at 1.84384 us, ff_hot at 4.49833 us, reproduced from CI's own decks to 2 us and 5 us),
   and each run went through with KLU (.option klu) or with the sparse solver's pivrel raised from
   1e-3 to 1e-2, while pivtol 1e-11 changed nothing; removing any large block also let the 2 us run
@@ -226,7 +226,7 @@ extracted or model.
   error control on every node; that is the likeliest cause, not isolated by a run. The 25-minute
   budget a corner is missed; levers for the next revision: fewer clkgen devices (169, the largest
   block), the time-step cap, and the points that the bridges' edges add.
-- **Run time: two solver levers tried on the unchanged circuit (attempts 1 and 2, issue 6).**
+- **Run time: two solver levers tried on the unchanged circuit (attempts 1 and 2, this revision).**
   Scratch copies of adc_dc with `.option xtrtol=7` (ngspice's override of the trtol of 1 that it
   sets when XSPICE devices are present; 7 is its default without them), once with the 1 ns print
   step and once with a 10 ns step (so a 10 ns cap on the step), six runs in parallel on 8 cores,
@@ -239,7 +239,7 @@ extracted or model.
   steps against the edges, and two of the stops sit at the same edge (cycle 6, 2.55 us, before
   RST falls). State: adc_dc keeps trtol 1 and the 1 ns step; the 25-minute budget a corner stays
   missed, and no solver setting is a lever in the installed ngspice.
-- **This revision's transients stop more often (issue 6).** With the new blocks (wider switches,
+- **This revision's transients stop more often (this revision).** With the new blocks (wider switches,
   inv_16 clock drivers, the two-stage OTA), every gain_ab nominal run with VDD through 0.5 ohm and
   200 pF stopped with "timestep too small" at node vdd (tt 14.3 us, ss_cold 2.95 us, ff_hot 6.84
   us); with VDD from the source the tt run completed. pd_current stopped at tt at 3.39 us (node
@@ -250,7 +250,7 @@ extracted or model.
   through the supply at each edge. State: gain_ab takes VDD from the source; dc_all and wake are
   pending with 'tool:' reasons; the whole-circuit run time is the next issue's first lever (device
   count: clkgen 195 MOS, gain2's four bootstrapped switches 32).
-- **A path check that read its OTAs from the past (sw_ron, issue 6).** The first cut of the path
+- **A path check that read its OTAs from the past (sw_ron, this revision).** The first cut of the path
   figures took the OTAs' loop time constants from stab runs of the previous OTAs (ota_i2's from its
   holding phase instead of its integrating one) and gain2's phase 1 from the previous clkgen (115.5
   ns; 101.7 ns now at ss_cold): it read a worst residue of 3.8e-5 and the project row sw_path

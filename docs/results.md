@@ -7,7 +7,7 @@ or extracted yet, and no figure comes from the model. Corners: tt (1.2 V, 27 C),
 `signoff sim signoff/argent_delta.toml BENCH --corner ...` on this machine, one thread per ngspice
 run, on 2026-12-23; CI's own run prints the same table in build/signoff/argent_delta/.
 
-## This revision (issue 6): the blocks rebuilt for the corners
+## This revision: the blocks rebuilt for the corners
 
 The blocks changed in this revision: gain2 chopped at the A/B rate with 6 pF capacitors (16 units of
 1.5 pF) and switches sized by the architecture's path rule, bootstrapped VCM switches
