@@ -5,10 +5,12 @@
 * In cycle A pair 1 samples VIN in phase 1 (bottoms to VIN, tops on their own virtual ground) while
 * pair 2, emptied in the R slot, sits in feedback and takes the sampled charge; in phase 2 pair 1 is
 * flipped (tops crossed to the other ground, bottoms to the output that closes that ground's loop)
-* and pair 2's bottoms go to VCM, dumping the stored charge into it: per side 1 + C1a/C1b,
-* differentially 2 + (e^2)/2 (Lee, Choi, Maloberti, "SC amplifier and SC integrator with an accurate
-* gain of 2", Section III-A, eq. 3). Cycle B swaps the pairs (Section III-B), so the pairs'
-* remaining difference alternates at fs/2.
+* and pair 2's bottoms go to VCM, dumping the stored charge into it: per side 1 + C1a/C1b. The
+* published stage, its grounds held, gives 2 + (e^2)/2 (Lee, Choi, Maloberti, "SC amplifier and SC
+* integrator with an accurate gain of 2", Section III-A, eq. 3); with the grounds' common mode free,
+* as built here, that term cancels and what remains is of higher order (doc/design_review.rst, case
+* 1). Cycle B swaps the pairs (Section III-B), so the pairs' remaining difference alternates at
+* fs/2.
 * Stage chopping at the A/B rate (architecture): in cycle B pair 2 samples the input crossed (C2a
 * takes VINN, C2b VINP), so U = -2 VIN in cycle B, and int1 samples U crossed in cycle B. int1 sees
 * +2 VIN in both cycles while the OTA's offset and 1/f noise, which enter U with the same sign in
