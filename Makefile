@@ -1,13 +1,14 @@
 # Argent-Delta: build and check targets. Run from the project's root.
 #   make adc_dc   the main job: the whole modulator in transistors at the typical corner
 #   make crossings  the blocks' benches at the crossings (outside CI)
+#   make layout   gain2's drawn core (layout/gain2_core.py, the kit's KLayout PCells) into build/layout/
 #   make test     everything CI runs: set-up, the build, `signoff run` on each configuration, pytest
 
 PYTHON ?= python3
 CONFIG := signoff/argent_delta.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all setup seq adc_dc test pytest signoff crossings clean
+.PHONY: all setup seq layout adc_dc test pytest signoff crossings clean
 
 all: seq
 
@@ -32,6 +33,14 @@ build/seq/seq.vvp: build/seq/seq.sp scripts/icarus_cells.py
 
 seq: build/seq/seq.sp build/seq/seq.vvp
 
+# gain2's drawn core: one GDS a leaf in build/layout/ (never committed). KLayout's Python module is in
+# $(PYTHON_EXE); the PNG in layout/ is made from it by layout/png.py.
+KLAYOUT_PY ?= $(PYTHON_EXE)
+build/layout/gain2_core.gds: layout/gain2_core.py
+	$(KLAYOUT_PY) layout/gain2_core.py build/layout
+
+layout: build/layout/gain2_core.gds
+
 adc_dc: setup seq
 	signoff sim $(CONFIG) adc_dc --corner tt
 
@@ -43,7 +52,7 @@ crossings: setup seq
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: seq
+signoff: seq layout
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 

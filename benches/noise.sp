@@ -169,7 +169,7 @@ XLD1 IBX1 IBX1 VDD VDD sg13_lv_pmos w=8u l=2u m=2 as=2.72p ad=2.72p ps=16.68u pd
 XLD2 IBX2 IBX2 VDD VDD sg13_lv_pmos w=8u l=2u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * ---- G2, amplify phase (P2 high) ----
-XA2 VDD 0 XP2 XN2 OP2 ON2 CM2 IBG2 PD ota_g2
+XA2 VDD 0 XP2 XN2 OP2 ON2 CM2 IBG2 PD 0 ota_g2
 XC2 VDD 0 OP2 ON2 CM2 VCM IBG2 PD LO HI HI LO cmfb_g2
 VNI2 XP2 YP2 dc 0 ac 0
 * Cf 6 pF (63.2 um square), storing capacitor 6 pF to VCM
@@ -192,7 +192,7 @@ ES2 SV2 0 vol='min(max(v(IBG2) + 10*((v(OP2) + v(ON2))/2 - v(VCM)), 0), v(VDD))'
 LS2 SV2 CM2 1e15
 
 * ---- G2, phase 1 (P1 high) ----
-XA1 VDD 0 XP1 XN1 OP1 ON1 CM1 IBG2B PD ota_g2
+XA1 VDD 0 XP1 XN1 OP1 ON1 CM1 IBG2B PD 0 ota_g2
 XC1 VDD 0 OP1 ON1 CM1 VCM IBG2B PD HI LO LO HI cmfb_g2
 VNI1 XP1 YP1 dc 0 ac 0
 * storing capacitor in feedback, sampling capacitor from the input source at VCM

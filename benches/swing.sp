@@ -22,7 +22,7 @@ VT vt 0 dc 0
 * ota_g2, largest swing 0.3 V per side
 IB_g2 ib_g2 0 10u
 VPD_g2 pd_g2 0 0
-Xg2 vdd 0 inp_g2 inn_g2 outp_g2 outn_g2 cmc_g2 ib_g2 pd_g2 ota_g2
+Xg2 vdd 0 inp_g2 inn_g2 outp_g2 outn_g2 cmc_g2 ib_g2 pd_g2 0 ota_g2
 ESV_g2 sv_g2 0 vol='min(max(10*(v(vt) - (v(outp_g2) - v(outn_g2))), -0.5), 0.5)'
 EIP_g2 ip_g2 0 vol='v(vicm) + v(sv_g2)/2'
 EIN_g2 in_g2 0 vol='v(vicm) - v(sv_g2)/2'

@@ -29,6 +29,7 @@
 * V1/V2 = bottoms to VCM, T1/T2 = tops to their own ground, RE/R/RB = reset slot, Q1/Q2 = CMFB phases.
 
 .include $ROOT/cells/sw_boot.sp
+.include $ROOT/cells/gain2_caps.sp
 
 * Switch sizes follow the architecture's path rule: along each charge path the sum of the switch
 * resistances times its capacitance, plus the OTA's own time constant where it drives the path, is at
@@ -51,7 +52,9 @@ XMN A C B VSS sg13_lv_nmos w={wn} l=0.13u as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+
 .ends gain2_ns
 
 * One 6 pF capacitor: four separate 1.5 pF units (31.6 um square each, 1.50 fF/um2). 6 pF keeps
-* gain2's kT/C term at 5.1 uV in band (architecture, noise budget; 6.2 uV at 4 pF).
+* gain2's kT/C term at 5.1 uV in band (architecture, noise budget; 6.2 uV at 4 pF). gain2 itself
+* takes its four capacitors from the drawn array's cell (cells/gain2_caps.sp, the same 16 units);
+* this one capacitor is what benches/stab_g2.sp builds its networks from.
 .subckt gain2_cap6 TOP BOT
 XU1 TOP BOT cap_cmim w=31.6u l=31.6u
 XU2 TOP BOT cap_cmim w=31.6u l=31.6u
@@ -63,14 +66,11 @@ XU4 TOP BOT cap_cmim w=31.6u l=31.6u
 + V1 V1B V2 V2B T1 T2 Q1 Q1B Q2 Q2B
 
 * Amplifier and its common-mode feedback (VBCM is the OTA's IB net, docs/blocks.md).
-XOTA VDD VSS G2A G2B OUTP OUTN CMC IB PD ota_g2
+XOTA VDD VSS G2A G2B OUTP OUTN CMC IB PD R ota_g2
 XCM VDD VSS OUTP OUTN CMC VCM IB PD Q1 Q1B Q2 Q2B cmfb_g2
 
-* The four capacitors (top plate first: tops face the virtual grounds).
-XC1A T1A B1A gain2_cap6
-XC1B T1B B1B gain2_cap6
-XC2A T2A B2A gain2_cap6
-XC2B T2B B2B gain2_cap6
+* The four capacitors as drawn: a 4 x 4 common centroid of 1.5 pF units (cells/gain2_caps.sp).
+XCAPS T1A B1A T1B B1B T2A B2A T2B B2B gain2_caps
 
 * Pair 1, side a (C1a): samples VINP in cycle A, feedback to OUTN in cycle B, flips onto G2B/OUTP.
 XS1A_IN B1A VINP S1 S1B VDD VSS gain2_tg wn=5u wp=10u m=13

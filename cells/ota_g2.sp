@@ -23,7 +23,16 @@
 * CMC = V(IB) gives the nominal currents (XMBC is one IB unit beside three fixed ones).
 * PD high: IB, CMC and VPC clamped to VDD, VNC and stage 1's outputs AN/AP to VSS (VN then falls
 * through its diode); nothing conducts.
-.subckt ota_g2 VDD VSS INP INN OUTP OUTN CMC IB PD
+.subckt ota_g2 VDD VSS INP INN OUTP OUTN CMC IB PD RS
+* RS high (gain2's R slot): stage 1's outputs shorted, which empties the Miller capacitors'
+* differential charge. Without it the output TGs to VCM could not move the outputs (the Miller loop
+* holds them: u fell only from 137 to 117 mV in the 60 ns slot), the output sprang back to 347 mV
+* when R opened, and phase 1 began with a 0.6 V step it could not settle in 100 ns at ss_cold: the
+* stage read 1.982 (ground differential 2.1 mV at phase 1's end). With a 2u switch: u 11 mV at R's
+* end, phase 1 settled to 0.12 mV, stage 2.0004 (scratch gain_ab cycles 12-19, ss_cold, nominal,
+* 2026-12-24, schematic). 4u halves the reset's time constant; AN/AP sit at 0.3 V, so an NMOS on
+* R's full swing is enough, and its charge goes to both sides alike.
+XMRS AN RS AP VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * power-down inverter for the PMOS clamps
 XMPI PDB PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNI PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

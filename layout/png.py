@@ -1,0 +1,17 @@
+"""A small picture of gain2 as drawn (generates layout/gain2.png):
+$PYTHON_EXE layout/png.py build/layout/gain2.gds layout/gain2.png"""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+gds, png = sys.argv[1], sys.argv[2]
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.save_image(png, 1000, 620)

@@ -54,7 +54,8 @@ pair, DP-DN, Q2-DP/DN.
 
 | cell | ports, in order |
 |---|---|
-| ota_g2, ota_i1, ota_i2 | VDD VSS INP INN OUTP OUTN CMC IB PD |
+| ota_g2 | VDD VSS INP INN OUTP OUTN CMC IB PD RS (RS: gain2's R line, empties the Miller capacitors) |
+| ota_i1, ota_i2 | VDD VSS INP INN OUTP OUTN CMC IB PD |
 | cmfb_g2, cmfb_i1, cmfb_i2 | VDD VSS OUTP OUTN CMC VCM VBCM PD P1 P1B P2 P2B |
 | gain2 | VDD VSS VINP VINN OUTP OUTN VCM VICM IB PD RST RE R RB S1 S1B S2 S2B F1 F1B F2 F2B V1 V1B V2 V2B T1 T2 Q1 Q1B Q2 Q2B |
 | int1 | VDD VSS UP UN XP XN VREFP VREFN VCM VICM IB PD RST Q1 Q1B Q1E Q2 Q2B Q2E F1 F1B F2 F2B DP DPB DN DNB |

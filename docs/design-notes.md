@@ -182,6 +182,19 @@ extracted or model.
   gain_b 1.99794, 0.103 % (held D 0.104 %), grounds' differential 0.13 mV at RE's fall. Samples and
   the other corners: not yet from a completed run (next entry).
 
+- **Attempt 4, the Miller OTA's memory across the R slot (gain_ab, schematic, 2026-12-24).** CI's run
+  of 741d865 read 0.34-0.92 % at ss_cold with gain_a = gain_b (1.9876 in sample 1). A scratch run of
+  the bench at ss_cold (nominal, cycles 12-19, the outputs, grounds and phase lines saved) showed
+  why: in the R slot the output TGs to VCM could not move ota_g2's outputs (u fell only from 137 to
+  117 mV in 60 ns), because the Miller capacitors hold the output to stage 1's level; when R opened
+  the output sprang back to +347 mV, and phase 1 began with a 0.6 V step (the grounds' differential
+  -277 mV at its start) that it could not settle in its 100 ns: 2.1 mV of ground differential at
+  phase 1's end, the stage 1.982 on one polarity. Cause: the two-stage OTA keeps the previous
+  output as charge on its Miller capacitors; nothing in the R slot emptied them. Fix: an NMOS in
+  ota_g2 shorting stage 1's outputs AN/AP while R is high (new port RS, driven by R): u is 11 mV at
+  R's end, phase 1 settles to 0.12 mV, one polarity reads 2.0004. gain_ab nominal with the fix:
+  0.018 % at ss_cold, 0.025 % at tt (`signoff sim ... gain_ab --samples 0`, 2026-12-24).
+
 ## Simulation (whole-circuit and stage transients)
 
 - **Operating point with mismatch.** With the kit's mismatch models the operating point of gain2 +

@@ -89,6 +89,41 @@ sw_ron's paths take 36.6 ns for it. sw_ron's path figures use each corner's Ron 
 loop time constants typed in from these stab runs (an earlier cut of the bench took them from the
 previous OTAs and read 3.8e-5 at worst: docs/design-notes.md).
 
+## Crossings (make crossings, outside CI; schematic)
+
+`make crossings` (scripts/crossings.sh, crossings/crossings.toml) on a clean clone of commit 955b4cd,
+2026-12-24, 4 jobs at a time: each block's shortest bench at ss_cold at 85 C, ff_hot at 1.08 V, ss
+MOS with bcs passives (ss_cold_bcs) and ff MOS with wcs passives (ff_hot_wcs). The gain_ab runs of
+that batch were stopped by hand (their circuit was superseded by ota_g2's reset switch the same
+morning) and gave no figure; they are to be run again on the new circuit.
+
+| bench | row | ss_cold, 85 C | ff_hot, 1.08 V | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|
+| bias_start | bias_start (us, <= 2) | 0.134 | 0.131 | 0.222 | 0.183 |
+| bias_start | vicm_settle (us, <= 6) | 4.01 | 3.62 | 1.27 | 1.66 |
+| bias_start | vicm_recover (mV, <= 1) | 0.524 | 0.148 | 0.109 | 0.081 |
+| clk_order | clk_gap / clk_gap_tg (ns, >= 3) | 9.04 / 9.10 | 5.73 / 5.90 | 7.07 / 7.20 | 7.76 / 7.93 |
+| comp_res | comp_resolve (ns, <= 10) | 0.97 | 0.58 | 1.11 | 0.42 |
+| stab_g2 | pm_ota_g2 / pm_cmfb_g2 (deg) | 83.6 / 71.9 | 82.3 / 68.4 | 81.4 / 69.9 | 88.1 / 73.6 |
+| stab_i1 | pm_ota_i1 / pm_cmfb_i1 (deg) | 85.0 / 91.8 | 81.4 / 90.5 | 84.1 / 92.1 | 82.8 / 89.7 |
+| stab_i2 | pm_ota_i2 / pm_cmfb_i2 (deg) | 93.5 / 87.9 | 89.0 / 85.5 | 105.3 / 93.8 | 88.5 / 85.4 |
+| sw_ron | sw_ron_vcm (kohm, <= 1) | 0.153 | 0.116 | 0.892 | 0.064 |
+| sw_ron | boot_stress (mV, >= 0) / boot_junction (V, <= 1.6) | 14.5 / 1.32 | 65.6 / 1.26 | 1.99 / 1.26 | 57.6 / 1.596 |
+| sw_ron | sw_path (<= 4.5e-5) | 2.4e-4 missed | 1.7e-4 missed | 1.6e-3 missed | 3.8e-4 missed |
+| swing | swing_g2 margin (mV, >= 0) | +24.1 | +27.4 | -219.8 (see below) | +138.7 |
+| swing | swing_i1 margin (mV) | +3.6 | +39.0 | +0.15 (see below) | +96.1 |
+| swing | swing_i2 margin (mV) | -36.4 missed | -13.3 missed | -189.8 (see below) | +83.8 |
+
+- sw_path misses at every crossing, as at the three corners (signoff/pending: sw_path).
+- swing_i2 misses at ss_cold, 85 C and at ff_hot, 1.08 V: ota_i2's output range is short of 0.3 V a
+  side there (pending: crossings).
+- At ss_cold_bcs all three OTAs read exactly 80.2 mV for their negative range, which is one sweep
+  step: the bench's shared operating point failed to converge at -85 mV (gmin and source stepping
+  warnings and "singular matrix: check node xg2.zn" in the run's log), and the bench then marks every
+  OTA's reading bad. That crossing's swing figures are the bench's failure, not the OTAs'; the bench
+  needs its sweep to converge there before the crossing can be judged (pending: crossings).
+- sw_ron_vcm reads 0.89 kohm of its 1 kohm at ss_cold_bcs (0.15 kohm or less at the others).
+
 ## Previous revision (the first circuit, the sequencer in d_cosim)
 
 ### Whole circuit (adc_dc, pd_current), previous revision
