@@ -1,8 +1,8 @@
 stab_g2: ota_g2 and cmfb_g2 loop gains in the gain stage's phase-2 and phase-1 networks, with gain2's switches
 * Each phase's network is built as cells/gain2.sp builds it (design review N5): the four 6 pF
 * capacitors (gain2_caps, four 1.5 pF units each), every switch device of gain2 with its size
-* (gain2_tg, gain2_ns, the bootstrapped VCM switches sw_boot), the RST devices and gain2's estimated
-* wire loads, the ON switches conducting and the OFF ones present with their junction and overlap
+* (the switch leaves gain2_tg13 ... gain2_ns1, the bootstrapped VCM switches sw_boot), the RST
+* devices and the outputs' wire-load estimate, the ON switches conducting and the OFF ones present with their junction and overlap
 * capacitance. The outputs carry int1's input network as cells/int1.sp builds it (Cs1 2 pF, its
 * sampling TGs straight and crossed, the top switches to VICM and to int1's ground, the DAC devices),
 * and the inputs gain_ab's source (500 ohm a side from VCM, 0.5 pF of pin capacitance).
@@ -32,7 +32,19 @@ stab_g2: ota_g2 and cmfb_g2 loop gains in the gain stage's phase-2 and phase-1 n
 * on VSS) when low. kboot is the settled G - A over VDD of sw_boot as gain2 uses it (ws 18u, cbw 8u,
 * A at VCM, CK high 180 ns), a scratch transient (build/h6/boot_k.sp, 2026-12-24, schematic): 0.668
 * at ss_cold (G - A 0.72 V), 0.652 at tt (0.78 V), 0.622 at ff_hot (0.82 V); chosen by VDD below.
-.include $ROOT/cells/gain2.sp
+* gain2's leaves, each as drawn (layout/gain2_core.py): in signoff/argent_delta_core.toml each is
+* replaced by its extraction, so there the loops run on the drawn OTA, CMFB, capacitor array,
+* boosters and switches (not on gain2's own wiring between them: the loop is cut inside gain2)
+.include $ROOT/cells/gain2_caps.sp
+.include $ROOT/cells/sw_boot.sp
+.include $ROOT/cells/gain2_tg13.sp
+.include $ROOT/cells/gain2_tg43.sp
+.include $ROOT/cells/gain2_tg37.sp
+.include $ROOT/cells/gain2_tg21.sp
+.include $ROOT/cells/gain2_tg1.sp
+.include $ROOT/cells/gain2_ns24.sp
+.include $ROOT/cells/gain2_ns48.sp
+.include $ROOT/cells/gain2_ns1.sp
 .include $ROOT/cells/int1.sp
 
 .param va=1 ia=0
@@ -88,41 +100,39 @@ IIC VSS CX dc 0 ac {ia}
 * gain2's capacitors as gain2 takes them: the drawn array's cell (cells/gain2_caps.sp)
 XCAPS T1A B1A T1B B1B T2A B2A T2B B2B gain2_caps
 * gain2's switches, as cells/gain2.sp (YP = G2A, YN = G2B, OP = OUTP, ON = OUTN)
-XS1A_IN B1A VINP S1 S1B VDD VSS gain2_tg wn=5u wp=10u m=13
-XS1A_FB B1A ON S2 S2B VDD VSS gain2_tg wn=4u wp=8u m=43
-XS1A_FL B1A OP F1 F1B VDD VSS gain2_tg wn=4u wp=8u m=37
-XS1A_CM VCM B1A V1 V1B VDD VSS sw_boot ws=18u cbw=8u
-XT1A_OW T1A YP T1 VSS gain2_ns wn=24u
-XT1A_X T1A YN F1 VSS gain2_ns wn=24u
-XS1B_IN B1B VINN S1 S1B VDD VSS gain2_tg wn=5u wp=10u m=13
-XS1B_FB B1B OP S2 S2B VDD VSS gain2_tg wn=4u wp=8u m=43
-XS1B_FL B1B ON F1 F1B VDD VSS gain2_tg wn=4u wp=8u m=37
-XS1B_CM VCM B1B V1 V1B VDD VSS sw_boot ws=18u cbw=8u
-XT1B_OW T1B YN T1 VSS gain2_ns wn=24u
-XT1B_X T1B YP F1 VSS gain2_ns wn=24u
-XS2A_IN B2A VINN S2 S2B VDD VSS gain2_tg wn=5u wp=10u m=13
-XS2A_FB B2A ON S1 S1B VDD VSS gain2_tg wn=4u wp=8u m=43
-XS2A_FL B2A OP F2 F2B VDD VSS gain2_tg wn=4u wp=8u m=37
-XS2A_CM VCM B2A V2 V2B VDD VSS sw_boot ws=18u cbw=8u
-XT2A_OW T2A YP T2 VSS gain2_ns wn=24u
-XT2A_X T2A YN F2 VSS gain2_ns wn=24u
-XS2B_IN B2B VINP S2 S2B VDD VSS gain2_tg wn=5u wp=10u m=13
-XS2B_FB B2B OP S1 S1B VDD VSS gain2_tg wn=4u wp=8u m=43
-XS2B_FL B2B ON F2 F2B VDD VSS gain2_tg wn=4u wp=8u m=37
-XS2B_CM VCM B2B V2 V2B VDD VSS sw_boot ws=18u cbw=8u
-XT2B_OW T2B YN T2 VSS gain2_ns wn=24u
-XT2B_X T2B YP F2 VSS gain2_ns wn=24u
-XRE_A YP VICM RE VSS gain2_ns wn=48u
-XRE_B YN VICM RE VSS gain2_ns wn=48u
-XR_P OP VCM R RB VDD VSS gain2_tg wn=4u wp=8u m=21
-XR_N ON VCM R RB VDD VSS gain2_tg wn=4u wp=8u m=21
-XRST_A YP VICM RST VSS gain2_ns wn=1u
-XRST_B YN VICM RST VSS gain2_ns wn=1u
-XRST_P OP VCM RST RSTB VDD VSS gain2_tg wn=1u wp=2u
-XRST_N ON VCM RST RSTB VDD VSS gain2_tg wn=1u wp=2u
-* gain2's estimated wire loads: grounds 20 fF, outputs 35 fF
-XWG_A YP VSS cap_cmim w=3.65u l=3.65u
-XWG_B YN VSS cap_cmim w=3.65u l=3.65u
+XS1A_IN B1A VINP S1 S1B VDD VSS gain2_tg13
+XS1A_FB B1A ON S2 S2B VDD VSS gain2_tg43
+XS1A_FL B1A OP F1 F1B VDD VSS gain2_tg37
+XS1A_CM VCM B1A V1 V1B VDD VSS sw_boot
+XT1A_OW T1A YP T1 VSS gain2_ns24
+XT1A_X T1A YN F1 VSS gain2_ns24
+XS1B_IN B1B VINN S1 S1B VDD VSS gain2_tg13
+XS1B_FB B1B OP S2 S2B VDD VSS gain2_tg43
+XS1B_FL B1B ON F1 F1B VDD VSS gain2_tg37
+XS1B_CM VCM B1B V1 V1B VDD VSS sw_boot
+XT1B_OW T1B YN T1 VSS gain2_ns24
+XT1B_X T1B YP F1 VSS gain2_ns24
+XS2A_IN B2A VINN S2 S2B VDD VSS gain2_tg13
+XS2A_FB B2A ON S1 S1B VDD VSS gain2_tg43
+XS2A_FL B2A OP F2 F2B VDD VSS gain2_tg37
+XS2A_CM VCM B2A V2 V2B VDD VSS sw_boot
+XT2A_OW T2A YP T2 VSS gain2_ns24
+XT2A_X T2A YN F2 VSS gain2_ns24
+XS2B_IN B2B VINP S2 S2B VDD VSS gain2_tg13
+XS2B_FB B2B OP S1 S1B VDD VSS gain2_tg43
+XS2B_FL B2B ON F2 F2B VDD VSS gain2_tg37
+XS2B_CM VCM B2B V2 V2B VDD VSS sw_boot
+XT2B_OW T2B YN T2 VSS gain2_ns24
+XT2B_X T2B YP F2 VSS gain2_ns24
+XRE_A YP VICM RE VSS gain2_ns48
+XRE_B YN VICM RE VSS gain2_ns48
+XR_P OP VCM R RB VDD VSS gain2_tg21
+XR_N ON VCM R RB VDD VSS gain2_tg21
+XRST_A YP VICM RST VSS gain2_ns1
+XRST_B YN VICM RST VSS gain2_ns1
+XRST_P OP VCM RST RSTB VDD VSS gain2_tg1
+XRST_N ON VCM RST RSTB VDD VSS gain2_tg1
+* gain2's estimated wire loads (the outputs' 35 fF to int1; the grounds have none, as in gain2.sp)
 XWO_P OP VSS cap_cmim w=4.83u l=4.83u
 XWO_N ON VSS cap_cmim w=4.83u l=4.83u
 * boosted gates' DC levels (the gate node G of each sw_boot instance)
@@ -297,15 +307,20 @@ meas ac a0 find ma at=1e3
 meas ac fu when ma=0 fall=1
 meas ac t0d find md2 at=1e3
 meas ac t0c find mc2 at=1e3
-* margins: the lesser of cycles A and B
-let pm_ota_a_deg = 180 + phd2
-let pm_ota_b_deg = 180 + phd2b
-let pm_cmfb_a_deg = 180 + phc2
-let pm_cmfb_b_deg = 180 + phc2b
-let pm_ota_ph1_a_deg = 180 + phd1
-let pm_ota_ph1_b_deg = 180 + phd1b
-let pm_cmfb_ph1_a_deg = 180 + phc1
-let pm_cmfb_ph1_b_deg = 180 + phc1b
+* margins: 180 deg plus the loop's phase at crossover, folded into (-180, 180] as stab_i1 and stab_i2
+* fold theirs: a loop whose phase at crossover has gone round past +180 reads a negative margin.
+* Unfolded, tests/faults/fault_circuit.patch (Miller resistors on the wrong stage-1 outputs) read
+* 354.4 deg and passed (tt, 2026-12-24, schematic).
+define pmwrap(x) x - 360*floor((x + 180)/360)
+let pm_ota_a_deg = pmwrap(180 + phd2)
+let pm_ota_b_deg = pmwrap(180 + phd2b)
+let pm_cmfb_a_deg = pmwrap(180 + phc2)
+let pm_cmfb_b_deg = pmwrap(180 + phc2b)
+let pm_ota_ph1_a_deg = pmwrap(180 + phd1)
+let pm_ota_ph1_b_deg = pmwrap(180 + phd1b)
+let pm_cmfb_ph1_a_deg = pmwrap(180 + phc1)
+let pm_cmfb_ph1_b_deg = pmwrap(180 + phc1b)
+* the printed margins: the lesser of cycles A and B
 define lesser(a, b) (a + b - abs(a - b))/2
 let pm_ota_deg = lesser(pm_ota_a_deg, pm_ota_b_deg)
 let pm_cmfb_deg = lesser(pm_cmfb_a_deg, pm_cmfb_b_deg)

@@ -115,10 +115,9 @@ XRST_B G2B VICM RST VSS gain2_ns wn=1u
 XRST_P OUTP VCM RST RSTB VDD VSS gain2_tg wn=1u wp=2u
 XRST_N OUTN VCM RST RSTB VDD VSS gain2_tg wn=1u wp=2u
 
-* Estimated wire loads: each ground runs about 150 um across the capacitor array (about 20 fF),
-* each output about 250 um to the first integrator and the CMFB (about 35 fF); cmim as stand-in.
-XWG_A G2A VSS cap_cmim w=3.65u l=3.65u
-XWG_B G2B VSS cap_cmim w=3.65u l=3.65u
+* Estimated wire loads: each output about 250 um to the first integrator (about 35 fF, outside this
+* cell); cmim as stand-in. The grounds' wiring is drawn (layout/gain2_core.py) and comes from the
+* extraction (signoff/argent_delta_core.toml), so the grounds carry no stand-in here.
 XWO_P OUTP VSS cap_cmim w=4.83u l=4.83u
 XWO_N OUTN VSS cap_cmim w=4.83u l=4.83u
 .ends gain2

@@ -96,9 +96,8 @@ XMKN VNC PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 * 43 uA from VCM at ff_hot for over a microsecond (pd_current, 2026-12-23, schematic); clamped low
 XMKAN AN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMKAP AP PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* wire loads (estimate): folding nodes 20 fF, stage-1 outputs with the Miller wiring 20 fF
-XWFN FN VSS cap_cmim w=3.65u l=3.65u
-XWFP FP VSS cap_cmim w=3.65u l=3.65u
-XWAN AN VSS cap_cmim w=3.65u l=3.65u
-XWAP AP VSS cap_cmim w=3.65u l=3.65u
+* No wire-load stand-ins: the cell is drawn (layout/gain2_core.py), and its wiring comes from the
+* extraction (signoff/argent_delta_core.toml): AN/AP 28.3/28.4 fF, FN/FP 30.9/31.3 fF at tt
+* (2026-12-24, the drawn leaf with the 20 fF stand-ins it then had; they are gone from both views
+* since). The schematic runs of the main configuration therefore carry none of it.
 .ends ota_g2

@@ -4,8 +4,8 @@ Usage (the project's root): $PYTHON_EXE layout/gain2_core.py build/layout
 Writes one GDS a leaf (build/layout/CELL.gds, the cell of that name on top),
 build/layout/gain2_core.gds with every leaf placed side by side, and build/layout/gain2.gds: the
 leaves joined into gain2 with cells/gain2.sp's ports and wiring (its RST inverter is the kit's
-sg13g2_inv_1 from the kit's GDS; the four wire-load stand-ins XWG_*, XWO_* are drawn as the cmim
-that gain2.sp has, so that LVS matches it).
+sg13g2_inv_1 from the kit's GDS; the two wire-load stand-ins XWO_* for the outputs' wire to int1
+are drawn as the cmim that gain2.sp has, so that LVS matches it).
 Leaves: gain2_caps (cells/gain2_caps.sp), sw_boot, cmfb_g2, ota_g2 (cells/), and gain2's other
 switches at the sizes gain2.sp uses (cells/gain2_tg13.sp ... gain2_ns1.sp). The
 signoff/argent_delta_core.toml runs their DRC, LVS and extraction and gain2's, benches/caps_ratio.sp
@@ -580,8 +580,8 @@ def track_ys(top, order):
 
 
 def ota_g2(ly):
-    """Two-stage Miller OTA of gain2 (cells/ota_g2.sp): 31 MOS, 2 rppd, 2 Miller cmim and its 4
-    estimated wire loads, folded into seven rows symmetric about the input pair's axis. Every
+    """Two-stage Miller OTA of gain2 (cells/ota_g2.sp): 31 MOS, 2 rppd and 2 Miller cmim,
+    folded into seven rows symmetric about the input pair's axis. Every
     m-device is PCell fingers (a finger = the schematic's device); the shared devices XMIB, XMT,
     XMND and XMNCD are split into two halves, one each side of the axis (LVS merges them). The input
     pair is a cross-coupled quad (XM1 = A on INP, XM2 = B on INN, 4-finger pieces: A B over B A)."""
@@ -601,17 +601,14 @@ def ota_g2(ly):
             extra.setdefault(net, []).append(xs)
     rows.append(("e1", d, r, mid, up, [], None, extra))
 
-    # E2: the zero resistors XRZ1/XRZ2 (rppd 1u x 16u, ZP to AN) at the ends, then the wire-load
-    # estimates XWAN and XWFN (3.65 um cmim to VSS), stacks on their outer sides
+    # E2: the zero resistors XRZ1/XRZ2 (rppd 1u x 16u, ZP to AN) at the ends. The row's width (28.0
+    # between them) held the wire-load estimates XWAN and XWFN (3.65 um cmim to VSS) while
+    # ota_g2.sp had them; the extraction replaces them, so the space is left as it was (the trunks'
+    # positions below are counted from it).
     d, r, mid = sym_row(ly, "ota_g2_e2", [("rppd", 1, 16, "ZP", "AN"), 28.0], cl=[1.0], cr=[1.0])
     up = ["VSS", ("AN", "AP"), ("ZP", "ZN"), ("FN", "FP")]
     y = track_ys(r.top, up)
-    extra = {}
-    for x, net in ((16.86 + 8.0, "AN"), (16.86 + 8.0 + 3.65 + 9.0, "FN")):
-        for xc, side, n in ((x, -1, net), (2 * mid - x - 3.65, 1, SWAP[net])):
-            for k, xs in cap_jog(d, xc, 3.65, n, "VSS", y, side).items():
-                extra.setdefault(k, []).append(xs)
-    rows.append(("e2", d, r, mid, up, [], None, extra))
+    rows.append(("e2", d, r, mid, up, [], None, {}))
 
     # A: NMOS on the substrate. Outer end to the axis: driver XMD1 (2 x 6u/0.5u), AN's clamp XMKAN,
     # cascode XMC1 (4 x 8u/1u), sink XMN1 (8 x 9u/1.5u); centre: the VN and VNC diodes' halves, XMB3,
@@ -688,8 +685,9 @@ def ota_g2(ly):
         d.box("NWell", -2.0, -1.3, 2 * mid + 2.0, 8.31)
         rows.append((name, d, r, mid, ["VDD", ("OUTP", "OUTN")], ["IB"], None, {}))
 
-    # Trunks (x from the axis): each N-side net's at -x, its P twin's at +x. AN between XWAN's stack
-    # and the cascodes; FN, OUTP and ZP 1.0 outside XWFN's and XCC1's stacks (a trunk's via on a
+    # Trunks (x from the axis): each N-side net's at -x, its P twin's at +x. AN between the place of
+    # XWAN's stack (row E2, now empty) and the cascodes; FN, OUTP and ZP 1.0 outside the places of
+    # XWFN's and XCC1's stacks (a trunk's via on a
     # stack's 2 x 2 cuts broke V2.b); the shared nets 0.8 apart across the axis (Metal3 is free
     # over every row: the rows use Metal1 and Metal2).
     trunks = {"AN": -20.0, "FN": -15.35, "OUTP": -44.0, "ZP": -41.0}
@@ -774,10 +772,10 @@ LEAVES = [gain2_caps, sw_boot, cmfb_g2, ota_g2] + SWITCH_LEAVES
 # one lane a net, where every port is labelled. Metal4 and Metal3 are free outside the array: the
 # leaves use Metal1 and Metal2 (ota_g2's trunks and the stacks' pads are Metal3 and are avoided).
 # In the shared channel VSS tracks lie on both sides of each ground's and each output's track.
-# gain2.sp's estimated ground wire loads XWG_A/XWG_B (20 fF cmim each) are drawn while gain2.sp has
-# them (LVS); the grounds' wiring is extracted now, so they go (False) once gain2.sp drops them.
-# XWO_P/XWO_N stand for the outputs' wire to int1, outside this cell, and stay.
-GROUND_LOADS = True
+# gain2.sp's estimated ground wire loads XWG_A/XWG_B (20 fF cmim each) were drawn while gain2.sp had
+# them (LVS); the grounds' wiring is extracted, so gain2.sp dropped them and so does the drawing
+# (False). XWO_P/XWO_N stand for the outputs' wire to int1, outside this cell, and stay.
+GROUND_LOADS = False
 EXT = 1.6           # a Metal2 track may run on this far past its leaf to a corridor (leaves 4.0 apart)
 CW, CP = 0.3, 0.8   # corridor, lane and track width; their pitch (spacing 0.5 against Mn.b 0.21)
 
