@@ -52,9 +52,16 @@ crossings: setup seq
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration at once (each its own log in build/), then their outputs in turn: the main
+# configuration's whole-circuit runs and the drawn core's extracted gain_ab share the cores. ROOT is
+# set because gain2.sp includes its leaves as $$ROOT/cells/..., which signoff's LVS reads.
 signoff: seq layout
-	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@mkdir -p build; pids=""; \
+	for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  n=$$(basename $$c .toml); ROOT=$(CURDIR) signoff run $$c > build/signoff-$$n.log 2>&1 & pids="$$pids $$!:$$n"; \
+	done; rc=0; \
+	for p in $$pids; do wait $${p%%:*} || rc=1; n=$${p#*:}; \
+	  echo "== signoff run signoff/$$n.toml"; cat build/signoff-$$n.log; done; exit $$rc
 
 test: setup seq pytest signoff
 
