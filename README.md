@@ -22,9 +22,10 @@ input and reference on one shared capacitor, so the converter's gain rests on th
 
 ## Results
 
-What this revision measures, each figure with the run that made it (2026-12-23). "Schematic" means the
-hand-written transistor netlists of cells/ with estimated wire loads; nothing is drawn or extracted
-yet, and no figure comes from a model. Limits are the specification's (signoff/argent_delta.limits.toml).
+What this revision measures, each figure with the run that made it (2026-12-23 and 2026-12-24).
+"Schematic" means the hand-written transistor netlists of cells/ (estimated wire loads only where a
+block is not drawn); "extracted" means gain2's drawn core (layout/gain2_core.py) extracted by
+signoff with capacitance only, in signoff/argent_delta_core.toml. No figure comes from a model. Limits are the specification's (signoff/argent_delta.limits.toml).
 
 | row (limit) | figure | worst over the corners run | run | source |
 |---|---|---|---|---|
@@ -34,7 +35,10 @@ yet, and no figure comes from a model. Limits are the specification's (signoff/a
 | idd_active (<= 800 uA, tt) | adc_dc.idd_ua | 474.9 (met) | adc_dc, tt | schematic |
 | idd_pd (<= 5 uA, ff_hot) | pd_current.ipd_ua | 2.71 (met) | pd_current, ff_hot | schematic |
 | gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct | tt 0.098-0.111 (7 samples, 1 stopped), ff_hot 0.100-0.111 met; ss_cold 0.34-0.92 missed | gain_ab, CI's run of 741d865 | schematic |
-| pm_ota_g2 / pm_cmfb_g2 (>= 60 / 55 deg) | stab_g2 | 84.1 / 69.3 | stab_g2, 3 corners | schematic |
+| pm_ota_g2 / pm_cmfb_g2 (>= 60 / 55 deg) | stab_g2 (gain2's switches in every network) | 72.8 / 63.0 (met) | stab_g2, 3 corners, 2026-12-24 | schematic |
+| pm_ota_g2 / pm_cmfb_g2, drawn leaves | stab_g2 | 76.2 / 68.0 at tt (met) | stab_g2 in argent_delta_core, tt | extracted leaves |
+| cap_ratio (project, <= 0.5 %) | caps_ratio.ratio_err_pct | 0.0086 (met) | caps_ratio, tt, 2026-12-24 | extracted |
+| DRC, LVS of gain2 and its 12 leaves | signoff drc, lvs | clean, matched | `signoff run signoff/argent_delta_core.toml`, 2026-12-24 | drawn |
 | pm_ota_i1 / pm_cmfb_i1 | stab_i1 | 80.6 / 89.5 | stab_i1, 3 corners | schematic |
 | pm_ota_i2 / pm_cmfb_i2 | stab_i2 | 87.7 / 84.7 | stab_i2, 3 corners | schematic |
 | bias_start (<= 2 us) | bias_start.t_settle_us | 0.272 | bias_start, 3 corners | schematic |
@@ -50,8 +54,9 @@ yet, and no figure comes from a model. Limits are the specification's (signoff/a
 | comp_resolve / comp_offset_sigma (project) | comp_res, comp_offset | 1.12 ns / 3.02 mV | comp_res 3 corners; comp_offset tt, 12 samples (previous revision) | schematic |
 
 This revision rebuilt the blocks for the corners (docs/results.md): every block's rows hold at the
-three corners except the charge-path rule (sw_path), and the stage's gain error with mismatch is
-0.10-0.11 % at tt and ff_hot but 0.34-0.92 % at ss_cold. The whole-circuit run with
+three corners except the charge-path rule (sw_path) and the noise. gain2's core is drawn, DRC clean
+and LVS matched, and its extraction runs in stab_g2 and gain_ab (the core configuration). Two planted
+faults (tests/faults/) are caught: a circuit slip by stab_g2 and a drawing slip by caps_ratio. The whole-circuit run with
 the new blocks stops in the installed ngspice at ss_cold (6.545 us), so dc_all and wake are pending
 with 'tool:' reasons; the whole-circuit run also costs about twice the previous one a corner
 (docs/design-notes.md, Simulation). Every row that is not met, and every part not built yet,
@@ -66,6 +71,8 @@ sequencer's synthesis) and run from the project's root.
                    # prints dc_err_pct, dc_mean, t_valid_us, idd_ua (about two hours on one core with this revision's blocks)
     make test      # the tests: pytest, then `signoff run` on each configuration in signoff/
                    # (what .ci/run calls)
+    make layout    # gain2's core drawn into build/layout/ (GDS, never committed); layout/png.py
+                   # draws layout/gain2.png from it
     make crossings # outside CI: each block's shortest bench at the crossings (slow-hot and
                    # fast-hot at 1.08 V, passives against transistors); results to docs/results.md
 
@@ -74,23 +81,26 @@ sequencer's synthesis) and run from the project's root.
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`); it is not
 part of this repository. `signoff run signoff/argent_delta.toml` runs every bench at the corners of
 the locked limits and compares the project's lock copy itself. Only its last line SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that every failure is on the pending list, which this first cut's is.
+signed off; SIGNOFF OPEN means that every failure is on the pending list, which this revision's is.
+signoff/argent_delta.toml is the whole circuit on the schematic; signoff/argent_delta_core.toml
+(kind analog) is gain2's drawn core: DRC, LVS, extraction and its benches on the extracted netlist.
 
 Other tools used where they lie: ngspice 45 with the kit's PSP models and XSPICE d_cosim, Icarus
-Verilog 13, Yosys (read_slang built in),
+Verilog 13, Yosys (read_slang built in), KLayout's Python module (the layout script),
 the IHP SG13G2 kit under $PDK_ROOT, Python 3 with pytest.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
-| cells/ | one block a file: ota_g2, cmfb_g2, gain2, sw_boot (bootstrapped switch), ota_i1, cmfb_i1, int1, ota_i2, cmfb_i2, int2, comp, clkgen, bias, adc_top; seq_cosim (the sequencer's gate-level view in d_cosim) |
+| cells/ | one block a file: ota_g2, cmfb_g2, gain2, gain2_caps (its capacitor array), sw_boot (bootstrapped switch), gain2_tg*/gain2_ns* (gain2's switches at the sizes it uses), ota_i1, cmfb_i1, int1, ota_i2, cmfb_i2, int2, comp, clkgen, bias, adc_top; seq_cosim (the sequencer's gate-level view in d_cosim) |
+| layout/ | gain2_core.py: gain2's core drawn with the kit's KLayout PCells, placement and wiring by hand (`make layout`); png.py and gain2.png, its picture |
 | rtl/ | the wake-up sequencer (SystemVerilog) and its Yosys script |
 | scripts/ | crossings.sh: the crossings runs (crossings/crossings.toml adds the two corners where passives move against the transistors); yosys2spice.py: the synthesised sequencer as a SPICE subcircuit of kit cells (build/seq/seq.sp, used by pd_current); icarus_cells.py: the kit's cell Verilog without specify blocks, for the gate-level view that runs in d_cosim (build/seq/seq.vvp, used by adc_dc) |
 | benches/ | plain ngspice decks, one a bench |
 | argent/ | product measurement code: the bitstream decimator behind adc_dc |
 | model/ | the stage's charge equations (the behavioural model's first part) |
-| signoff/ | the configuration, the locked limits' copy and the pending list |
+| signoff/ | the configurations (argent_delta: the whole circuit; argent_delta_core: gain2 drawn), the locked limits' copy and the pending list |
 | docs/ | blocks.md (ports and phases), review.md, design-notes.md, results.md (no datasheet yet: pending) |
 | doc/ | design_review.rst: later review cases that held |
-| tests/ | pytest tests; tests/cases/ for the project's own test inputs |
+| tests/ | pytest tests; tests/cases/ for the project's own test inputs; tests/faults/: the planted faults, patches that signoff applies to a copy |

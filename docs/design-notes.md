@@ -195,6 +195,10 @@ extracted or model.
   R's end, phase 1 settles to 0.12 mV, one polarity reads 2.0004. gain_ab nominal with the fix:
   0.018 % at ss_cold, 0.025 % at tt (`signoff sim ... gain_ab --samples 0`, 2026-12-24).
 
+- **gain_err with the reset switch, mismatch samples (gain_ab, 8 samples, schematic, 2026-12-24).**
+  The samples run in this session: see docs/results.md (gain_ab). Before the drawn leaves lost
+  their wire-load stand-ins, tt samples 1-5 read 0.0232-0.0257 % (gain_a and gain_b 1.9995).
+
 ## Simulation (whole-circuit and stage transients)
 
 - **Operating point with mismatch.** With the kit's mismatch models the operating point of gain2 +
@@ -271,3 +275,27 @@ extracted or model.
   ss_cold, missed. Cause: constants in a bench that are not tied to the runs they came from. Fix:
   per-corner constants with the run named beside them; the row is pending until ota_i2 and the
   phase-1 paths are mended. (The row's first pass stood in CI's run of commit 741d865.)
+
+## Layout of gain2 (layout/gain2_core.py, signoff/argent_delta_core.toml, extracted)
+
+- **Tops' tracks coupling to each other and to the bottoms.** In the first draw the capacitor
+  tops' TopMetal1 tracks ran 2.0 um apart along the plates' edges: about 0.07 fF/um between
+  neighbouring tops, and a track met the bottom plates of other capacitors at the plates' edges
+  (the layout script's comments). Fix: tracks 2.5 um apart and grounded shields on both sides of each channel; extracted
+  tops' wiring now 139.0-143.1 fF with pair differences 0.74 and 2.33 fF, ratio error 0.0086 %
+  (caps_ratio, tt, 2026-12-24).
+- **Wire-load stand-ins in drawn cells.** ota_g2.sp carried estimated wire loads on its internal
+  nodes (XWFN/XWFP/XWAN/XWAP) and gain2.sp on the grounds (XWG_A/B); while they stood in the netlists they
+  had to be drawn as real capacitors for LVS to match, so the extracted netlist would have held
+  the estimate and the real wire together. Fix: the drawn leaves dropped them (commit 8dfd95b); XWO_P/N stay, for the outputs' wire
+  to int1 outside gain2. Effect on stab_g2 at tt (schematic): pm_ota_deg 74.9 to 75.6, pm_cmfb_deg
+  66.2 to 66.4. The wiring the drawing does add, extracted: outputs 740/743 fF, grounds 94.4/94.8 fF;
+  as lumped loads in a scratch stab_g2 the margins hold (70.8 deg and 61.6 deg at worst,
+  docs/results.md).
+- **A phase margin read as 354 degrees (stab_g2, found by the planted fault).** With ota_g2's
+  zero-nulling resistors planted on the wrong outputs (fault_circuit), the loop's phase at the
+  crossover wrapped past -180 and the bench read 354.4 deg, so the row pm_ota_g2 passed on a broken
+  amplifier. Cause: the margin was 180 plus a phase taken straight from ngspice's unwrapped phase.
+  Fix: every margin folded into (-180, 180] (`pmwrap` in benches/stab_g2.sp); the fault now reads
+  -10.5 deg at ss_cold and fails the row; the clean circuit reads the same margins as before.
+

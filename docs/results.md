@@ -1,11 +1,13 @@
 # Results and run times
 
-Every figure below is from the schematic (hand-written netlists of cells/ with estimated wire loads,
-the kit's PSP models in ngspice 45) and names the bench and corner that made it. Nothing is drawn
-or extracted yet, and no figure comes from the model. Corners: tt (1.2 V, 27 C), ss_cold (ss,
-1.08 V, -40 C, passives wcs), ff_hot (ff, 1.32 V, 85 C, passives bcs). Runs were made with
-`signoff sim signoff/argent_delta.toml BENCH --corner ...` on this machine, one thread per ngspice
-run, on 2026-12-23; CI's own run prints the same table in build/signoff/argent_delta/.
+Every figure below names the bench and corner that made it and says where it comes from: the
+schematic (hand-written netlists of cells/, the kit's PSP models in ngspice 45) or the extracted
+layout of gain2 (signoff/argent_delta_core.toml: gain2 drawn by layout/gain2_core.py, extracted by
+signoff with capacitance only). No figure comes from the model, which is not built. Corners: tt
+(1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, passives wcs), ff_hot (ff, 1.32 V, 85 C, passives bcs).
+Runs were made with `signoff sim signoff/argent_delta.toml BENCH --corner ...` (the core
+configuration with ROOT set to the checkout) on this machine, one thread per ngspice run, on the
+date given; CI's own run prints the same tables in build/signoff/*/.
 
 ## This revision: the blocks rebuilt for the corners
 
@@ -57,10 +59,10 @@ An earlier run of the new bench (8 samples at tt, old switches and plain OTA, un
 
 | bench | figure | tt | ss_cold | ff_hot | row |
 |---|---|---|---|---|---|
-| stab_g2 | pm_ota_deg, pm_cmfb_deg (amplify phase) | 85.4, 72.2 | 84.6, 73.6 | 84.1, 69.3 | >= 60, >= 55 |
-| stab_g2 | pm_ota_ph1_deg, pm_cmfb_ph1_deg | 94.8, 74.6 | 94.2, 75.0 | 93.7, 71.6 | printed |
-| stab_g2 | a0_db, a0_027_db (at +-0.27 V a side) | 76.9, 76.1 | 79.2, 78.5 | 75.3, 74.4 | budget 72 dB: met |
-| stab_g2 | ugf_mhz, iota_ua | 37.8, 327 | 27.4, 196 | 49.5, 491 | budget 30 MHz: missed at ss_cold |
+| stab_g2 (gain2's switch devices in every network, 2026-12-24, commit 97555dd) | pm_ota_deg, pm_cmfb_deg (amplify phase) | 75.6, 66.4 | 72.8, 69.3 | 73.3, 63.0 | >= 60, >= 55 |
+| stab_g2 (same run) | pm_ota_ph1_deg, pm_cmfb_ph1_deg | 82.0, 68.9 | 90.3, 70.7 | 79.0, 65.2 | printed |
+| stab_g2 (same run) | a0_db | 76.9 | 79.2 | 75.3 | budget 72 dB: met |
+| stab_g2 (same run) | fu (MHz), iota_ua | 27.6, 327 | 20.3, 196 | 35.0, 491 | architecture's 30 MHz budget: missed at tt and ss_cold (37.8, 27.4, 49.5 before the switches were in the networks) |
 | stab_i1 | pm_ota_deg, pm_cmfb_deg; ph2 | 82.6, 90.2; 79.5, 86.2 | 86.6, 92.6; 85.0, 96.1 | 80.6, 89.5; 76.9, 86.3 | met |
 | stab_i1 | a0_db | 71.0 | 75.0 | 62.9 | budget 60 |
 | stab_i2 | pm_ota_deg, pm_cmfb_deg; ph2 | 89.8, 85.3; 72.5, 71.7 | 106.8, 96.2; 64.8, 75.8 | 87.7, 84.7; 67.1, 73.3 | met |
@@ -88,6 +90,38 @@ The swing figures at ff_hot are from a separate `signoff sim` run of the same ce
 sw_ron's paths take 36.6 ns for it. sw_ron's path figures use each corner's Ron and the OTAs'
 loop time constants typed in from these stab runs (an earlier cut of the bench took them from the
 previous OTAs and read 3.8e-5 at worst: docs/design-notes.md).
+
+## The drawn gain stage (signoff/argent_delta_core.toml)
+
+gain2's core (ota_g2, cmfb_g2, the switches with their boosters, the 16-unit common-centroid
+capacitor array with its dummy ring) is drawn by layout/gain2_core.py (`make layout`, the GDS is not
+committed; layout/gain2.png is its picture). Runs of `ROOT=$PWD signoff run
+signoff/argent_delta_core.toml` on 2026-12-24:
+
+| check | result |
+|---|---|
+| DRC (kit deck, through signoff) | clean on all 13 cells (12 leaves and gain2) |
+| LVS | matched on all 13 cells |
+| PEX (capacitance only) | extracted all 13; gain2 634.6 um x 447.0 um (283,670 um2; capacitor array 91,525 um2, ota_g2 12,606 um2) |
+| extracted wiring of gain2 (from the extracted netlist, sum of wire capacitance per net) | outputs OUTP/OUTN 740/743 fF, grounds G2A/G2B 94.4/94.8 fF, capacitor tops 164-168 fF, bottoms 441-451 fF, VINP/VINN 158 fF |
+| caps_ratio (extracted capacitor array, tt, `signoff sim signoff/argent_delta_core.toml caps_ratio`, 2026-12-24) | C1a/C1b/C2a/C2b 6.0222/6.0225/6.0226/6.0231 pF, ratio_err_pct 0.0086 (row cap_ratio <= 0.5 %: met); the tops' wiring 139.0-143.1 fF, pair differences 0.74 and 2.33 fF; the planted layout fault reads 25.0 % (below) |
+| stab_g2 on the extracted leaves (tt) | pm_ota_deg 76.2, pm_cmfb_deg 68.0 (rows >= 60, >= 55: met); gain2's top-level wiring is not in this bench (the networks are built from the leaves) |
+| gain_ab on the extracted gain2 (row gain_err <= 0.2 %) | run in CI; not completed in a session run (still running after 25 minutes) |
+
+gain2's top-level wiring as lumped loads (a scratch copy of stab_g2 with 740 fF on each output and
+94 fF on each ground added, the figures typed in from the extraction above; schematic leaves,
+2026-12-24, not committed): pm_ota_deg 73.6 / 70.8 / 71.2 and pm_cmfb_deg 65.2 / 68.2 / 61.6 at tt /
+ss_cold / ff_hot; a0 unchanged; fu 26.5 / 19.6 / 33.4 MHz. The rows hold with the drawn wiring's
+load; the committed benches do not carry it (signoff/pending: layout).
+
+## Planted faults
+
+Each is a patch that signoff applies to a copy (tests/faults/), aimed at a short bench:
+
+| fault | slip | configuration, bench | caught by | figure |
+|---|---|---|---|---|
+| fault_circuit | ota_g2's zero-nulling resistors XRZ1/XRZ2 taken to the wrong stage-1 output (AP and AN swapped) | argent_delta, stab_g2 | spec:pm_ota_g2 | pm_ota_deg -5.6 deg at tt (scratch, schematic); -10.5 deg at ss_cold in signoff's fault run (197 s on one core) |
+| fault_layout | unit (2,2) of C1a loses its TopVia2, so it drops out of the common centroid | argent_delta_core, caps_ratio (after `make layout`) | spec:cap_ratio | C1a 4.517 pF, ratio error 25.0 % at tt (extracted) |
 
 ## Crossings (make crossings, outside CI; schematic)
 

@@ -24,19 +24,19 @@ doc/design_review.rst.
 
 ## Second round (N1-N12, after the first circuit)
 
-State as of this revision's runs (2026-12-23, schematic); docs/results.md has every figure.
+State as of this revision's runs (2026-12-23 and 2026-12-24, schematic unless said); docs/results.md has every figure.
 
 | finding | guard | state |
 |---|---|---|
 | N1 gain_ab read on edges | `gain_ab`: VID at G1E's fall, U at Q2E's fall of the same cycle, 8 A and 8 B cycles per polarity from cycle 10 (VICM buffered), held-D gain (4 A and 4 B cycles per polarity through a kit mux2 on D), 0.5 pF pin capacitance and 500 ohm on each input, every bench source through its impedance | guarded; gain_err is pending (docs/results.md) |
-| N2 the R slot's memory | `gain_ab` prints gnd_diff_re_mv (grounds' differential at RE's fall); `sw_ron` prints path_g2_r_res; project row sw_path | guarded |
+| N2 the R slot's memory | `gain_ab` prints gnd_diff_re_mv (grounds' differential at RE's fall); `sw_ron` prints path_g2_r_res; project row sw_path; ota_g2's reset switch (port RS, driven by R) empties the Miller capacitors' memory of the previous output in the R slot (docs/design-notes.md, gain error attempt 4) | guarded; sw_path pending |
 | N3 VICM cannot drive its load | cells/bias.sp: VICM buffer (about 1 kohm at DC, 20 pF); `bias_start` loads VICM as the circuit does (int1's Cf1 during RST, switched 6 pF each cycle) and prints vicm_settle_us and vicm_recover_mv (project rows vicm_settle, vicm_recover); `gain_ab` prints vicm_ripple_mv | guarded |
 | N4 weak switches in int1 and int2 | `sw_ron` prints every switch kind of all three stages and each path's residue (path_i1_*, path_i2_*) | guarded; project row sw_path |
-| N5 stability benches without the switches | `stab_i1`, `stab_i2`: int1's and int2's networks with the switch devices as built in cells/int1.sp and cells/int2.sp; `stab_g2` with gain2's switches | see docs/results.md for stab_g2's state |
+| N5 stability benches without the switches | `stab_i1`, `stab_i2`: int1's and int2's networks with the switch devices as built in cells/int1.sp and cells/int2.sp; `stab_g2`: four copies of gain2's networks (amplify and phase 1, each side) with gain2's switch leaves and bootstrapped switches as built, on the schematic (main configuration) and on the extracted leaves (core configuration) | guarded; margins 72.8-75.6 and 63.0-69.3 deg (schematic), 76.2 and 68.0 at tt (extracted leaves); gain2's top-level wiring is not in the bench (pending: layout) |
 | N6 floating grounds cancel the e^2 term | model_ideal (not built) | open: pending (model, model_ideal, quad_pos/neg) |
 | N7 1/f noise dominates | stage chopping (cells/gain2.sp pair 2 samples VIN crossed in cycle B; cells/int1.sp samples U crossed on F2); gain2 at 6 pF (16 units of 1.5 pF); ota_i1's pair 240 um2 a side; `noise` prints the chopped residue of ota_g2's 1/f (ota_g2_flicker_uv) and the unchopped figure beside it | guarded; noise_in state in docs/results.md |
 | N8 series switches | `sw_ron`: each path's sum of Ron times C plus the OTA's time constant against its slot (path_*_tau_ns, path_*_res); project row sw_path | guarded |
 | N9 OTA gain at the wrong corner | `swing` prints g2's gain at +-0.27 V per side (g2_gain_027_db) at every corner it runs; `stab_g2` prints a0_db | see docs/results.md |
-| N10 R slot follows the passives | crossings/crossings.toml adds ss MOS with bcs passives and ff MOS with wcs passives; `make crossings` | run outside CI; results in docs/results.md |
+| N10 R slot follows the passives | crossings/crossings.toml adds ss MOS with bcs passives and ff MOS with wcs passives; `make crossings` | run outside CI on commit 955b4cd (docs/results.md); swing_i2 missed at two crossings and the swing bench unconverged at ss_cold_bcs (pending: crossings) |
 | N11 reliability against boosting | `sw_ron`: the booster's per-device maxima with its far side swung 0.1 V to VDD - 0.1 V (boot_gc_on_max_v, boot_vds_on_max_v, boot_junc_max_v, boot_vgb_off_max_v; at ff_hot also at -40 C); project rows boot_stress, boot_junction | guarded for the booster; a whole-stage bench with a 1.2 FS overload is not built (pending) |
 | N12 simulation cost | docs/results.md records each whole-circuit run's wall time, points and devices | guarded; the 25-minute budget a corner is missed |
