@@ -148,6 +148,12 @@ morning) and gave no figure; they are to be run again on the new circuit.
 | swing | swing_i1 margin (mV) | +3.6 | +39.0 | +0.15 (see below) | +96.1 |
 | swing | swing_i2 margin (mV) | -36.4 missed | -13.3 missed | -189.8 (see below) | +83.8 |
 
+Swing rerun at the two hot low-supply crossings on this revision (`signoff sim crossings/crossings.toml
+swing --corner ss_cold --at temp=85`, and `--corner ff_hot --at vdd=1.08`, 2026-12-24, schematic, 4 min
+each): swing_g2 +24.1 / +27.4 mV, swing_i1 +3.6 / +39.0 mV, swing_i2 -36.4 / -13.3 mV (missed; ota_i2's
+range 233.6 / 256.7 mV, a0 49.4 / 45.5 dB); ota_g2's gain at +-0.27 V a side 71.65 / 71.56 dB, short of
+the review's 72 dB (N9), which the three corners meet (74.4-78.5 dB).
+
 - sw_path misses at every crossing, as at the three corners (signoff/pending: sw_path).
 - swing_i2 misses at ss_cold, 85 C and at ff_hot, 1.08 V: ota_i2's output range is short of 0.3 V a
   side there (pending: crossings).
