@@ -50,6 +50,7 @@ signoff with capacitance only, in signoff/argent_delta_core.toml. No figure come
 | sw_ron_vcm (project, <= 1 kohm) | sw_ron.ron_fb_vcm_kohm | 0.892 at ss_cold (met) | sw_ron, 3 corners | schematic |
 | sw_path (project, <= 4.5e-5) | sw_ron.path_max_res | 1.6e-3 at ss_cold (missed: int2's integrating path, gain2's phase 1) | sw_ron, 3 corners | schematic |
 | boot_stress, boot_junction (project) | sw_ron | 0.98 mV of margin at ss_cold; 1.54 V at ff_hot | sw_ron, 3 corners | schematic |
+| overload_stress (project, >= 0 mV, ff_hot) | overload_stress.stress_margin_mv | 56.6 (met; -40 C; 64.2 at 85 C) | overload_stress, ff_hot at 85 C and -40 C, 2026-12-24 | schematic |
 | vicm_settle, vicm_recover (project) | bias_start | 2.06 us, 0.31 mV at ss_cold | bias_start, 3 corners | schematic |
 | comp_resolve / comp_offset_sigma (project) | comp_res, comp_offset | 1.12 ns / 3.02 mV | comp_res 3 corners; comp_offset tt, 12 samples (previous revision) | schematic |
 
@@ -94,7 +95,7 @@ the IHP SG13G2 kit under $PDK_ROOT, Python 3 with pytest.
 | folder | what |
 |---|---|
 | cells/ | one block a file: ota_g2, cmfb_g2, gain2, gain2_caps (its capacitor array), sw_boot (bootstrapped switch), gain2_tg*/gain2_ns* (gain2's switches at the sizes it uses), ota_i1, cmfb_i1, int1, ota_i2, cmfb_i2, int2, comp, clkgen, bias, adc_top; seq_cosim (the sequencer's gate-level view in d_cosim) |
-| layout/ | gain2_core.py: gain2's core drawn with the kit's KLayout PCells, placement and wiring by hand (`make layout`); png.py and gain2.png, its picture |
+| layout/ | gain2_core.py: gain2's core drawn with the kit's KLayout PCells, placement and every wire written out in the script, no router (`make layout`); png.py and gain2.png, its picture |
 | rtl/ | the wake-up sequencer (SystemVerilog) and its Yosys script |
 | scripts/ | crossings.sh: the crossings runs (crossings/crossings.toml adds the two corners where passives move against the transistors); yosys2spice.py: the synthesised sequencer as a SPICE subcircuit of kit cells (build/seq/seq.sp, used by pd_current); icarus_cells.py: the kit's cell Verilog without specify blocks, for the gate-level view that runs in d_cosim (build/seq/seq.vvp, used by adc_dc) |
 | benches/ | plain ngspice decks, one a bench |

@@ -123,12 +123,32 @@ Each is a patch that signoff applies to a copy (tests/faults/), aimed at a short
 | fault_circuit | ota_g2's zero-nulling resistors XRZ1/XRZ2 taken to the wrong stage-1 output (AP and AN swapped) | argent_delta, stab_g2 | spec:pm_ota_g2 | pm_ota_deg -5.6 deg at tt (scratch, schematic); -10.5 deg at ss_cold in signoff's fault run (197 s on one core) |
 | fault_layout | unit (2,2) of C1a loses its TopVia2, so it drops out of the common centroid | argent_delta_core, caps_ratio (after `make layout`) | spec:cap_ratio | C1a 4.517 pF, ratio error 25.0 % at tt (extracted) |
 
+## gain2's device stress at a 1.2 FS overload (overload_stress, design review N11)
+
+`signoff sim signoff/argent_delta.toml overload_stress --corner ff_hot`, 2026-12-24, schematic: gain2
+in the circuit (clkgen, bias, int1 with its comparator) at a held +-1.2 FS input, ff, 1.32 V, the
+transient at 85 C and again at -40 C. All 128 MOS of gain2 read (argent/stress.py); a device
+counts while its gate-to-source or gate-to-drain voltage (type-signed) is above 0.1 V. Limit VDD +
+0.1 = 1.42 V. Wall time 11.7 min for both transients (one thread; 21,984 points at 85 C).
+
+| temperature | largest gate-to-channel | largest \|Vds\| while conducting | margin (held) | last A/B cycles | step cycles |
+|---|---|---|---|---|---|
+| 85 C | 1.3558 V, XMC of the VCM booster xs1a_cm (gate G at 0.03 V, CT at 1.38 V) | 1.3558 V, XMT of xs1a_cm (G to CT) | 64.2 mV | 64.2 mV | 60.6 mV |
+| -40 C | 1.3556 V, XMC of xs1a_cm | 1.3634 V, XMPD of xs1a_cm (P at 1.379 V, CBOT at 0.015 V, V1 rising at 0.52 V) | 56.6 mV (the row) | 56.6 mV | 56.8 mV |
+
+Only the four VCM boosters' devices go past VDD: XMC, XMT, XMPD, XMD, XMG and XMPU at 1.34-1.36 V
+at both ends. Every other MOS of gain2 stays within 1.323 V: the static power-down and RST
+inverters' devices at the rail, the flip TGs at 1.04-1.14 V gate-to-channel, the top switches at
+0.99-1.11 V, the input and feedback TGs at 0.84-0.88 V, ota_g2's output devices at 1.09-1.14 V
+|Vds|. The post-processor's figures were recomputed from the run's tables (85 C and -40 C) for XMC and
+XMPD of xs1a_cm, an input TG, an RE switch and ota_g2's input and output devices, and agree.
+
 ## Crossings (make crossings, outside CI; schematic)
 
 `make crossings` (scripts/crossings.sh, crossings/crossings.toml) on a clean clone of commit 955b4cd,
 2026-12-24, 4 jobs at a time: each block's shortest bench at ss_cold at 85 C, ff_hot at 1.08 V, ss
 MOS with bcs passives (ss_cold_bcs) and ff MOS with wcs passives (ff_hot_wcs). The gain_ab runs of
-that batch were stopped by hand (their circuit was superseded by ota_g2's reset switch the same
+that batch were killed before they finished (their circuit was superseded by ota_g2's reset switch the same
 morning) and gave no figure; they are to be run again on the new circuit.
 
 | bench | row | ss_cold, 85 C | ff_hot, 1.08 V | ss_cold_bcs | ff_hot_wcs |

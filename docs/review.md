@@ -38,5 +38,5 @@ State as of this revision's runs (2026-12-23 and 2026-12-24, schematic unless sa
 | N8 series switches | `sw_ron`: each path's sum of Ron times C plus the OTA's time constant against its slot (path_*_tau_ns, path_*_res); project row sw_path | guarded |
 | N9 OTA gain at the wrong corner | `swing` prints g2's gain at +-0.27 V per side (g2_gain_027_db) at every corner it runs; `stab_g2` prints a0_db | see docs/results.md |
 | N10 R slot follows the passives | crossings/crossings.toml adds ss MOS with bcs passives and ff MOS with wcs passives; `make crossings` | run outside CI on commit 955b4cd (docs/results.md); swing_i2 missed at two crossings and the swing bench unconverged at ss_cold_bcs (pending: crossings) |
-| N11 reliability against boosting | `sw_ron`: the booster's per-device maxima with its far side swung 0.1 V to VDD - 0.1 V (boot_gc_on_max_v, boot_vds_on_max_v, boot_junc_max_v, boot_vgb_off_max_v; at ff_hot also at -40 C); project rows boot_stress, boot_junction | guarded for the booster; a whole-stage bench with a 1.2 FS overload is not built (pending) |
+| N11 reliability against boosting | `sw_ron`: the booster's per-device maxima with its far side swung 0.1 V to VDD - 0.1 V (boot_gc_on_max_v, boot_vds_on_max_v, boot_junc_max_v, boot_vgb_off_max_v; at ff_hot also at -40 C); project rows boot_stress, boot_junction; `overload_stress`: every MOS of gain2 (128: switches, boosters, ota_g2, cmfb_g2) in the circuit at a held 1.2 FS overload, ff, 1.32 V, 85 C and -40 C, largest gate-to-channel voltage and |Vds| while conducting; project row overload_stress | guarded: 56.6 mV of margin (-40 C, XMPD of a VCM booster, |Vds| 1.363 V); 64.2 mV at 85 C (XMC/XMT, 1.356 V) |
 | N12 simulation cost | docs/results.md records each whole-circuit run's wall time, points and devices | guarded; the 25-minute budget a corner is missed |
