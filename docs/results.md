@@ -168,6 +168,11 @@ morning) and gave no figure; they are to be run again on the new circuit.
 | swing | swing_i1 margin (mV) | +3.6 | +39.0 | +0.15 (see below) | +96.1 |
 | swing | swing_i2 margin (mV) | -36.4 missed | -13.3 missed | -189.8 (see below) | +83.8 |
 
+stab_g2 rerun at the four crossings on this revision (gain2's switches in the networks; `signoff sim
+crossings/crossings.toml stab_g2 --corner ...`, 2026-12-24, schematic, about 35 s each):
+pm_ota_deg / pm_cmfb_deg / a0_db 74.9 / 66.5 / 73.8 (ss_cold, 85 C), 71.8 / 62.1 / 73.6 (ff_hot,
+1.08 V), 67.6 / 65.0 / 79.1 (ss_cold_bcs), 78.8 / 68.1 / 75.1 (ff_hot_wcs): rows met at every crossing.
+
 Swing rerun at the two hot low-supply crossings on this revision (`signoff sim crossings/crossings.toml
 swing --corner ss_cold --at temp=85`, and `--corner ff_hot --at vdd=1.08`, 2026-12-24, schematic, 4 min
 each): swing_g2 +24.1 / +27.4 mV, swing_i1 +3.6 / +39.0 mV, swing_i2 -36.4 / -13.3 mV (missed; ota_i2's
