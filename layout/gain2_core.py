@@ -579,65 +579,83 @@ def track_ys(top, order):
     return {net: top + 1.0 + n * MP for n, e in enumerate(order) for net in (e if isinstance(e, tuple) else (e,))}
 
 
+# ota_g2's Miller capacitors (square side) and zero resistors (rppd length), um, as cells/ota_g2.sp
+CC, RZ = 54.8, 8
+
+
 def ota_g2(ly):
     """Two-stage Miller OTA of gain2 (cells/ota_g2.sp): 31 MOS, 2 rppd and 2 Miller cmim,
     folded into seven rows symmetric about the input pair's axis. Every
     m-device is PCell fingers (a finger = the schematic's device); the shared devices XMIB, XMT,
     XMND and XMNCD are split into two halves, one each side of the axis (LVS merges them). The input
-    pair is a cross-coupled quad (XM1 = A on INP, XM2 = B on INN, 4-finger pieces: A B over B A)."""
+    pair is a cross-coupled quad (XM1 = A on INP, XM2 = B on INN, 15-finger pieces: A B over B A)."""
     top = Drawer(ly, "ota_g2")
     P, N = "pmos", "nmos"
     ptap, ntap = ("tap", "ptap1", "VSS"), ("tap", "ntap1", "VDD")
     rows = []   # (name, drawer, row, middle, up order, down order, bottom, extra up)
 
-    # E1: the Miller capacitors XCC1/XCC2 (33 um, OUTP to ZP), stacks on their outer sides
-    d, r, mid = sym_row(ly, "ota_g2_e1", [44.0], cl=[1.0], cr=[1.0])
+    # E1: the Miller capacitors XCC1/XCC2 (CC um square, OUTP to ZP), stacks on their outer sides;
+    # 8.0 between the row's end and a capacitor holds its stacks (3.0 and 6.0 out) and the trunks,
+    # 4.0 from each capacitor to the axis holds the shared nets' trunks between them
+    d, r, mid = sym_row(ly, "ota_g2_e1", [CC + 11.0], cl=[1.0], cr=[1.0])
     up = [("OUTP", "OUTN"), ("ZP", "ZN")]
     y = track_ys(r.top, up)
     extra = {}
-    for x, side in ((8.0, -1), (2 * mid - 8.0 - 33, 1)):
+    for x, side in ((8.0, -1), (2 * mid - 8.0 - CC, 1)):
         t, b = ("OUTP", "ZP") if side < 0 else ("OUTN", "ZN")
-        for net, xs in cap_jog(d, x, 33, t, b, y, side).items():
+        for net, xs in cap_jog(d, x, CC, t, b, y, side).items():
             extra.setdefault(net, []).append(xs)
     rows.append(("e1", d, r, mid, up, [], None, extra))
 
-    # E2: the zero resistors XRZ1/XRZ2 (rppd 1u x 16u, ZP to AN) at the ends. The row's width (28.0
-    # between them) held the wire-load estimates XWAN and XWFN (3.65 um cmim to VSS) while
-    # ota_g2.sp had them; the extraction replaces them, so the space is left as it was (the trunks'
-    # positions below are counted from it).
-    d, r, mid = sym_row(ly, "ota_g2_e2", [("rppd", 1, 16, "ZP", "AN"), 28.0], cl=[1.0], cr=[1.0])
+    # E2: the zero resistors XRZ1/XRZ2 (rppd 1u x RZ, ZP to AN) at the ends. The 28.0 between each
+    # resistor and the axis held the wire-load estimates XWAN and XWFN (3.65 um cmim to VSS) while
+    # ota_g2.sp had them; the extraction replaces them, so the space is left as it was (the AN and
+    # FN trunks below pass through it).
+    d, r, mid = sym_row(ly, "ota_g2_e2", [("rppd", 1, RZ, "ZP", "AN"), 28.0], cl=[1.0], cr=[1.0])
     up = ["VSS", ("AN", "AP"), ("ZP", "ZN"), ("FN", "FP")]
     y = track_ys(r.top, up)
     rows.append(("e2", d, r, mid, up, [], None, {}))
 
     # A: NMOS on the substrate. Outer end to the axis: driver XMD1 (2 x 6u/0.5u), AN's clamp XMKAN,
-    # cascode XMC1 (4 x 8u/1u), sink XMN1 (8 x 9u/1.5u); centre: the VN and VNC diodes' halves, XMB3,
+    # cascode XMC1 (10 x 8u/1u), sink XMN1 (20 x 9u/1.5u, 37.9 long, ties at both ends); centre: the
+    # VN and VNC diodes' halves (5 of their 10 units each side), XMB3,
     # the PD inverter's and VNC clamp's NMOS; on the axis the Miller reset XMRS (4u/0.13u), whose
-    # AN and AP strips jog 0.35 outwards to vias, so AN and AP share one track.
+    # AN and AP strips jog 0.35 outwards to vias, so AN and AP share one track, between two ties
+    # (the ends' ties are 23 um away, past LU.b's 20 um, since the sinks and diodes grew).
     def xmrs(r):
-        r.gap(0.2)
+        r.tap("ptap1", "VSS")
+        r.gap(1.0)
         xs, _ = r.mos(N, 4, 0.13, 1, ["AN", "AP"], "RS")
         r.up["AN"][-1] += (xs[0] - 0.35,)
         r.up["AP"][-1] += (xs[1] + 0.35,)
-        r.gap(0.2)
+        r.gap(1.0)
+        r.tap("ptap1", "VSS")
 
     half = [ptap, 1.0, dev(N, 6, 0.5, 2, "OUTP", "AN", "VSS"), 1.0, dev(N, 0.5, 0.13, 1, "AN", "PD", "VSS"), 1.0,
-            dev(N, 8, 1, 4, "AN", "VNC", "FN"), 1.0, dev(N, 9, 1.5, 8, "FN", "VN", "VSS"), 1.0, ptap, 1.0]
-    cl = [dev(N, 9, 1.5, 2, "VN", "VN", "VSS"), 1.0, dev(N, 8, 1, 2, "VNC", "VNC", "VN"), 1.0,
+            dev(N, 8, 1, 10, "AN", "VNC", "FN"), 1.0, dev(N, 9, 1.5, 20, "FN", "VN", "VSS"), 1.0, ptap, 1.0]
+    cl = [dev(N, 9, 1.5, 5, "VN", "VN", "VSS"), 1.0, dev(N, 8, 1, 5, "VNC", "VNC", "VN"), 1.0,
           dev(N, 9, 1.5, 1, "VPC", "VN", "VSS"), 1.0]
     cr = [1.0, dev(N, 0.3, 0.13, 1, "PDB", "PD", "VSS"), 1.0, dev(N, 0.5, 0.13, 1, "VNC", "PD", "VSS"), 1.0,
-          dev(N, 8, 1, 2, "VNC", "VNC", "VN"), 1.0, dev(N, 9, 1.5, 2, "VN", "VN", "VSS")]
+          dev(N, 8, 1, 5, "VNC", "VNC", "VN"), 1.0, dev(N, 9, 1.5, 5, "VN", "VN", "VSS")]
     d, r, mid = sym_row(ly, "ota_g2_a", half, [xmrs], cl, cr)
     rows.append(("a", d, r, mid, ["VSS", ("OUTP", "OUTN"), ("AN", "AP"), ("FN", "FP"), "VN", "VNC", "VPC", "PDB"],
                  [("AN", "AP"), "VNC", "VN", "PD", "RS"], None, {}))
 
-    # B: the input quad in its TAIL well on the axis, the tail XMT (8 x 8u/2u) and the IB diode XMIB
-    # (2 x 8u/2u) split into halves on either side in VDD wells. The gate channel holds INP, IB, INN
-    # (INP and INN each one track from the channel's middle); the lower pieces' strips drop to
-    # bottom tracks, where FN and FP cross the axis to their trunks with TAIL's track between them
-    # (TAIL beside FN alone left FN 0.42 fF above FP).
+    # B: the input quad in its TAIL well on the axis, the tail XMT (20 x 8u/2u) and the IB diode XMIB
+    # (2 x 8u/2u) split into halves on either side in VDD wells. Each of XM1/XM2's 30 units is one
+    # finger of 8u/0.5u, in two pieces of NQ = 15; an odd piece ends on a TAIL strip, so the left
+    # pieces run drain ... TAIL and the right ones TAIL ... drain, the quad's mirror image, TAIL's
+    # strips facing across the axis; each gate contact on the finger nearest the axis (the lower
+    # piece's on the next one, so the two drops to the gate channel stand apart). The gate channel
+    # holds INP, IB, INN (INP and INN each one track from the channel's middle); the lower pieces'
+    # strips drop to bottom tracks, where FN and FP cross the axis to their trunks with TAIL's track
+    # between them (TAIL beside FN alone left FN 0.42 fF above FP).
     y_low = -1.5 - 2 * MP - 0.15 - 1.0   # the lower pieces' Activ top
     piece = {"A": ("FN", "INP"), "B": ("FP", "INN")}
+    NQ = 15
+
+    def strips(net, rev):
+        return alt(net, "TAIL", NQ)[::-1] if rev else alt(net, "TAIL", NQ)
 
     def quad(r):
         q0 = r.x
@@ -645,18 +663,18 @@ def ota_g2(ly):
         r.x -= 1.0
         r.tap("ntap1", "TAIL")
         r.gap(0.8)
-        for hi, lo, chi, clo in (("A", "B", 3, 2), ("B", "A", 0, 1)):
+        for hi, lo, chi, clo, rev in (("A", "B", NQ - 1, NQ - 2, False), ("B", "A", 0, 1, True)):
             x = r.x
-            r.mos(P, 32, 0.5, 4, alt(piece[lo][0], "TAIL", 4), piece[lo][1], flip=y_low, contact=clo)
+            r.mos(P, 8 * NQ, 0.5, NQ, strips(piece[lo][0], rev), piece[lo][1], flip=y_low, contact=clo)
             r.x = x
-            r.mos(P, 32, 0.5, 4, alt(piece[hi][0], "TAIL", 4), piece[hi][1], contact=chi)
+            r.mos(P, 8 * NQ, 0.5, NQ, strips(piece[hi][0], rev), piece[hi][1], contact=chi)
             r.gap(0.8)
         r.tap("ntap1", "TAIL", flip=y_low)
         r.x -= 1.0
         r.tap("ntap1", "TAIL")
         r.d.box("NWell", q0 - 2.0, y_low - 8.0 - 0.31, r.x + 2.0, 8.31)
 
-    half = [ntap, 0.8, dev(P, 8, 2, 1, "IB", "IB", "VDD"), 0.8, dev(P, 8, 2, 4, "TAIL", "IB", "VDD"), 0.8, ntap]
+    half = [ntap, 0.8, dev(P, 8, 2, 1, "IB", "IB", "VDD"), 0.8, dev(P, 8, 2, 10, "TAIL", "IB", "VDD"), 0.8, ntap]
     # 5.5 between the VDD well's tap and the TAIL well's: each well 2.0 past its taps (NBL.a, met in
     # the first draw), 1.5 between the wells
     d, r, mid = sym_row(ly, "ota_g2_b", half + [5.5], [quad], [], [])
@@ -666,11 +684,13 @@ def ota_g2(ly):
     rows.append(("b", d, r, mid, ["VDD", "TAIL", ("FN", "FP"), "IB"], ["INP", "IB", "INN"],
                  (y_low - 8.0 - 1.0, ["FN", "TAIL", "FP"], {}), {}))
 
-    # C: PMOS in one VDD well. Outer end to the axis: stage-1 load XMPT1 (4 x 8u/2u), cascode XMPC1
-    # (2 x 8u/1u); centre: the VNC branch's XMBF (3 units) and XMBC (the CMC unit), a tie on the
-    # axis, the VPC diode XMPCD and the power-down PMOS (XMPI and the clamps of IB, CMC, VPC).
-    half = [ntap, 0.8, dev(P, 8, 2, 4, "PN", "IB", "VDD"), 0.8, dev(P, 8, 1, 2, "AN", "VPC", "PN"), 0.8]
-    cl = [dev(P, 8, 2, 3, "VNC", "IB", "VDD"), 0.8, dev(P, 8, 2, 1, "VNC", "CMC", "VDD"), 0.8]
+    # C: PMOS in one VDD well. Outer end to the axis: stage-1 load XMPT1 (10 x 8u/2u), a tie,
+    # cascode XMPC1 (5 x 8u/1u); centre: the VNC branch's XMBF (7 units) and XMBC (the 3 CMC units),
+    # a tie on the axis, the VPC diode XMPCD and the power-down PMOS (XMPI and the clamps of IB, CMC,
+    # VPC). The tie between load and cascode keeps XMBF's middle within LU.a's 20 um of a tie
+    # (about 17 to it and to the axis's).
+    half = [ntap, 0.8, dev(P, 8, 2, 10, "PN", "IB", "VDD"), 0.8, ntap, 0.8, dev(P, 8, 1, 5, "AN", "VPC", "PN"), 0.8]
+    cl = [dev(P, 8, 2, 7, "VNC", "IB", "VDD"), 0.8, dev(P, 8, 2, 3, "VNC", "CMC", "VDD"), 0.8]
     cr = [0.8, dev(P, 1, 4, 1, "VPC", "VPC", "VDD")] + sum(
         ([0.8, dev(P, 0.5, 0.13, 1, dn, g, "VDD")] for dn, g in (("PDB", "PD"), ("IB", "PDB"), ("CMC", "PDB"), ("VPC", "PDB"))), [])
     d, r, mid = sym_row(ly, "ota_g2_c", half, [ntap], cl, cr)
@@ -685,12 +705,12 @@ def ota_g2(ly):
         d.box("NWell", -2.0, -1.3, 2 * mid + 2.0, 8.31)
         rows.append((name, d, r, mid, ["VDD", ("OUTP", "OUTN")], ["IB"], None, {}))
 
-    # Trunks (x from the axis): each N-side net's at -x, its P twin's at +x. AN between the place of
-    # XWAN's stack (row E2, now empty) and the cascodes; FN, OUTP and ZP 1.0 outside the places of
-    # XWFN's and XCC1's stacks (a trunk's via on a
-    # stack's 2 x 2 cuts broke V2.b); the shared nets 0.8 apart across the axis (Metal3 is free
-    # over every row: the rows use Metal1 and Metal2).
-    trunks = {"AN": -20.0, "FN": -15.35, "OUTP": -44.0, "ZP": -41.0}
+    # Trunks (x from the axis): each N-side net's at -x, its P twin's at +x. AN and FN where the
+    # places of XWAN's and XWFN's stacks were (row E2, now empty); OUTP and ZP 1.0 outside XCC1's
+    # stacks (CC + 10.0 and CC + 7.0 out: a trunk's via on a stack's 2 x 2 cuts broke V2.b); the
+    # shared nets 0.8 apart across the axis (Metal3 is free over every row: the rows use Metal1 and
+    # Metal2).
+    trunks = {"AN": -20.0, "FN": -15.35, "OUTP": -(CC + 11.0), "ZP": -(CC + 8.0)}
     trunks.update({SWAP[n]: -x for n, x in trunks.items()})
     trunks.update({n: 0.8 * k for k, n in zip(range(-5, 6), "IB VSS PDB VPC VN TAIL VNC PD CMC VDD".split())})
     ys, y = {}, 0.0
@@ -1067,13 +1087,17 @@ def gain2(ly):
 
     # ---- the amplifier's row: ota_g2 on the axis (its inputs leave row b's gate channel 9.5 um
     # either side of its own axis, past its trunks and stacks; RS 6 um right), the output switches
-    # and wire loads mirrored beside it, cmfb_g2 at the right
+    # and wire loads mirrored beside it, cmfb_g2 at the right. They are lower than ota_g2's bottom
+    # row (the Miller capacitors, E1), so they stand 4.0 from that row's ends, under the wider
+    # rows above it (the 4.5 pF ota_g2's row A reaches 21 um further out than E1)
     b = leaf["ota_g2"].dbbox()
     ota = Inst(top.cell, leaf["ota_g2"], pya.DTrans(x0, y_o - b.bottom),
                {"INP": "G2A", "INN": "G2B", "OUTP": "OUTP", "OUTN": "OUTN", "CMC": "CMC", "IB": "IB",
                 "PD": "PD", "RS": "R", "VDD": "VDD", "VSS": "VSS"}, "OTA")
     r.connect(ota, "top", fixed={"G2A": x0 - 9.5, "G2B": x0 + 9.5, "R": x0 + 6.0})
-    x = x0 + b.left - 4.0
+    tall_o = max(leaf[c].dbbox().height() for c in ("gain2_tg21", "gain2_tg1", "wo", "cmfb_g2"))
+    low = [i.dbbox() for i in leaf["ota_g2"].each_inst() if i.dbbox().bottom < b.bottom + tall_o + 2.0]
+    x = x0 + min(bb.left for bb in low) - 4.0
     for name, c, nets, nb in (("R_P", "gain2_tg21", _tg("OUTP", "VCM", "R", "RB"), _tg("OUTN", "VCM", "R", "RB")),
                               ("RST_P", "gain2_tg1", _tg("OUTP", "VCM", "RST", "RSTB"), _tg("OUTN", "VCM", "RST", "RSTB")),
                               ("WO_P", "wo", {"TOP": "OUTP", "VSS": "VSS"}, {"TOP": "OUTN", "VSS": "VSS"})):
