@@ -93,9 +93,25 @@ extracted or model.
     of gain margin at ff_hot. Fix: plain Miller to stage 1's output with a series rppd.
   - A tail above twice a branch cut a cascode off while slewing (1e-4 settling 131 ns instead of
     113 ns at ss_cold); a longer series resistor brought the zero near the crossover (149-169 ns).
-  - Open: the sampled thermal noise is 11.6 uV (against 5.5): the Miller capacitance (1.64 pF), not
-    the 5 pF load, sets the noise bandwidth (noise_in pending). GBW 27.4 MHz at ss_cold (30 asked;
-    every faster variant settled slower).
+  - The sampled thermal noise was 11.6 uV (against 5.5): the Miller capacitance (1.64 pF), not
+    the 5 pF load, sets the noise bandwidth. GBW 27.4 MHz at ss_cold (30 asked; every faster variant
+    settled slower). Mended by noise_in's attempt 3 (next entry).
+- **noise_in: three attempts (noise, 85 C, schematic).** Attempt 1, plain folded cascode unchopped:
+  31.6 uV, mostly 1/f. Attempt 2, stage chopped at the A/B rate with the two-stage Miller ota_g2
+  (1.64 pF): 15.07 / 14.50 / 15.74 uV at tt / ss_cold / ff_hot, ota_g2's sampled thermal noise 11.6 uV
+  of it. Attempt 3 (commit 6b6d1d8, 2026-12-24): the Miller pair's sampled noise goes as kT/Cc at a
+  given GBW, so Cc 1.64 -> 4.5 pF with the input pair's gm 2.76 times (1.126 against 0.409 mS,
+  scratch .op at tt; 30 units instead of 8, stage 1's currents 2.5 times), Rz 16u -> 8u: 12.08 /
+  11.78 / 12.44 uV (met), ota_g2_th_uv 7.40 / 6.94 / 7.93; stab_g2 72.4-76.1 and 69.4-73.0 deg; gain_ab
+  nominal tt 0.027 % against 0.025 %. Failures on the way: with CMC on 1 of the VN branch's 10 units
+  the common-mode loop fell to 2.31 MHz and 34.8 dB (6.13 MHz, 42.5 dB before); with 4 of 10 the
+  swing bench's operating point failed at tt ("timestep too small" at node cmc_g2 at -0.235 V a
+  side); 3 of 10 gives 4.63 MHz and 41.0 dB. Rz swept at tt (stab_g2): 4u 56.8 deg (fails), 6u 66.8,
+  8u 76.1, 12u 90.3 with the zero at the crossover (fu 42 MHz read, the slower settling seen before).
+  Cost: ota_g2 draws 472.6 uA at tt (282.8 ss_cold, 711.0 ff_hot) against the architecture's 350 uA;
+  the whole macro about 621 uA at tt by adding the difference (145.7 uA) to CI's last adc_dc figure
+  (474.9 uA), an estimate until CI's adc_dc reads it (row idd_active 800 uA at tt). ota_g2's own term
+  is still over the architecture's 5.5 uV; the row is met through the sum.
 - **Power-down current after the two-stage OTA (pd_current, ff_hot, schematic).** 45.0 uA with
   the clock held high (1 us after EN falls), 2.7 uA an extra 3 us later: 42.8 uA came from VCM.
   Cause: in power-down the tail and both cascodes are off, stage 1's outputs float at their working
@@ -298,4 +314,9 @@ extracted or model.
   amplifier. Cause: the margin was 180 plus a phase taken straight from ngspice's unwrapped phase.
   Fix: every margin folded into (-180, 180] (`pmwrap` in benches/stab_g2.sp); the fault now reads
   -10.5 deg at ss_cold and fails the row; the clean circuit reads the same margins as before.
-
+- **The drawing of the 4.5 pF ota_g2 (commit 6b6d1d8).** The input quad became two 15-finger pieces a
+  side (A B over B A, each half the mirror of the other), the rows' counts grew, the Miller
+  capacitors 54.8 um square. The wider centre of row A left the Miller reset
+  switch on the axis 23 um from a substrate tie (LU.a: 20 um); fix: a tie each side of it; in row C a
+  well tie between each load and its cascode for the same rule. gain2 grew to 654.66 x 468.80 um (from
+  634.6 x 447.0); its grounds' wiring rose from 94.4 to 115.1 fF and the outputs' from 740 to 758 fF.

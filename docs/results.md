@@ -59,10 +59,11 @@ An earlier run of the new bench (8 samples at tt, old switches and plain OTA, un
 
 | bench | figure | tt | ss_cold | ff_hot | row |
 |---|---|---|---|---|---|
-| stab_g2 (gain2's switch devices in every network, 2026-12-24, commit 97555dd) | pm_ota_deg, pm_cmfb_deg (amplify phase) | 75.6, 66.4 | 72.8, 69.3 | 73.3, 63.0 | >= 60, >= 55 |
-| stab_g2 (same run) | pm_ota_ph1_deg, pm_cmfb_ph1_deg | 82.0, 68.9 | 90.3, 70.7 | 79.0, 65.2 | printed |
-| stab_g2 (same run) | a0_db | 76.9 | 79.2 | 75.3 | budget 72 dB: met |
-| stab_g2 (same run) | fu (MHz), iota_ua | 27.6, 327 | 20.3, 196 | 35.0, 491 | architecture's 30 MHz budget: missed at tt and ss_cold (37.8, 27.4, 49.5 before the switches were in the networks) |
+| stab_g2 (gain2's switch devices in every network; ota_g2 with 4.5 pF Miller capacitors, commit 6b6d1d8, 2026-12-24) | pm_ota_deg, pm_cmfb_deg (amplify phase) | 76.1, 71.6 | 72.4, 73.0 | 74.0, 69.4 | >= 60, >= 55 |
+| stab_g2 (same run) | pm_ota_ph1_deg, pm_cmfb_ph1_deg | 82.2, 72.1 | 88.6, 70.6 | 79.5, 69.7 | printed |
+| stab_g2 (same run) | a0_db | 77.8 | 79.9 | 76.2 | budget 72 dB: met |
+| stab_g2 (same run) | fu (MHz), iota_ua | 27.7, 472.6 | 20.0, 282.8 | 35.3, 711.0 | architecture's 30 MHz budget missed at tt and ss_cold; its 350 uA for ota_g2 exceeded (for the noise: docs/design-notes.md) |
+| stab_g2 (the 1.64 pF ota_g2, commit 97555dd, same day) | pm_ota_deg, pm_cmfb_deg; a0_db; iota_ua | 75.6, 66.4; 76.9; 327 | 72.8, 69.3; 79.2; 196 | 73.3, 63.0; 75.3; 491 | before the noise revision |
 | stab_i1 | pm_ota_deg, pm_cmfb_deg; ph2 | 82.6, 90.2; 79.5, 86.2 | 86.6, 92.6; 85.0, 96.1 | 80.6, 89.5; 76.9, 86.3 | met |
 | stab_i1 | a0_db | 71.0 | 75.0 | 62.9 | budget 60 |
 | stab_i2 | pm_ota_deg, pm_cmfb_deg; ph2 | 89.8, 85.3; 72.5, 71.7 | 106.8, 96.2; 64.8, 75.8 | 87.7, 84.7; 67.1, 73.3 | met |
@@ -80,9 +81,11 @@ An earlier run of the new bench (8 samples at tt, old switches and plain OTA, un
 | sw_ron | path tau_ns: g2 R / in / fb / fl / v (limit 3.7 / 10.2 / 10.2 / 18.4 / 18.4) | 1.3 / 4.1 / 8.8 / 9.5 / 10.0 | 2.3 / 11.1 / 14.7 / 16.1 / 13.8 | 1.0 / 3.7 / 6.6 / 7.2 / 7.6 | printed |
 | sw_ron | path tau_ns: i1 s / d, i2 s / d (limit 18.2 / 18.3) | 9.5 / 17.8, 13.6 / above 18.3 | 15.9 / 17.9, 20.0 / 28.5 | printed in the run log | printed |
 | sw_ron | boot_on_margin_mv, boot_junc_max_v | 38.0, 1.44 | 0.98, 1.31 | 63.7, 1.54 | boot_stress >= 0, boot_junction <= 1.6 |
-| noise (85 C) | vn_uv | 15.07 | 14.50 | 15.74 | <= 13: missed (pending) |
-| noise (85 C) | ota_g2_th_uv, ota_i1_th_uv, ota_i2_th_uv | 11.60, 3.84, 1.75 | 10.87, 3.65, 1.63 | 12.43, 4.03, 1.86 | printed |
-| noise (85 C) | ota_g2_flicker_uv (chopped; unchopped), ota_i1_flicker_uv | 1.53 (30.3), 5.05 | 1.58 (31.3), 5.17 | 1.48 (29.5), 4.93 | printed |
+| noise (85 C; commit 6b6d1d8, 2026-12-24) | vn_uv | 12.08 | 11.78 | 12.44 | noise_in <= 13: met |
+| noise (same run) | ota_g2_th_uv (phase 2, phase 1), ota_i1_th_uv, ota_i2_th_uv | 7.40 (6.51, 3.52), 3.84, 1.75 | 6.94 (6.10, 3.30), 3.65, 1.63 | 7.93 (6.99, 3.76), 4.03, 1.86 | printed |
+| noise (same run) | ota_g2_flicker_uv (chopped; unchopped), ota_i1_flicker_uv | 0.86 (17.1), 5.05 | 0.89 (17.5), 5.17 | 0.83 (17.8), 4.93 | printed |
+| noise (same run) | sw_i1_uv, sw_i2_uv | 2.48, 0.43 | 2.35, 0.47 | 2.65, 0.43 | printed |
+| noise (the 1.64 pF ota_g2, 2026-12-23) | vn_uv; ota_g2_th_uv | 15.07; 11.60 | 14.50; 10.87 | 15.74; 12.43 | missed then |
 | noise (85 C) | kt_g2/i1/i2_uv | 5.07/4.39/1.41 | same | same | printed |
 
 The swing figures at ff_hot are from a separate `signoff sim` run of the same cells on 2026-12-23
@@ -96,21 +99,22 @@ previous OTAs and read 3.8e-5 at worst: docs/design-notes.md).
 gain2's core (ota_g2, cmfb_g2, the switches with their boosters, the 16-unit common-centroid
 capacitor array with its dummy ring) is drawn by layout/gain2_core.py (`make layout`, the GDS is not
 committed; layout/gain2.png is its picture). Runs of `ROOT=$PWD signoff run
-signoff/argent_delta_core.toml` on 2026-12-24:
+signoff/argent_delta_core.toml --only drc,lvs,pex` and `signoff sim` on 2026-12-24, on the drawing of
+the 4.5 pF ota_g2 (commit 6b6d1d8) unless said:
 
 | check | result |
 |---|---|
 | DRC (kit deck, through signoff) | clean on all 13 cells (12 leaves and gain2) |
 | LVS | matched on all 13 cells |
-| PEX (capacitance only) | extracted all 13; gain2 634.6 um x 447.0 um (283,670 um2; capacitor array 91,525 um2, ota_g2 12,606 um2) |
-| extracted wiring of gain2 (from the extracted netlist, sum of wire capacitance per net) | outputs OUTP/OUTN 740/743 fF, grounds G2A/G2B 94.4/94.8 fF, capacitor tops 164-168 fF, bottoms 441-451 fF, VINP/VINN 158 fF |
+| PEX (capacitance only) | extracted all 13; gain2 654.66 um x 468.80 um (306,900 um2; capacitor array 91,525 um2, ota_g2 175.65 x 158.70 um, 27,876 um2); the 1.64 pF ota_g2's drawing was 634.6 x 447.0 um with ota_g2 12,606 um2 |
+| extracted wiring (sum of wire capacitance per net, tt) | gain2: outputs OUTP/OUTN 758.2/761.4 fF, grounds G2A/G2B 115.1/115.5 fF; ota_g2: AN/AP 45.2/44.7 fF, FN/FP 63.1/64.0 fF. The 1.64 pF ota_g2's drawing: outputs 740/743 fF, grounds 94.4/94.8 fF, capacitor tops 164-168 fF, bottoms 441-451 fF, VINP/VINN 158 fF |
 | caps_ratio (extracted capacitor array, tt, `signoff sim signoff/argent_delta_core.toml caps_ratio`, 2026-12-24) | C1a/C1b/C2a/C2b 6.0222/6.0225/6.0226/6.0231 pF, ratio_err_pct 0.0086 (row cap_ratio <= 0.5 %: met); the tops' wiring 139.0-143.1 fF, pair differences 0.74 and 2.33 fF; the planted layout fault reads 25.0 % (below) |
-| stab_g2 on the extracted leaves (tt) | pm_ota_deg 76.2, pm_cmfb_deg 68.0 (rows >= 60, >= 55: met); gain2's top-level wiring is not in this bench (the networks are built from the leaves) |
+| stab_g2 on the extracted leaves (tt) | pm_ota_deg 76.98, pm_cmfb_deg 72.82 (rows >= 60, >= 55: met), a0_db 77.77, iota 472.56 uA; the 1.64 pF ota_g2's: 76.2, 68.0. gain2's top-level wiring is not in this bench (the networks are built from the leaves) |
 | gain_ab on the extracted gain2 (row gain_err <= 0.2 %) | run in CI; not completed in a session run (still running after 25 minutes) |
 
 gain2's top-level wiring as lumped loads (a scratch copy of stab_g2 with 740 fF on each output and
-94 fF on each ground added, the figures typed in from the extraction above; schematic leaves,
-2026-12-24, not committed): pm_ota_deg 73.6 / 70.8 / 71.2 and pm_cmfb_deg 65.2 / 68.2 / 61.6 at tt /
+94 fF on each ground added, the figures typed in from the 1.64 pF ota_g2's extraction above; that
+ota_g2's schematic leaves, 2026-12-24, not committed): pm_ota_deg 73.6 / 70.8 / 71.2 and pm_cmfb_deg 65.2 / 68.2 / 61.6 at tt /
 ss_cold / ff_hot; a0 unchanged; fu 26.5 / 19.6 / 33.4 MHz. The rows hold with the drawn wiring's
 load; the committed benches do not carry it (signoff/pending: layout).
 
@@ -168,7 +172,7 @@ morning) and gave no figure; they are to be run again on the new circuit.
 | swing | swing_i1 margin (mV) | +3.6 | +39.0 | +0.15 (see below) | +96.1 |
 | swing | swing_i2 margin (mV) | -36.4 missed | -13.3 missed | -189.8 (see below) | +83.8 |
 
-stab_g2 rerun at the four crossings on this revision (gain2's switches in the networks; `signoff sim
+stab_g2 rerun at the four crossings with gain2's switches in the networks and the 1.64 pF ota_g2 (commit c134cc0; `signoff sim
 crossings/crossings.toml stab_g2 --corner ...`, 2026-12-24, schematic, about 35 s each):
 pm_ota_deg / pm_cmfb_deg / a0_db 74.9 / 66.5 / 73.8 (ss_cold, 85 C), 71.8 / 62.1 / 73.6 (ff_hot,
 1.08 V), 67.6 / 65.0 / 79.1 (ss_cold_bcs), 78.8 / 68.1 / 75.1 (ff_hot_wcs): rows met at every crossing.
@@ -177,7 +181,9 @@ Swing rerun at the two hot low-supply crossings on this revision (`signoff sim c
 swing --corner ss_cold --at temp=85`, and `--corner ff_hot --at vdd=1.08`, 2026-12-24, schematic, 4 min
 each): swing_g2 +24.1 / +27.4 mV, swing_i1 +3.6 / +39.0 mV, swing_i2 -36.4 / -13.3 mV (missed; ota_i2's
 range 233.6 / 256.7 mV, a0 49.4 / 45.5 dB); ota_g2's gain at +-0.27 V a side 71.65 / 71.56 dB, short of
-the review's 72 dB (N9), which the three corners meet (74.4-78.5 dB).
+the review's 72 dB (N9). With the 4.5 pF ota_g2 (commit 6b6d1d8, same runs again): swing_g2 +25.1 /
++27.4 mV and ota_g2's gain at +-0.27 V a side 72.56 / 72.35 dB (N9's 72 dB met there); swing_i1 and
+swing_i2 unchanged.
 
 - sw_path misses at every crossing, as at the three corners (signoff/pending: sw_path).
 - swing_i2 misses at ss_cold, 85 C and at ff_hot, 1.08 V: ota_i2's output range is short of 0.3 V a
