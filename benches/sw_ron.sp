@@ -27,7 +27,8 @@ sw_ron: every switch kind of gain2 (6 pF), int1 and int2 at its level; path time
 * the stab benches (2026-12-23, schematic, this revision's OTAs): ota_g2 amplify (stab_g2 fd2) 17.67
 * / 13.20 / 23.13 MHz and phase 1 (fd1) 19.19 / 14.24 / 25.46 MHz; ota_i1 integrating (stab_i1
 * ugf_mhz) 10.52 / 11.85 / 9.41 MHz and holding (ugf_ph2_mhz) 13.10 / 20.82 / 11.42 MHz; ota_i2
-* integrating (stab_i2 ugf_mhz) 7.59 / 9.26 / 7.12 MHz (tt / ss_cold / ff_hot). They are constants
+* integrating (stab_i2 ugf_mhz, the two-stage ota_i2, 2026-12-24, schematic) 9.15 / 10.99 / 8.79 MHz
+* (tt / ss_cold / ff_hot). They are constants
 * here: a change to an OTA needs them typed in again. The rule is tau <= slot / 10 (residue <=
 * 4.5e-5); each corner's figures use that corner's Ron and OTA time constants.
 .include $ROOT/cells/gain2.sp
@@ -41,7 +42,7 @@ sw_ron: every switch kind of gain2 (6 pF), int1 and int2 at its level; path time
 .param ftg2p1={vdd < 1.1 ? 14.24e6 : (vdd > 1.3 ? 25.46e6 : 19.19e6)}
 .param fti1i={vdd < 1.1 ? 11.85e6 : (vdd > 1.3 ? 9.41e6 : 10.52e6)}
 .param fti1h={vdd < 1.1 ? 20.82e6 : (vdd > 1.3 ? 11.42e6 : 13.10e6)}
-.param fti2i={vdd < 1.1 ? 9.26e6 : (vdd > 1.3 ? 7.12e6 : 7.59e6)}
+.param fti2i={vdd < 1.1 ? 10.99e6 : (vdd > 1.3 ? 8.79e6 : 9.15e6)}
 .csparam tg2a={1/(6.283185307*ftg2a)}
 .csparam tg2p1={1/(6.283185307*ftg2p1)}
 .csparam ti1i={1/(6.283185307*fti1i)}

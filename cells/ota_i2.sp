@@ -1,54 +1,74 @@
-* ota_i2: fully differential folded-cascode OTA of the second integrator (int2).
-* PMOS input pair at VICM ~0.3 V; NMOS folding sinks under one NMOS cascode; PMOS branch sources,
-* ratioed copies of the IB diode driven by CMC (CMC = V(IB) gives the nominal output common mode).
+* ota_i2: fully differential two-stage Miller OTA of the second integrator (int2).
+* Stage 1: PMOS input pair at VICM ~0.3 V into NMOS current-source loads. Its outputs A1P/A1N sit at
+* the output devices' Vgs, held there by a local common-mode loop: a sense pair on A1P/A1N (one unit
+* of the output device each) feeds a PMOS mirror into the loads' diode VGL, so at balance the loads
+* sink the input pair's current and the output devices carry a fixed multiple of the sense current.
+* Stage 2: class-A NMOS common source against PMOS sources on CMC (CMC = V(IB) gives the nominal
+* current). The switched-capacitor CMFB (cmfb_i2, unchanged) acts on this stage alone, one inversion.
+* Miller capacitors with series resistors from each output back to the stage-1 node that drives it.
+* Swing +-0.27 V per side about VCM (0.27 to 0.81 V at 1.08 V): one device on each side of the output,
+* 0.27 V each at the edge against the ~4 Ut (0.12 V at 85 C) a weak-inversion device needs; the
+* folded cascode before it stacked two such devices into each 0.27 V and lost its range at 85 C.
 * Loads: Cs2 1 pF and Cf2 0.5 pF in phase 1, Cf2 alone in phase 2; the comparator's input gates
 * (~20 fF) and the CMFB capacitors on the outputs.
-* Swing +-0.27 V per side about VCM (0.27 to 0.81 V at 1.08 V): every current source and cascode runs
-* in weak inversion (saturated above ~0.1 V at -40 C); sinks and sources get ~0.14 V, cascodes the rest.
-* Currents (IB = 10 uA): tail 8 uA, branches 2 x 4 uA, bias 3 x 1 uA, IB 10 uA: 29 uA nominal
-* (28-30 uA over the corners).
-* PD high: IB, CMC and VCP to VDD; VBN and VCN to VSS; every branch off.
+* Currents (IB = 10 uA): IB 10, tail 7, local CM loop 0.6, output stage 2 x ~5: 28.3 uA at tt,
+* 25.6 at ss_cold, 30.3 at ff_hot (scratch .op of the OTA alone, 2026-12-24, schematic).
+* PD high: IB, CMC and SCM to VDD; VGL, A1P and A1N to VSS; every branch off, the outputs float.
+* Power-down leakage at ff_hot, outputs held at VCM (scratch .op): 17 nA from VDD and 68 nA into each
+* output (the folded cascode: 32 nA and 37 nA).
 .subckt ota_i2 VDD VSS INP INN OUTP OUTN CMC IB PD
 * power-down inverter (minimum devices, no static current)
 XMPI PDB PD VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNI PDB PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* IB diode: 10 units of 1u/0.5u (1 uA a unit, weak inversion so that the copies saturate at 0.1 V;
-* short so that CMC's gate load, the branch sources, stays near 60 fF)
-XMIB IB IB VDD VDD sg13_lv_pmos w=1u l=0.5u m=10 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* tail: 8 units = 8 uA
-XMT TAIL IB VDD VDD sg13_lv_pmos w=1u l=0.5u m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* input pair: 4 uA each, weak inversion (gm/Id ~22); bulk on TAIL; INP drives the fold under OUTN
-XM1 FN INP TAIL TAIL sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM2 FP INN TAIL TAIL sg13_lv_pmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* folding sinks: 8 units of 2u/2u = 8 uA (4 uA input + 4 uA branch), mirrored from VBN
-XMSP FP VBN VSS VSS sg13_lv_nmos w=4u l=4u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMSN FN VBN VSS VSS sg13_lv_nmos w=4u l=4u m=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* NMOS cascodes: 4 uA, 6u/2u (long for gm/gds ~30)
-XMCNP OUTP VCN FP VSS sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMCNN OUTN VCN FN VSS sg13_lv_nmos w=6u l=2u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* PMOS cascodes: 4 uA, 8u/1u
-XMCPP OUTP VCP SP VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMCPN OUTN VCP SN VDD sg13_lv_pmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-* branch sources on CMC: 4 units = 4 uA each at CMC = V(IB)
-XMPSP SP CMC VDD VDD sg13_lv_pmos w=1u l=0.5u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPSN SN CMC VDD VDD sg13_lv_pmos w=1u l=0.5u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* bias: VBN diode (one sink unit at 1 uA)
-XMB1 VBN IB VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMNB VBN VBN VSS VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* bias: VCN = Vgs(replica 0.5u/2u at 1 uA, three times the cascodes' density: + n Ut ln3, PTAT as
-* saturation needs) + 1 uA x 44k: sinks' Vds ~0.14 V at every corner
-XMB2 VCN IB VDD VDD sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCB VCN VCN RCN VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRCN RCN VSS VSS rppd w=0.5u l=85u b=0
-* bias: VCP = VDD - 1 uA x 57k - Vsg(replica 0.7u/1u, three times the cascodes' density): sources'
-* Vsd 0.13-0.15 V
-XMB3 VCP VBN VSS VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMCPB VCP VCP RCP VDD sg13_lv_pmos w=0.7u l=1u as=0.238p ad=0.238p ps=2.08u pd=2.08u
-XRCP VDD RCP VSS rppd w=0.5u l=110u b=0
-* power-down clamps
+* IB diode: 10 units of 2u/1u (1 uA a unit; the old 1u/0.5u density, so V(IB), the CMFB's
+* reference VBCM, is where it was). One unit for every PMOS source so that the ratios hold; L = 1 um
+* for the output sources' resistance (stage-2 gain and the gain of the CM loop).
+XMIB IB IB VDD VDD sg13_lv_pmos w=2u l=1u m=10 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* tail: 7 units = 7 uA (phase-1 loop crossover 9.1-11.0 MHz with Cc below)
+XMT TAIL IB VDD VDD sg13_lv_pmos w=2u l=1u m=7 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* input pair: 3.5 uA each, weak inversion (gm/Id ~25); L = 1 um for stage-1 gain; about 0.08 pF of
+* gate on each ground against Cs2 + Cf2 = 1.5 pF; bulk on TAIL; INP drives A1N, the gate of the
+* device that pulls OUTN down (so OUTP follows INP)
+XM1 A1N INP TAIL TAIL sg13_lv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XM2 A1P INN TAIL TAIL sg13_lv_pmos w=12u l=1u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* stage-1 loads: 3.5 uA each; L = 4 um for output resistance; drain at A1,
+* 0.23 V (ff_hot) to 0.40 V (ss_cold): above 4 Ut at every corner
+XML1 A1N VGL VSS VSS sg13_lv_nmos w=3u l=4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XML2 A1P VGL VSS VSS sg13_lv_nmos w=3u l=4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* local CM loop: sense pair, one unit of the output device each (~0.3 uA each at balance); gates only
+* on A1, so the differential gain is not loaded
+XMSP SCM A1P VSS VSS sg13_lv_nmos w=0.25u l=2u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XMSN SCM A1N VSS VSS sg13_lv_nmos w=0.25u l=2u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+* PMOS mirror 1:1 (the IB unit: small gate load on SCM, a fast pole)
+XMPD SCM SCM VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPM VGL SCM VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* VGL diode: 1/6 of a load, so the sense pair carries 1/6 of the tail and each output device
+* 20/12 of half the tail. Local loop (broken at VGL, scratch Middlebrook probe in stab_i2's networks):
+* crossover 5.6-7.6 MHz, phase margin 69-72 deg in phase 1 and 59-63 deg in phase 2 (tt, ss_cold,
+* ff_hot, 2026-12-24, schematic)
+XMND VGL VGL VSS VSS sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* output stage: 20 units of the sense device, ~5 uA. Moderate inversion (W/L 2.5) on purpose: its Vgs
+* is A1's level, and a weak-inversion 12u/1u device put A1 at 0.14 V at ff, 85 C, the loads out of
+* saturation and the gain at 44 dB. L = 2 um for stage-2 gain.
+XMOP OUTP A1N VSS VSS sg13_lv_nmos w=0.25u l=2u m=20 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+XMON OUTN A1P VSS VSS sg13_lv_nmos w=0.25u l=2u m=20 as=0.085p ad=0.085p ps=1.18u pd=1.18u
+* output sources on CMC: 5 units = 5 uA each at CMC = V(IB); CMC sits within 12 mV of V(IB) over
+* the corners and crossings (scratch .op)
+XMPSP OUTP CMC VDD VDD sg13_lv_pmos w=2u l=1u m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPSN OUTN CMC VDD VDD sg13_lv_pmos w=2u l=1u m=5 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Miller compensation: Cc ~0.29 pF (14 um square) with Rz ~31 kohm (rppd, 120 squares), above
+* 1/gm of the output device, so the zero is in the left half plane and lifts phase 2's margin
+* (stab_i2 phase 2, beta ~1: 65-71 deg; with 160 squares, 46-68 deg)
+XCCP A1N ZP cap_cmim w=14u l=14u
+XRZP ZP OUTP VSS rppd w=0.5u l=60u b=0
+XCCN A1P ZN cap_cmim w=14u l=14u
+XRZN ZN OUTN VSS rppd w=0.5u l=60u b=0
+* power-down clamps: IB and CMC high (tail, mirror and output sources off), SCM high (sense mirror
+* off), VGL low (loads off), A1P/A1N low (output devices off, no path from the outputs held at VCM)
 XMPD1 IB PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPD2 CMC PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPD3 VCP PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPD4 VBN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPD5 VCN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPD3 SCM PDB VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPD4 VGL PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPD5 A1P PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPD6 A1N PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends ota_i2
