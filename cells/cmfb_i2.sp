@@ -2,7 +2,10 @@
 * C1 (OUTx to CMC) senses the output common mode continuously; C2 is refreshed to VCM - VBCM in P1
 * (the integrators' integrating phase, so that the settling outputs carry only C1) and joins C1 in
 * P2; in steady state CMC - V(out cm) = VBCM - VCM, so CMC = V(IB) at an output common mode of VCM.
-* C1 = C2 = 60 fF against about 60 fF of branch-source gate load on CMC (the OTA's CMC input).
+* C1 = C2 = 60 fF. ota_i2's CMC input is its two output sources' gates (2 x 5 units of 2u/1u), several
+* times C1, which divides the sensed common mode down: the common-mode loop crosses at about 4 MHz
+* (14 MHz with the folded-cascode ota_i2) with 93.7-98.1 deg of margin (stab_i2, three corners,
+* 2026-12-24, schematic).
 * Switches: minimum transmission gates (the nodes sit near mid-rail, 0.5-0.8 V); their Ron, tens of
 * kohm at 1.08 V and -40 C, charges C2 within a few ns of a 180 ns phase; no static current.
 * PD high: CMC to VDD (branch sources off); every switch is open when the phases are low.

@@ -10,10 +10,11 @@
 * and residue): sum of switch resistances times the capacitance (x1.1 for cap bcs) plus the driving
 * OTA's time constant <= a tenth of the shortest slot, switches at ss, 1.08 V, -40 C. X1 sits within
 * about VCM +- 0.1 V and VR8P/N at VCM +- 37.5 mV, near mid-rail where a TG is weakest; on 1 pF a
-* 9u/18u (sampling) and 6u/12u (VR8) TG still meets the rule with ota_i1's (sampling) and ota_i2's
-* (DAC) loop time constants (stab_i1, stab_i2 at ss_cold, 2026-12-23, schematic), so no bootstrapped
-* switch is needed here. sw_ron at ss_cold (2026-12-23, schematic): sampling TG 9.4 kohm, VR8 TG
-* 8.5 kohm, tops 1.77 kohm; path tau 13.8 ns (sampling) and 14.1 ns (DAC) against 18.2 and 18.3.
+* 9u/18u (sampling) and 6u/12u (VR8) TG: sw_ron at ss_cold (2026-12-23, schematic): sampling TG
+* 9.4 kohm, VR8 TG 8.5 kohm, tops 1.77 kohm. With the OTAs' loop time constants included (sw_ron,
+* ss_cold, 2026-12-24, the two-stage ota_i2, schematic) the sampling path takes 19.95 ns and the
+* integrating path 25.84 ns against 18.2 and 18.3: the rule is missed through the OTAs' loops, not
+* these switches (signoff/pending: sw_path).
 
 * Transmission gate and NMOS switch (sizes per instance).
 * m parallel copies of one finger each (wide single-finger PMOS: see cells/int1.sp).
