@@ -120,6 +120,21 @@ extracted or model.
 
 ## Integrator amplifiers (schematic; stab_i1, stab_i2, swing and scratch transients)
 
+- **ota_i2's swing at 85 C (crossings; swing, stab_i2, sw_ron, schematic, 2026-12-24).** The folded
+  cascode ota_i2 missed swing_i2 at ss, 1.08 V, 85 C (-36.4 mV, range 233.6 mV) and at ff, 1.08 V,
+  85 C (-13.3 mV), and its a0 was 47.7 dB at ff_hot (budget 50). Cause: every source and cascode runs
+  in weak inversion and needs about 4 Ut to saturate, 0.12 V at 85 C; two stacked devices a side
+  shared 0.27 V. Fix: a two-stage Miller OTA with a class-A output (NMOS common source against PMOS
+  sources on CMC; Cc about 0.29 pF with about 31 kohm), one device of headroom a side: swing_i2
+  +141.9 to +180 mV at the three corners, +90.1 and +79.8 mV at the two crossings; a0 61.0-66.0 dB;
+  28.3 uA at tt (scratch .op, 30.3 at ff_hot). A failure on the way: weak-inversion output devices
+  put stage 1's output at 0.14 V at ff, 85 C, out of its loads' saturation (44 dB); the output devices
+  run in moderate inversion. Costs: the common-mode loop crosses at about 4 MHz instead of 14 (CMC
+  drives the output sources' gates, several times cmfb_i2's 60 fF), and CMC's leakage is larger (0.37
+  nS at tt, 3.0 nS at ff_hot, scratch AC), so the bench's common-mode loop gain at 10 Hz reads -0.6 dB
+  at tt and -21.5 dB at ff_hot; the switched-capacitor CMFB refreshes CMC every cycle, which the AC
+  bench does not show (not confirmed by a transient yet). CMC sits within 12 mV of V(IB) over the
+  corners (estimate), so int2's output common mode sits about that far from VCM.
 - **One NMOS cascode is not enough here.** The kit's NMOS gives gm/gds of 20-30 at 0.15-0.4 V, so a
   single cascode gave 48-51 dB. Fix: a double NMOS cascode in ota_i1 and longer sinks (L = 4 um) in
   ota_i2.

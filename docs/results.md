@@ -66,10 +66,13 @@ An earlier run of the new bench (8 samples at tt, old switches and plain OTA, un
 | stab_g2 (the 1.64 pF ota_g2, commit 97555dd, same day) | pm_ota_deg, pm_cmfb_deg; a0_db; iota_ua | 75.6, 66.4; 76.9; 327 | 72.8, 69.3; 79.2; 196 | 73.3, 63.0; 75.3; 491 | before the noise revision |
 | stab_i1 | pm_ota_deg, pm_cmfb_deg; ph2 | 82.6, 90.2; 79.5, 86.2 | 86.6, 92.6; 85.0, 96.1 | 80.6, 89.5; 76.9, 86.3 | met |
 | stab_i1 | a0_db | 71.0 | 75.0 | 62.9 | budget 60 |
-| stab_i2 | pm_ota_deg, pm_cmfb_deg; ph2 | 89.8, 85.3; 72.5, 71.7 | 106.8, 96.2; 64.8, 75.8 | 87.7, 84.7; 67.1, 73.3 | met |
-| stab_i2 | a0_db | 52.1 | 54.0 | 47.7 | budget 50: missed at ff_hot |
+| stab_i2 (two-stage ota_i2, commit after 6b6d1d8, 2026-12-24) | pm_ota_deg, pm_cmfb_deg; ph2 | 79.1, 95.4; 70.6, 95.5 | 97.7, 98.1; 69.7, 90.6 | 74.5, 93.7; 65.2, 93.2 | met |
+| stab_i2 (same run) | a0_db | 65.3 | 66.0 | 61.8 | budget 50: met |
+| stab_i2 (the folded-cascode ota_i2, 2026-12-23) | pm_ota_deg, pm_cmfb_deg; a0_db | 89.8, 85.3; 52.1 | 106.8, 96.2; 54.0 | 87.7, 84.7; 47.7 | a0 missed at ff_hot then |
 | swing | g2_margin_mv, g2_gain_027_db | 105.8, 76.0 | 75.1, 77.6 | 138.7, 74.1 (separate run) | swing_g2 >= 0 at ss_cold: met |
-| swing | i1_margin_mv, i2_margin_mv | 90.5, 56.5 | 50.8, 29.9 | 134.6, 94.0 | met |
+| swing | i1_margin_mv, i2_margin_mv (folded-cascode ota_i2) | 90.5, 56.5 | 50.8, 29.9 | 134.6, 94.0 | met |
+| swing (two-stage ota_i2, 2026-12-24) | i2_margin_mv, i2_a0_db | 166.4, 65.3 | 141.9, 66.0 | 180 (the bench's 450 mV cap), 61.8 | met |
+| swing (4.5 pF ota_g2, 2026-12-24) | g2_margin_mv, g2_gain_027_db | 106.3, 76.9 | 75.4, 78.6 | 138.8, 74.9 | met |
 | bias_start | t_settle_us | 0.204 | 0.272 | 0.074 | <= 2 |
 | bias_start | vicm_v, vicm_settle_us, vicm_recover_mv | 0.360, 1.66, 0.094 | 0.330, 2.06, 0.31 | 0.386, 1.27, 0.099 | project rows vicm_settle <= 6, vicm_recover <= 1 |
 | bias_start | ibias_ua (the block's own) | 26.7 | 16.4 | 39.7 | with the three 10 uA outputs 55.9 at tt (budget 60) |
@@ -77,7 +80,8 @@ An earlier run of the new bench (8 samples at tt, old switches and plain OTA, un
 | clk_order | r_width_ns, s1_width_ns, f1_width_ns | 50.4, 129.7, 187.7 | 72.0, 101.7, 184.5 | 39.8, 143.4, 189.2 | printed |
 | comp_res | t_res_pos_ns | 0.60 | 1.12 | 0.42 | <= 10 |
 | sw_ron | ron_fb_vcm_kohm (outputs to VCM) | 0.094 | 0.892 | 0.074 | sw_ron_vcm <= 1: met |
-| sw_ron | path_max_res (worst charge path) | 3.1e-4 | 1.6e-3 | 3.8e-4 | sw_path <= 4.5e-5: missed (pending) |
+| sw_ron (folded-cascode ota_i2, 2026-12-23) | path_max_res (worst charge path) | 3.1e-4 | 1.6e-3 | 3.8e-4 | sw_path <= 4.5e-5: missed (pending) |
+| sw_ron (two-stage ota_i2, 4.5 pF ota_g2, 2026-12-24) | path_max_res; i2 s / d tau_ns | 6.8e-5; 13.6 / 19.1 | 9.9e-4 (gain2 fb); 20.0 / 25.8 | 6.6e-5 | sw_path <= 4.5e-5: missed (pending) |
 | sw_ron | path tau_ns: g2 R / in / fb / fl / v (limit 3.7 / 10.2 / 10.2 / 18.4 / 18.4) | 1.3 / 4.1 / 8.8 / 9.5 / 10.0 | 2.3 / 11.1 / 14.7 / 16.1 / 13.8 | 1.0 / 3.7 / 6.6 / 7.2 / 7.6 | printed |
 | sw_ron | path tau_ns: i1 s / d, i2 s / d (limit 18.2 / 18.3) | 9.5 / 17.8, 13.6 / above 18.3 | 15.9 / 17.9, 20.0 / 28.5 | printed in the run log | printed |
 | sw_ron | boot_on_margin_mv, boot_junc_max_v | 38.0, 1.44 | 0.98, 1.31 | 63.7, 1.54 | boot_stress >= 0, boot_junction <= 1.6 |
@@ -183,7 +187,9 @@ each): swing_g2 +24.1 / +27.4 mV, swing_i1 +3.6 / +39.0 mV, swing_i2 -36.4 / -13
 range 233.6 / 256.7 mV, a0 49.4 / 45.5 dB); ota_g2's gain at +-0.27 V a side 71.65 / 71.56 dB, short of
 the review's 72 dB (N9). With the 4.5 pF ota_g2 (commit 6b6d1d8, same runs again): swing_g2 +25.1 /
 +27.4 mV and ota_g2's gain at +-0.27 V a side 72.56 / 72.35 dB (N9's 72 dB met there); swing_i1 and
-swing_i2 unchanged.
+swing_i2 unchanged. With the two-stage ota_i2 (2026-12-24, schematic): swing_i2 +90.1 / +79.8 mV (range
+360.1 / 349.8 mV), i2_a0_db 63.9 / 61.0 dB, stab_i2 pm_ota 80.2 / 75.8 and pm_cmfb 96.2 / 94.1 deg:
+met at both crossings.
 
 - sw_path misses at every crossing, as at the three corners (signoff/pending: sw_path).
 - swing_i2 misses at ss_cold, 85 C and at ff_hot, 1.08 V: ota_i2's output range is short of 0.3 V a
