@@ -32,30 +32,32 @@ signoff with capacitance only, in signoff/argent_delta_core.toml. No figure come
 | dc_typ (<= 1 % FS, tt) | adc_dc.dc_err_pct | 0.024 (met) |  adc_dc, tt | schematic |
 | dc_all (<= 1 % FS, every corner) | adc_dc.dc_err_pct | tt 0.024, ff_hot 0.036 met; ss_cold stops in ngspice at 6.545 us (pending, 'tool:') | adc_dc | schematic |
 | wake (<= 10 us) | adc_dc.t_valid_us | 6.733 at tt and ff_hot; ss_cold stops before VALID (pending, 'tool:') | adc_dc | schematic |
-| idd_active (<= 800 uA, tt) | adc_dc.idd_ua | 474.9 (met) | adc_dc, tt | schematic |
+| idd_active (<= 800 uA, tt) | adc_dc.idd_ua | 474.9 (met) before the 4.5 pF ota_g2; about 621 estimated with it (ota_g2 +145.7 uA, stab_g2) | adc_dc, tt, CI's run of 741d865 | schematic |
 | idd_pd (<= 5 uA, ff_hot) | pd_current.ipd_ua | 2.71 (met) | pd_current, ff_hot | schematic |
-| gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct | tt 0.098-0.111 (7 samples, 1 stopped), ff_hot 0.100-0.111 met; ss_cold 0.34-0.92 missed | gain_ab, CI's run of 741d865 | schematic |
-| pm_ota_g2 / pm_cmfb_g2 (>= 60 / 55 deg) | stab_g2 (gain2's switches in every network) | 72.8 / 63.0 (met) | stab_g2, 3 corners, 2026-12-24 | schematic |
-| pm_ota_g2 / pm_cmfb_g2, drawn leaves | stab_g2 | 76.2 / 68.0 at tt (met) | stab_g2 in argent_delta_core, tt | extracted leaves |
+| gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct | ss_cold 0.009-0.026 (6 samples), ff_hot 0.037-0.042 (7), tt 0.023-0.026 (5, an earlier run): every completed sample met; 3 of 16 stopped in ngspice at node vcm (pending, 'tool:'); the 4.5 pF ota_g2 nominal at tt 0.027 | gain_ab on commit c134cc0 (the 1.64 pF ota_g2), 2026-12-24 | schematic |
+| pm_ota_g2 / pm_cmfb_g2 (>= 60 / 55 deg) | stab_g2 (gain2's switches in every network) | 72.4 / 69.4 (met) | stab_g2, 3 corners, 2026-12-24 | schematic |
+| pm_ota_g2 / pm_cmfb_g2, drawn leaves | stab_g2 | 77.0 / 72.8 at tt (met) | stab_g2 in argent_delta_core, tt, 2026-12-24 | extracted leaves |
 | cap_ratio (project, <= 0.5 %) | caps_ratio.ratio_err_pct | 0.0086 (met) | caps_ratio, tt, 2026-12-24 | extracted |
 | DRC, LVS of gain2 and its 12 leaves | signoff drc, lvs | clean, matched | `signoff run signoff/argent_delta_core.toml`, 2026-12-24 | drawn |
 | pm_ota_i1 / pm_cmfb_i1 | stab_i1 | 80.6 / 89.5 | stab_i1, 3 corners | schematic |
-| pm_ota_i2 / pm_cmfb_i2 | stab_i2 | 87.7 / 84.7 | stab_i2, 3 corners | schematic |
+| pm_ota_i2 / pm_cmfb_i2 | stab_i2 (two-stage ota_i2) | 74.5 / 93.7 | stab_i2, 3 corners, 2026-12-24 | schematic |
 | bias_start (<= 2 us) | bias_start.t_settle_us | 0.272 | bias_start, 3 corners | schematic |
-| swing_g2 / i1 / i2 (>= 0 mV, ss_cold) | swing.*_margin_mv | +75.1 / +50.8 / +29.9 (met) | swing, ss_cold | schematic |
-| noise_in (<= 13 uV, 85 C) | noise.vn_uv | 15.74 (estimate from .noise plus kT/C; stage chopped) | noise, 3 corners at 85 C | schematic |
+| swing_g2 / i1 / i2 (>= 0 mV, ss_cold) | swing.*_margin_mv | +75.4 / +50.8 / +141.9 (met; at 85 C and 1.08 V too) | swing, ss_cold and the crossings, 2026-12-24 | schematic |
+| noise_in (<= 13 uV, 85 C) | noise.vn_uv | 12.44 (met; estimate from .noise plus kT/C; stage chopped, ota_g2 with 4.5 pF Miller capacitors) | noise, 3 corners at 85 C, 2026-12-24 | schematic |
 | sndr, agree, sqnr_slope, quad_*, flip_linear | model, model_ideal | not built | - | - |
 | seq_* (logic bench and flow) | seq_sim, seq_flow | not built | - | - |
 | clk_gap, clk_gap_tg (project, >= 3 ns) | clk_order.min_gap_ns, min_gap_tg_ns | 5.47, 5.62 | clk_order, 3 corners | schematic |
 | sw_ron_vcm (project, <= 1 kohm) | sw_ron.ron_fb_vcm_kohm | 0.892 at ss_cold (met) | sw_ron, 3 corners | schematic |
-| sw_path (project, <= 4.5e-5) | sw_ron.path_max_res | 1.6e-3 at ss_cold (missed: int2's integrating path, gain2's phase 1) | sw_ron, 3 corners | schematic |
+| sw_path (project, <= 4.5e-5) | sw_ron.path_max_res | 9.9e-4 at ss_cold (missed: gain2's phase-1 feedback path; int2's integrating path 6.8e-5 at tt) | sw_ron, 3 corners, 2026-12-24 | schematic |
 | boot_stress, boot_junction (project) | sw_ron | 0.98 mV of margin at ss_cold; 1.54 V at ff_hot | sw_ron, 3 corners | schematic |
-| overload_stress (project, >= 0 mV, ff_hot) | overload_stress.stress_margin_mv | 56.6 (met; -40 C; 64.2 at 85 C) | overload_stress, ff_hot at 85 C and -40 C, 2026-12-24 | schematic |
+| overload_stress (project, >= 0 mV, ff_hot) | overload_stress.stress_margin_mv | 56.6 (met; -40 C; 64.2 at 85 C), with the 1.64 pF ota_g2 | overload_stress, ff_hot at 85 C and -40 C, 2026-12-24 | schematic |
 | vicm_settle, vicm_recover (project) | bias_start | 2.06 us, 0.31 mV at ss_cold | bias_start, 3 corners | schematic |
 | comp_resolve / comp_offset_sigma (project) | comp_res, comp_offset | 1.12 ns / 3.02 mV | comp_res 3 corners; comp_offset tt, 12 samples (previous revision) | schematic |
 
 This revision rebuilt the blocks for the corners (docs/results.md): every block's rows hold at the
-three corners except the charge-path rule (sw_path) and the noise. gain2's core is drawn, DRC clean
+three corners except the charge-path rule (sw_path); the noise is met since ota_g2's Miller
+capacitors grew to 4.5 pF, and ota_i2, now two-stage, holds its swing and gain at 85 C and 1.08 V
+too. gain2's core is drawn, DRC clean
 and LVS matched, and its extraction runs in stab_g2 and gain_ab (the core configuration). Two planted
 faults (tests/faults/) are caught: a circuit slip by stab_g2 and a drawing slip by caps_ratio. The whole-circuit run with
 the new blocks stops in the installed ngspice at ss_cold (6.545 us), so dc_all and wake are pending

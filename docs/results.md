@@ -55,6 +55,23 @@ their budgets (sw_path, stab_g2 ugf_mhz).
 An earlier run of the new bench (8 samples at tt, old switches and plain OTA, unbuffered VICM) read
 +0.94 to +1.50 %: the R slot's memory (docs/design-notes.md, gain stage, attempt 3).
 
+### gain_ab with mismatch, after ota_g2's reset switch (8 samples a corner)
+
+`signoff sim signoff/argent_delta.toml gain_ab --corner ss_cold,ff_hot -j 4` on commit c134cc0 (ota_g2 with
+1.64 pF Miller capacitors and its reset switch; VDD from the source), 2026-12-24, schematic, about 20-30
+min a sample on one core:
+
+| corner | gain_err_pct over the completed samples | stopped | row (0.2 %) |
+|---|---|---|---|
+| ss_cold | 0.0093 to 0.0262 (samples 1, 2, 3, 5, 6, 8) | samples 4 and 7: "timestep too small" at node vcm, 2.156 and 5.755 us | met in every completed sample |
+| ff_hot | 0.0367 to 0.0417 (samples 1-5, 7, 8) | sample 6: the same, 4.889 us | met in every completed sample |
+| tt | 0.0232 to 0.0257 (samples 1-5 of an earlier run, before the drawn leaves lost their wire-load stand-ins; gain_a and gain_b about 1.9995) | samples 6-8 not completed (the run was lost) | met |
+
+Nominal (--samples 0): ss_cold 0.018 %, tt 0.025 % (1.64 pF ota_g2); tt 0.027 % with the 4.5 pF
+ota_g2 (1307 s). The stretch goal of 0.05 % is met by every completed sample. The stops are the
+simulator's (signoff-notes' Newton divergence at a clock edge); the row is pending with a 'tool:'
+reason. The samples of the 4.5 pF ota_g2 are CI's run.
+
 ### Blocks (schematic)
 
 | bench | figure | tt | ss_cold | ff_hot | row |
