@@ -34,9 +34,9 @@ State as of this revision's runs (2026-12-23 and 2026-12-24, schematic unless sa
 | N4 weak switches in int1 and int2 | `sw_ron` prints every switch kind of all three stages and each path's residue (path_i1_*, path_i2_*) | guarded; project row sw_path |
 | N5 stability benches without the switches | `stab_i1`, `stab_i2`: int1's and int2's networks with the switch devices as built in cells/int1.sp and cells/int2.sp; `stab_g2`: four copies of gain2's networks (amplify and phase 1, each side) with gain2's switch leaves and bootstrapped switches as built, on the schematic (main configuration) and on the extracted leaves (core configuration) | guarded; margins 72.8-75.6 and 63.0-69.3 deg (schematic), 76.2 and 68.0 at tt (extracted leaves); gain2's top-level wiring is not in the bench (pending: layout) |
 | N6 floating grounds cancel the e^2 term | model_ideal (not built) | open: pending (model, model_ideal, quad_pos/neg) |
-| N7 1/f noise dominates | stage chopping (cells/gain2.sp pair 2 samples VIN crossed in cycle B; cells/int1.sp samples U crossed on F2); gain2 at 6 pF (16 units of 1.5 pF); ota_i1's pair 240 um2 a side; `noise` prints the chopped residue of ota_g2's 1/f (ota_g2_flicker_uv) and the unchopped figure beside it | guarded; noise_in state in docs/results.md |
+| N7 1/f noise dominates | stage chopping (cells/gain2.sp pair 2 samples VIN crossed in cycle B; cells/int1.sp samples U crossed on F2); gain2 at 6 pF (16 units of 1.5 pF); ota_i1's pair 240 um2 a side; `noise` prints the chopped residue of ota_g2's 1/f (ota_g2_flicker_uv) and the unchopped figure beside it; ota_g2's Miller capacitors 4.5 pF for its sampled thermal noise | guarded; noise_in met: 11.78-12.44 uV (schematic, 2026-12-24) |
 | N8 series switches | `sw_ron`: each path's sum of Ron times C plus the OTA's time constant against its slot (path_*_tau_ns, path_*_res); project row sw_path | guarded |
-| N9 OTA gain at the wrong corner | `swing` prints g2's gain at +-0.27 V per side (g2_gain_027_db) at every corner it runs; `stab_g2` prints a0_db | see docs/results.md |
+| N9 OTA gain at the wrong corner | `swing` prints g2's gain at +-0.27 V per side (g2_gain_027_db) at every corner it runs; `stab_g2` prints a0_db | guarded; ota_g2 74.9-78.6 dB at the three corners and 72.35-72.56 dB at 85 C with 1.08 V (crossings); ota_i2 two-stage, 61.0-66.0 dB (schematic, 2026-12-24) |
 | N10 R slot follows the passives | crossings/crossings.toml adds ss MOS with bcs passives and ff MOS with wcs passives; `make crossings` | run outside CI on commit 955b4cd (docs/results.md); swing_i2 missed at two crossings and the swing bench unconverged at ss_cold_bcs (pending: crossings) |
 | N11 reliability against boosting | `sw_ron`: the booster's per-device maxima with its far side swung 0.1 V to VDD - 0.1 V (boot_gc_on_max_v, boot_vds_on_max_v, boot_junc_max_v, boot_vgb_off_max_v; at ff_hot also at -40 C); project rows boot_stress, boot_junction; `overload_stress`: every MOS of gain2 (128: switches, boosters, ota_g2, cmfb_g2) in the circuit at a held 1.2 FS overload, ff, 1.32 V, 85 C and -40 C, largest gate-to-channel voltage and |Vds| while conducting; project row overload_stress | guarded: 56.6 mV of margin (-40 C, XMPD of a VCM booster, |Vds| 1.363 V); 64.2 mV at 85 C (XMC/XMT, 1.356 V) |
 | N12 simulation cost | docs/results.md records each whole-circuit run's wall time, points and devices | guarded; the 25-minute budget a corner is missed |
