@@ -36,7 +36,8 @@ signoff with capacitance only, in signoff/argent_delta_core.toml. No figure come
 | idd_pd (<= 5 uA, ff_hot) | pd_current.ipd_ua | 2.71 (met) | pd_current, ff_hot | schematic |
 | gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct | ss_cold 0.009-0.026 (6 samples), ff_hot 0.037-0.042 (7), tt 0.023-0.026 (5, an earlier run): every completed sample met; 3 of 16 stopped in ngspice at node vcm (pending, 'tool:'); the 4.5 pF ota_g2 nominal at tt 0.027 | gain_ab on commit c134cc0 (the 1.64 pF ota_g2), 2026-12-24 | schematic |
 | pm_ota_g2 / pm_cmfb_g2 (>= 60 / 55 deg) | stab_g2 (gain2's switches in every network) | 72.4 / 69.4 (met) | stab_g2, 3 corners, 2026-12-24 | schematic |
-| pm_ota_g2 / pm_cmfb_g2, drawn leaves | stab_g2 | 77.0 / 72.8 at tt (met) | stab_g2 in argent_delta_core, tt, 2026-12-24 | extracted leaves |
+| pm_ota_g2 / pm_cmfb_g2, drawn leaves | stab_g2 | 73.5 / 70.7 (met on the leaves; open in signoff while bias is not drawn) | stab_g2 in argent_delta_core, 3 corners, commit 643fc2c, 2026-12-24 | extracted leaves |
+| gain_err on the drawn gain2 (<= 0.2 %, nominal) | gain_ab.gain_err_pct | tt 0.036, ff_hot 0.049; ss_cold 0.322 (missed, pending) | gain_ab in argent_delta_core, CI's run of commit 643fc2c | extracted gain2, other blocks schematic |
 | cap_ratio (project, <= 0.5 %) | caps_ratio.ratio_err_pct | 0.0086 (met) | caps_ratio, tt, 2026-12-24 | extracted |
 | DRC, LVS of gain2 and its 12 leaves | signoff drc, lvs | clean, matched | `signoff run signoff/argent_delta_core.toml`, 2026-12-24 | drawn |
 | pm_ota_i1 / pm_cmfb_i1 | stab_i1 | 80.6 / 89.5 | stab_i1, 3 corners | schematic |
@@ -50,7 +51,7 @@ signoff with capacitance only, in signoff/argent_delta_core.toml. No figure come
 | sw_ron_vcm (project, <= 1 kohm) | sw_ron.ron_fb_vcm_kohm | 0.892 at ss_cold (met) | sw_ron, 3 corners | schematic |
 | sw_path (project, <= 4.5e-5) | sw_ron.path_max_res | 9.9e-4 at ss_cold (missed: gain2's phase-1 feedback path; int2's integrating path 6.8e-5 at tt) | sw_ron, 3 corners, 2026-12-24 | schematic |
 | boot_stress, boot_junction (project) | sw_ron | 0.98 mV of margin at ss_cold; 1.54 V at ff_hot | sw_ron, 3 corners | schematic |
-| overload_stress (project, >= 0 mV, ff_hot) | overload_stress.stress_margin_mv | 56.6 (met; -40 C; 64.2 at 85 C), with the 1.64 pF ota_g2 | overload_stress, ff_hot at 85 C and -40 C, 2026-12-24 | schematic |
+| overload_stress (project, >= 0 mV, ff_hot) | overload_stress.stress_margin_mv | 56.5 (met; -40 C; 64.3 at 85 C), the 4.5 pF ota_g2 (56.6 with the 1.64 pF one) | overload_stress, ff_hot at 85 C and -40 C, commit 643fc2c, 2026-12-24 | schematic |
 | vicm_settle, vicm_recover (project) | bias_start | 2.06 us, 0.31 mV at ss_cold | bias_start, 3 corners | schematic |
 | comp_resolve / comp_offset_sigma (project) | comp_res, comp_offset | 1.12 ns / 3.02 mV | comp_res 3 corners; comp_offset tt, 12 samples (previous revision) | schematic |
 

@@ -335,3 +335,16 @@ extracted or model.
   switch on the axis 23 um from a substrate tie (LU.a: 20 um); fix: a tie each side of it; in row C a
   well tie between each load and its cascode for the same rule. gain2 grew to 654.66 x 468.80 um (from
   634.6 x 447.0); its grounds' wiring rose from 94.4 to 115.1 fF and the outputs' from 740 to 758 fF.
+- **gain_err on the extracted gain2 misses at ss_cold (open).** CI's run of commit 643fc2c
+  (2026-12-24, argent_delta_core, gain_ab with build/extracted/gain2.spice: every finger and the
+  drawn wiring, capacitance only; clkgen, bias, comp and int1 as schematics; nominal matching) read
+  gain_err_pct 0.0356 % at tt and 0.0491 % at ff_hot, but 0.3219 % at ss_cold, with both cycles'
+  gains above 2 (gain_a 2.00941, gain_b 2.00346) and the grounds' common mode 9.45 mV below VICM
+  (1.65 mV at tt). The schematic gain2 reads 0.018 % at ss_cold. What the drawing adds that the
+  schematic lacks: about 760 fF on each output, 115 fF on each ground, 139-143 fF on the tops; at
+  ss_cold ota_g2 is slowest (20.0 MHz unity gain on the schematic) and the phase-1 feedback path
+  already misses the path rule (sw_path, 14.7 ns). Cause not yet measured; the gain above 2 in both
+  cycles points at a phase that does not finish rather than at the capacitors' ratio (caps_ratio on
+  the drawn array: 0.0086 %). Next: gain_ab's phase residues on the extracted gain2 at ss_cold, and
+  stab_g2 and sw_ron with the drawn outputs' and grounds' loads. Row pending
+  (argent_delta_core:spec:gain_err/schematic).
