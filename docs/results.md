@@ -198,9 +198,11 @@ a time): each block's shortest bench at ss_cold at 85 C, ff_hot at 1.08 V, ss MO
 | swing | swing_g2 margin (mV, >= 0) | +25.1 | +27.4 | +75.4 | +138.8 |
 | swing | swing_i1 margin (mV) | +3.6 | +39.0 | +87.2 | +96.1 |
 | swing | swing_i2 margin (mV) | +90.1 | +79.8 | +141.9 | +180.0 |
-| gain_ab | gain_err (%, <= 0.2; nominal) | 0.0375 (gain_a = gain_b = 1.9992) | 0.0603 (1.9988) | GAB3 | GAB4 |
+| gain_ab | gain_err (%, <= 0.2; nominal) | 0.0375 (gain_a = gain_b = 1.9992) | 0.0603 (1.9988) | stopped in ngspice at 13.49 us ("timestep too small", node vcm), no figure | 0.0401 (1.9992) |
 
-Every row is met at every crossing but the project row sw_path (pending, as at the three corners).
+Every row that gave a figure is met at every crossing but the project row sw_path (pending, as at
+the three corners). gain_ab at ss_cold_bcs stopped in the installed ngspice with "timestep too small"
+at node vcm at 13.49 us (the Newton divergence of the gain_err 'tool:' row) and gave no figure.
 The swing bench's operating point converges at ss_cold_bcs on this revision (it did not on commit
 955b4cd, below), so that crossing's swing rows are judged now: met.
 
