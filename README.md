@@ -59,7 +59,7 @@ This revision rebuilt the blocks for the corners (docs/results.md): every block'
 three corners except the charge-path rule (sw_path); the noise is met since ota_g2's Miller
 capacitors grew to 4.5 pF, and ota_i2, now two-stage, holds its swing and gain at 85 C and 1.08 V
 too. gain2's core is drawn, DRC clean
-and LVS matched, and its extraction runs in stab_g2 and gain_ab (the core configuration). Two planted
+and LVS matched, and its extraction runs in stab_g2 and gain_ab (the core configuration): the stage's gain error on the extracted gain2 is 0.036 % at tt and 0.049 % at ff_hot but 0.32 % at ss_cold, a miss that stands pending with its cause still to be measured. Two planted
 faults (tests/faults/) are caught: a circuit slip by stab_g2 and a drawing slip by caps_ratio. The whole-circuit run with
 the new blocks stops in the installed ngspice at ss_cold (6.545 us), so dc_all and wake are pending
 with 'tool:' reasons; the whole-circuit run also costs about twice the previous one a corner
