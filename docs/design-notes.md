@@ -345,6 +345,15 @@ extracted or model.
   ss_cold ota_g2 is slowest (20.0 MHz unity gain on the schematic) and the phase-1 feedback path
   already misses the path rule (sw_path, 14.7 ns). Cause not yet measured; the gain above 2 in both
   cycles points at a phase that does not finish rather than at the capacitors' ratio (caps_ratio on
-  the drawn array: 0.0086 %). Next: gain_ab's phase residues on the extracted gain2 at ss_cold, and
+  the drawn array: 0.0086 %). The extracted netlist read per net (build/signoff/.../netlists/
+  gain2.spice, summed by a scratch script): each output carries 174 fF to ground and 84-98 fF to
+  each of the four capacitor bottoms (the bottoms' switch wiring beside the output buses), 54-73 fF
+  to VCM and 34 fF to the other output; each top 58-97 fF to ground and 38-43 fF to a neighbouring
+  top; each ground 54 fF to ground and 19 fF to ota_g2's tail. A scratch diagnostic (not committed):
+  the schematic gain2 with that wiring lumped to VSS (outputs 725 fF, grounds 115 fF, tops 164-168
+  fF, bottoms 441-451 fF), `signoff sim ... gain_ab --corner ss_cold --samples 0`, 2026-12-24: gain_a
+  = gain_b = 2.0029, gain_err_pct 0.144 % (0.018 % without it). So the drawn loads alone move the
+  gain above 2 at ss_cold; the couplings and the finger-level devices of the extraction take it to
+  0.32 %. Next: gain_ab's phase residues on the extracted gain2 at ss_cold, and
   stab_g2 and sw_ron with the drawn outputs' and grounds' loads. Row pending
   (argent_delta_core:spec:gain_err/schematic).
