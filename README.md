@@ -29,12 +29,12 @@ signoff with capacitance only, in signoff/argent_delta_core.toml. No figure come
 
 | row (limit) | figure | worst over the corners run | run | source |
 |---|---|---|---|---|
-| dc_typ (<= 1 % FS, tt) | adc_dc.dc_err_pct | 0.024 (met) |  adc_dc, tt | schematic |
-| dc_all (<= 1 % FS, every corner) | adc_dc.dc_err_pct | tt 0.024, ff_hot 0.036 met; ss_cold stops in ngspice at 6.545 us (pending, 'tool:') | adc_dc | schematic |
-| wake (<= 10 us) | adc_dc.t_valid_us | 6.733 at tt and ff_hot; ss_cold stops before VALID (pending, 'tool:') | adc_dc | schematic |
-| idd_active (<= 800 uA, tt) | adc_dc.idd_ua | 474.9 (met) before the 4.5 pF ota_g2; about 621 estimated with it (ota_g2 +145.7 uA, stab_g2) | adc_dc, tt, CI's run of 741d865 | schematic |
+| dc_typ (<= 1 % FS, tt) | adc_dc.dc_err_pct | 0.012 (met) | adc_dc, tt, CI's run of 9bc2ee7 | schematic |
+| dc_all (<= 1 % FS, every corner) | adc_dc.dc_err_pct | 0.097 at ss_cold (met; tt 0.012, ff_hot 0.024) | adc_dc, 3 corners, CI's run of 9bc2ee7 | schematic |
+| wake (<= 10 us) | adc_dc.t_valid_us | 6.733 (met, every corner) | adc_dc, 3 corners, CI's run of 9bc2ee7 | schematic |
+| idd_active (<= 800 uA, tt) | adc_dc.idd_ua | 619.8 (met; 374.0 at ss_cold, 933.8 at ff_hot) | adc_dc, tt, CI's run of 9bc2ee7 | schematic |
 | idd_pd (<= 5 uA, ff_hot) | pd_current.ipd_ua | 2.71 (met) | pd_current, ff_hot | schematic |
-| gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct | ss_cold 0.009-0.026 (6 samples), ff_hot 0.037-0.042 (7), tt 0.023-0.026 (5, an earlier run): every completed sample met; 3 of 16 stopped in ngspice at node vcm (pending, 'tool:'); the 4.5 pF ota_g2 nominal at tt 0.027 | gain_ab on commit c134cc0 (the 1.64 pF ota_g2), 2026-12-24 | schematic |
+| gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct | ss_cold 0.024-0.236 (7 samples; sample 4 missed, pending), tt 0.025-0.030 (6), ff_hot 0.037-0.042 (7); 4 of 24 samples stop in ngspice at node vcm | gain_ab, CI's run of 9bc2ee7 (the 4.5 pF ota_g2) | schematic |
 | pm_ota_g2 / pm_cmfb_g2 (>= 60 / 55 deg) | stab_g2 (gain2's switches in every network) | 72.4 / 69.4 (met) | stab_g2, 3 corners, 2026-12-24 | schematic |
 | pm_ota_g2 / pm_cmfb_g2, drawn leaves | stab_g2 | 73.5 / 70.7 (met on the leaves; open in signoff while bias is not drawn) | stab_g2 in argent_delta_core, 3 corners, commit 643fc2c, 2026-12-24 | extracted leaves |
 | gain_err on the drawn gain2 (<= 0.2 %, nominal) | gain_ab.gain_err_pct | tt 0.036, ff_hot 0.049; ss_cold 0.322 (missed, pending) | gain_ab in argent_delta_core, CI's run of commit 643fc2c | extracted gain2, other blocks schematic |
@@ -59,11 +59,10 @@ This revision rebuilt the blocks for the corners (docs/results.md): every block'
 three corners except the charge-path rule (sw_path); the noise is met since ota_g2's Miller
 capacitors grew to 4.5 pF, and ota_i2, now two-stage, holds its swing and gain at 85 C and 1.08 V
 too. gain2's core is drawn, DRC clean
-and LVS matched, and its extraction runs in stab_g2 and gain_ab (the core configuration): the stage's gain error on the extracted gain2 is 0.036 % at tt and 0.049 % at ff_hot but 0.32 % at ss_cold, a miss that stands pending with its cause still to be measured. Two planted
-faults (tests/faults/) are caught: a circuit slip by stab_g2 and a drawing slip by caps_ratio. The whole-circuit run with
-the new blocks stops in the installed ngspice at ss_cold (6.545 us), so dc_all and wake are pending
-with 'tool:' reasons; the whole-circuit run also costs about twice the previous one a corner
-(docs/design-notes.md, Simulation). Every row that is not met, and every part not built yet,
+and LVS matched, and its extraction runs in stab_g2 and gain_ab (the core configuration): the stage's gain error on the extracted gain2 is 0.036 % at tt and 0.049 % at ff_hot but 0.32 % at ss_cold, a miss that stands pending (the drawn output wiring slows the stage's loop at ss_cold). Two planted
+faults (tests/faults/) are caught: a circuit slip by stab_g2 and a drawing slip by caps_ratio. The whole-circuit run
+completes at all three corners (dc_all, wake, idd_active met) but takes about 137-140 min a corner in CI
+(docs/design-notes.md, Simulation). With the 4.5 pF ota_g2 the stage's gain error with mismatch reaches 0.236 % in one of eight samples at ss_cold (pending). Every row that is not met, and every part not built yet,
 stands in `signoff/pending` with its reason; CI prints that list. docs/results.md has the run times and the figures at each corner.
 
 ## Commands

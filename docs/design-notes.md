@@ -357,3 +357,17 @@ extracted or model.
   0.32 %. Next: gain_ab's phase residues on the extracted gain2 at ss_cold, and
   stab_g2 and sw_ron with the drawn outputs' and grounds' loads. Row pending
   (argent_delta_core:spec:gain_err/schematic).
+
+## Gain stage: gain error with mismatch after the 4.5 pF ota_g2 (open)
+
+- **ss_cold samples up to 0.236 %.** CI's run of commit 9bc2ee7 (2026-12-24, gain_ab, 8 fixed-seed
+  samples, schematic) read 0.024-0.236 % at ss_cold (sample 4 0.236 %, sample 8 0.191 %; the row is
+  0.2 %), where the 1.64 pF ota_g2 read 0.009-0.026 % with the same seeds; tt 0.025-0.030 % and
+  ff_hot 0.037-0.042 % are unchanged. Cause, from the figures at hand: the 4.5 pF Miller capacitors
+  (the noise fix, ota_g2 attempt 3) took ota_g2's unity gain at ss_cold to 20.0 MHz (27.7 at tt), and
+  gain2's phase-1 feedback path already misses the path rule there (sw_path 9.9e-4, 14.7 ns against
+  10.2 ns); the extracted wiring makes it worse (Layout, above). Not yet confirmed by a residue
+  measurement. Fix to try next: more of ota_g2's second-stage current only at the slow corner is not
+  available, so phase 1's time (the R slot timed from a replica switch, N10) or a faster ota_g2 at
+  the same noise (larger input gm for the same Miller capacitor) within the current budget.
+

@@ -32,6 +32,19 @@ Devices in the whole circuit (sg13_lv MOS instances; an m-multiplied device is o
 clkgen 195, ota_g2 30, the four bootstrapped VCM switches 32 (8 each); the rest as counted in the
 netlists.
 
+CI's run of commit 9bc2ee7 (`.ci/run` on a clean clone beside ../shared, 2026-12-24; the 4.5 pF ota_g2,
+the two-stage ota_i2; both configurations at once on 8 cores; CI 8445 s in all): adc_dc completed at
+all three corners in the installed ngspice (schematic), so dc_all and wake are judged and met:
+
+| corner | dc_err_pct (dc_mean) | t_valid_us | idd_ua | wall time | data rows | row |
+|---|---|---|---|---|---|---|
+| tt | 0.012 (0.249879) | 6.733 | 619.8 | 136.6 min | 500,470 | dc_typ, dc_all, wake, idd_active met |
+| ss_cold | 0.097 (0.249031) | 6.733 | 374.0 | 138.7 min | 504,850 | dc_all, wake met |
+| ff_hot | 0.024 (0.249758) | 6.733 | 933.8 | 140.3 min | 492,746 | dc_all, wake met |
+
+The ss_cold run no longer stops at 6.545 us (the rows below are the 1.64 pF ota_g2's revision). The
+run time misses the 25-minute budget a corner by more than five times (pending: whole_circuit_time).
+
 ### gain_ab (nominal, --samples 0)
 
 | corner | VDD | result |
@@ -71,6 +84,17 @@ Nominal (--samples 0): ss_cold 0.018 %, tt 0.025 % (1.64 pF ota_g2); tt 0.027 % 
 ota_g2 (1307 s). The stretch goal of 0.05 % is met by every completed sample. The stops are the
 simulator's (signoff-notes' Newton divergence at a clock edge); the row is pending with a 'tool:'
 reason. The samples of the 4.5 pF ota_g2 are CI's run.
+
+### gain_ab with mismatch, the 4.5 pF ota_g2 (CI's run of commit 9bc2ee7, 8 samples a corner)
+
+| corner | gain_err_pct of the samples that completed | stopped ("timestep too small", node vcm) |
+|---|---|---|
+| tt | 0.0252-0.0303 (samples 2, 3, 5-8) | samples 1 (at its operating point) and 4 |
+| ss_cold | 0.0236-0.2360 (1-5, 7, 8): 0.147, 0.135, 0.136, 0.236, 0.127, 0.024, 0.191 | sample 6 |
+| ff_hot | 0.0369-0.0418 (1-4, 6-8) | sample 5 |
+
+ss_cold sample 4 misses the row (0.2 %); with the 1.64 pF ota_g2 the same seeds read 0.009-0.026 %
+at ss_cold. Pending (gain_err; docs/design-notes.md).
 
 ### Blocks (schematic)
 
