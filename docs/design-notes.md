@@ -295,8 +295,8 @@ extracted or model.
   its pace there, 64 s of wall time per simulated us (about 1,720 points a cycle at about 15 ms a
   point) against 34 s/us for the previous circuit, would make about 116 min a corner. Cause: the
   same Newton divergence at clock edges; the larger switch arrays and drivers put larger currents
-  through the supply at each edge. State: gain_ab takes VDD from the source; dc_all and wake are
-  pending with 'tool:' reasons; the whole-circuit run time is the next issue's first lever (device
+  through the supply at each edge. State: gain_ab takes VDD from the source; dc_all and wake were
+  pending with 'tool:' reasons (met at every corner in CI's run of 9bc2ee7, where ss_cold completed); the whole-circuit run time is the next issue's first lever (device
   count: clkgen 195 MOS, gain2's four bootstrapped switches 32).
 - **A path check that read its OTAs from the past (sw_ron, this revision).** The first cut of the path
   figures took the OTAs' loop time constants from stab runs of the previous OTAs (ota_i2's from its
@@ -367,7 +367,6 @@ extracted or model.
   (the noise fix, ota_g2 attempt 3) took ota_g2's unity gain at ss_cold to 20.0 MHz (27.7 at tt), and
   gain2's phase-1 feedback path already misses the path rule there (sw_path 9.9e-4, 14.7 ns against
   10.2 ns); the extracted wiring makes it worse (Layout, above). Not yet confirmed by a residue
-  measurement. Fix to try next: more of ota_g2's second-stage current only at the slow corner is not
-  available, so phase 1's time (the R slot timed from a replica switch, N10) or a faster ota_g2 at
-  the same noise (larger input gm for the same Miller capacitor) within the current budget.
+  measurement. Fixes to try next: more time for phase 1 (the R slot timed from a replica switch, N10), or a
+  faster ota_g2 at the same noise (more input gm for the same Miller capacitor).
 

@@ -42,7 +42,7 @@ all three corners in the installed ngspice (schematic), so dc_all and wake are j
 | ss_cold | 0.097 (0.249031) | 6.733 | 374.0 | 138.7 min | 504,850 | dc_all, wake met |
 | ff_hot | 0.024 (0.249758) | 6.733 | 933.8 | 140.3 min | 492,746 | dc_all, wake met |
 
-The ss_cold run no longer stops at 6.545 us (the rows below are the 1.64 pF ota_g2's revision). The
+The ss_cold run no longer stops at 6.545 us (the rows above are the 1.64 pF ota_g2's revision). The
 run time misses the 25-minute budget a corner by more than five times (pending: whole_circuit_time).
 
 ### gain_ab (nominal, --samples 0)
@@ -82,8 +82,8 @@ min a sample on one core:
 
 Nominal (--samples 0): ss_cold 0.018 %, tt 0.025 % (1.64 pF ota_g2); tt 0.027 % with the 4.5 pF
 ota_g2 (1307 s). The stretch goal of 0.05 % is met by every completed sample. The stops are the
-simulator's (signoff-notes' Newton divergence at a clock edge); the row is pending with a 'tool:'
-reason. The samples of the 4.5 pF ota_g2 are CI's run.
+simulator's (signoff-notes' Newton divergence at a clock edge); the row was then pending with a 'tool:'
+reason. The samples of the 4.5 pF ota_g2 are CI's run below, where ss_cold misses.
 
 ### gain_ab with mismatch, the 4.5 pF ota_g2 (CI's run of commit 9bc2ee7, 8 samples a corner)
 
@@ -226,7 +226,7 @@ a time): each block's shortest bench at ss_cold at 85 C, ff_hot at 1.08 V, ss MO
 
 Every row that gave a figure is met at every crossing but the project row sw_path (pending, as at
 the three corners). gain_ab at ss_cold_bcs stopped in the installed ngspice with "timestep too small"
-at node vcm at 13.49 us (the Newton divergence of the gain_err 'tool:' row) and gave no figure.
+at node vcm at 13.49 us (the Newton divergence that stops four of gain_err's samples) and gave no figure.
 The swing bench's operating point converges at ss_cold_bcs on this revision (it did not on commit
 955b4cd, below), so that crossing's swing rows are judged now: met.
 
