@@ -7,7 +7,7 @@ gain_ab: gain2 with its clock generator and bias, loaded by int1 with D from a c
 * 8 A and 8 B cycles, read after VICM and the stage have settled.
 * Load: int1 as in the modulator, its DAC driven by a comparator on int1's own output (a first-order
 * loop keeps X1 inside its swing), so Cs1 arrives charged to VREF+-(D) each phase 2 as in the loop.
-* A second pair of segments holds D (+1 at +0.9 FS, -1 at -0.9 FS; 4 A and 4 B cycles each) and
+* A second pair of segments holds D (+1 at +0.9 FS, -1 at -0.9 FS; 2 A and 2 B cycles each) and
 * prints the held-D gain: the difference to the loop-D gain is the part of the error that follows D.
 * D reaches clkgen through a kit mux2 (bench logic): the comparator's decision or the held level.
 * Bench sources: VDD from the source (see below), VCM and references through 100 ohm with 50 pF,
@@ -23,13 +23,19 @@ gain_ab: gain2 with its clock generator and bias, loaded by int1 with D from a c
 .include $ROOT/cells/int1.sp
 
 * Cycle k starts at CLK's rise at t0 + k T. Segments (cycle numbers):
-*   0-5 RST high; 6-9 settle; 10-25 read, +0.9 FS, loop D; 26-29 settle; 30-45 read, -0.9 FS;
-*   46-47 settle, 48-55 read, +0.9 FS, D held +1; 56-57 settle, 58-65 read, -0.9 FS, D held -1.
+*   0-5 RST high; 6-9 settle; 10-25 read, +0.9 FS, loop D; 26-27 settle; 28-43 read, -0.9 FS;
+*   44-45 settle, 46-49 read, +0.9 FS, D held +1; 50-51 settle, 52-55 read, -0.9 FS, D held -1.
+* The stage starts each cycle from its R slot, so two cycles settle a step of the input: 56 cycles
+* in all (66 before, with 4 settling cycles and 4 A and 4 B held-D cycles; the run time, CI's
+* 30-minute aim). With held = 0 (a corner parameter; the drawn core's configuration sets it for its
+* extracted gain2, whose row is gain_err alone) the run ends after cycle 43 and the held-D figures
+* are not printed.
 * The input changes 20 ns into a cycle (inside the R slot: no capacitor is on VIN); the held D
 * changes in the phase 2 before (Q1 low: the DAC gates don't move).
 .param tclk=390.625n t0=0.2u vcm={vdd/2} vfs=0.3
-.param tn1={t0 + 26*tclk + 20n} tp2={t0 + 46*tclk + 20n} tn2={t0 + 56*tclk + 20n}
-.param th1={t0 + 45.75*tclk} th2={t0 + 55.75*tclk} tstop={t0 + 66*tclk + 20n}
+.param held=1
+.param tn1={t0 + 26*tclk + 20n} tp2={t0 + 44*tclk + 20n} tn2={t0 + 50*tclk + 20n}
+.param th1={t0 + 43.75*tclk} th2={t0 + 49.75*tclk} tstop={t0 + (held > 0.5 ? 56 : 44)*tclk + 20n}
 
 * Supply: the regulated rail straight from the source. Through 0.5 ohm with 200 pF (the whole
 * circuit's supply impedance) all three nominal runs of this revision stopped with "timestep too
@@ -95,6 +101,7 @@ XMUXDB dbk db dhb hold vdd 0 sg13g2_mux2_1
 .csparam vsup={vdd}
 .csparam tper={tclk}
 .csparam tbeg={t0}
+.csparam heldd={held}
 * The 1 ns step caps the time step: with a 2 ns or 10 ns cap the kit's MOS models stopped at
 * clock edges with "timestep too small" (docs/design-notes.md).
 .tran 1n {tstop}
@@ -118,14 +125,18 @@ let seg_first = 0*vector(4)
 let seg_last = 0*vector(4)
 let seg_first[0] = 10
 let seg_last[0] = 25
-let seg_first[1] = 30
-let seg_last[1] = 45
-let seg_first[2] = 48
-let seg_last[2] = 55
-let seg_first[3] = 58
-let seg_last[3] = 65
+let seg_first[1] = 28
+let seg_last[1] = 43
+let seg_first[2] = 46
+let seg_last[2] = 49
+let seg_first[3] = 52
+let seg_last[3] = 55
+let nseg = 4
+if heldd < 0.5
+  let nseg = 2
+end
 let sg = 0
-while sg < 4
+while sg < nseg
   let k = seg_first[sg]
   while k <= seg_last[sg]
     let tc = tbeg + k*tper
@@ -162,7 +173,7 @@ while sg < 4
   let sg = sg + 1
 end
 let tr0 = tbeg + 10*tper
-let tr1 = tbeg + 46*tper
+let tr1 = tbeg + 44*tper
 meas tran vicm_hi max v(vicm) from=$&tr0 to=$&tr1
 meas tran vicm_lo min v(vicm) from=$&tr0 to=$&tr1
 meas tran vicm_avg avg v(vicm) from=$&tr0 to=$&tr1
@@ -171,16 +182,16 @@ let tq = tbeg + 24*tper
 meas tran cm1 find vgcm when v(xclk.g1en)=$&half rise=1 td=$&tq
 meas tran cm2 find vgcm when v(q2e)=$&half fall=1 td=$&tq
 meas tran vicm_at find v(vicm) when v(q2e)=$&half fall=1 td=$&tq
-let ma = na[0]*na[1]*na[2]*na[3]*nb[0]*nb[1]*nb[2]*nb[3]
+let ma = na[0]*na[1]*nb[0]*nb[1]
+if heldd > 0.5
+  let ma = ma*na[2]*na[3]*nb[2]*nb[3]
+end
 if nfail > 0 | ma = 0 | na[0] < 8 | nb[0] < 8 | na[1] < 8 | nb[1] < 8
   echo "gain_ab: readings failed or too few cycles: nfail = $&nfail, A cycles $&na, B cycles $&nb"
 else
   let gain_a = (su_a[0]/na[0] - su_a[1]/na[1])/(sv_a[0]/na[0] - sv_a[1]/na[1])
   let gain_b = (su_b[0]/nb[0] - su_b[1]/nb[1])/(sv_b[0]/nb[0] - sv_b[1]/nb[1])
   let gain_err_pct = 100*abs((gain_a + gain_b)/4 - 1)
-  let gain_held_a = (su_a[2]/na[2] - su_a[3]/na[3])/(sv_a[2]/na[2] - sv_a[3]/na[3])
-  let gain_held_b = (su_b[2]/nb[2] - su_b[3]/nb[3])/(sv_b[2]/nb[2] - sv_b[3]/nb[3])
-  let gain_held_err_pct = 100*abs((gain_held_a + gain_held_b)/4 - 1)
   let gnd_diff_re_mv = 1000*gmax
   let vgcm_step_mv = 1000*(cm2 - cm1)
   let vgcm_off_mv = 1000*(cm2 - vicm_at)
@@ -188,14 +199,19 @@ else
   echo "gain_a = $&gain_a"
   echo "gain_b = $&gain_b"
   echo "gain_err_pct = $&gain_err_pct"
-  echo "gain_held_a = $&gain_held_a"
-  echo "gain_held_b = $&gain_held_b"
-  echo "gain_held_err_pct = $&gain_held_err_pct"
   echo "gnd_diff_re_mv = $&gnd_diff_re_mv"
   echo "vgcm_step_mv = $&vgcm_step_mv"
   echo "vgcm_off_mv = $&vgcm_off_mv"
   echo "vicm_ripple_mv = $&vicm_ripple_mv"
   echo "vicm_v = $&vicm_avg"
+  if heldd > 0.5
+    let gain_held_a = (su_a[2]/na[2] - su_a[3]/na[3])/(sv_a[2]/na[2] - sv_a[3]/na[3])
+    let gain_held_b = (su_b[2]/nb[2] - su_b[3]/nb[3])/(sv_b[2]/nb[2] - sv_b[3]/nb[3])
+    let gain_held_err_pct = 100*abs((gain_held_a + gain_held_b)/4 - 1)
+    echo "gain_held_a = $&gain_held_a"
+    echo "gain_held_b = $&gain_held_b"
+    echo "gain_held_err_pct = $&gain_held_err_pct"
+  end
 end
 .endc
 .end

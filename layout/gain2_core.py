@@ -737,14 +737,16 @@ def ota_g2(ly):
 
 # ---------------------------------------------------------------------------------------------
 # gain2's other switches, one leaf a size (cells/gain2_tgM.sp, gain2_nsW.sp: gain2.sp's gain2_tg and
-# gain2_ns at the sizes it uses). A transmission gate: its NMOS (m fingers of wn, gate C) between
-# substrate ties, its PMOS (m fingers of wp, gate CB) between ties in a VDD well; the strips
-# alternate A and B. An NMOS switch: fingers of 6u (one of 1u) between ties.
+# gain2_ns at the sizes it uses). A transmission gate: its NMOS (width wn * m, gate C) between
+# substrate ties, its PMOS (wp * m, gate CB) between ties in a VDD well, each as nf fingers (the
+# strips alternate A and B); nf is below m so that the extracted netlist, one MOS a finger, stays
+# small enough for the stage's transient (CI's time), and a finger's width stays on the 10 nm grid.
+# An NMOS switch: fingers of 6u (one of 1u) between ties.
 # ---------------------------------------------------------------------------------------------
-def gain2_switch(ly, name, wn, wp=0, m=1):
+def gain2_switch(ly, name, wn, wp=0, m=1, nf=None):
     d = Drawer(ly, name)
     r = Row(d)
-    ng = m if wp else max(1, round(wn / 6))
+    ng = (nf or m) if wp else max(1, round(wn / 6))
     r.tap("ptap1", "VSS")
     r.gap(1.0)
     r.mos("nmos", wn * m, 0.13, ng, alt("A", "B", ng), "C", contact=ng // 2)
@@ -755,21 +757,23 @@ def gain2_switch(ly, name, wn, wp=0, m=1):
         w0 = r.x
         r.tap("ntap1", "VDD")
         r.gap(0.8)
-        r.mos("pmos", wp * m, 0.13, m, alt("A", "B", m), "CB", contact=m // 2)
+        r.mos("pmos", wp * m, 0.13, ng, alt("A", "B", ng), "CB", contact=ng // 2)
         r.gap(0.8)
         r.tap("ntap1", "VDD")
-        d.box("NWell", w0 - 2.0, -1.3, r.x + 2.0, wp + 0.31)   # 2.0 past the ties (NBL.a, as in ota_g2)
+        d.box("NWell", w0 - 2.0, -1.3, r.x + 2.0, wp * m / ng + 0.31)   # 2.0 past the ties (NBL.a, as in ota_g2)
     r.wire_up(["VSS", "VDD", "A", "B"] if wp else ["VSS", "A", "B"], ["C", "CB"] if wp else ["C"],
               label=["A", "B", "C", "VSS"] + (["CB", "VDD"] if wp else []))
     return d.cell
 
 
-# (leaf, wn, wp, m): input, feedback, flip, R-slot output and RST transmission gates; the tops' and
-# R slot's NMOS switches and the RST hold's
-SWITCHES = [("gain2_tg13", 5, 10, 13), ("gain2_tg43", 4, 8, 43), ("gain2_tg37", 4, 8, 37),
-            ("gain2_tg21", 4, 8, 21), ("gain2_tg1", 1, 2, 1),
-            ("gain2_ns24", 24, 0, 1), ("gain2_ns48", 48, 0, 1), ("gain2_ns1", 1, 0, 1)]
-SWITCH_LEAVES = [functools.partial(gain2_switch, name=n, wn=wn, wp=wp, m=m) for n, wn, wp, m in SWITCHES]
+# (leaf, wn, wp, m, nf): input, feedback, flip, R-slot output and RST transmission gates (gain2.sp's
+# sizes, drawn as nf fingers: 10 of 6.5u / 13u, 20 of 8.6u / 17.2u, 20 of 7.4u / 14.8u, 10 of
+# 8.4u / 16.8u, 1 of 1u / 2u); the tops' and R slot's NMOS switches and the RST hold's
+SWITCHES = [("gain2_tg13", 5, 10, 13, 10), ("gain2_tg43", 4, 8, 43, 20), ("gain2_tg37", 4, 8, 37, 20),
+            ("gain2_tg21", 4, 8, 21, 10), ("gain2_tg1", 1, 2, 1, 1),
+            ("gain2_ns24", 24, 0, 1, None), ("gain2_ns48", 48, 0, 1, None), ("gain2_ns1", 1, 0, 1, None)]
+SWITCH_LEAVES = [functools.partial(gain2_switch, name=n, wn=wn, wp=wp, m=m, nf=nf)
+                 for n, wn, wp, m, nf in SWITCHES]
 
 
 LEAVES = [gain2_caps, sw_boot, cmfb_g2, ota_g2] + SWITCH_LEAVES
