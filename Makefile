@@ -52,13 +52,18 @@ crossings: setup seq
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration at once (each its own log in build/), then their outputs in turn: the main
-# configuration's whole-circuit runs and the drawn core's extracted gain_ab share the cores. ROOT is
-# set because gain2.sp includes its leaves as $$ROOT/cells/..., which signoff's LVS reads.
+# Every configuration at once (each its own log in build/), then their outputs in turn. The main
+# configuration's three whole-circuit runs (adc_dc, the longest runs of CI) set CI's time, so they must
+# never wait for a core: the main configuration runs at normal priority on every core, every other
+# configuration (the drawn core's: its DRC, LVS, extraction and extracted gain_ab) at nice 10 on 3
+# cores, taking the cores that the main one leaves idle. ROOT is set because gain2.sp includes its
+# leaves as $$ROOT/cells/..., which signoff's LVS reads.
 signoff: seq layout
 	@mkdir -p build; pids=""; \
 	for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  n=$$(basename $$c .toml); ROOT=$(CURDIR) signoff run $$c > build/signoff-$$n.log 2>&1 & pids="$$pids $$!:$$n"; \
+	  n=$$(basename $$c .toml); \
+	  case $$n in argent_delta) run="signoff run";; *) run="nice -n 10 signoff run -j 3";; esac; \
+	  ROOT=$(CURDIR) $$run $$c > build/signoff-$$n.log 2>&1 & pids="$$pids $$!:$$n"; \
 	done; rc=0; \
 	for p in $$pids; do wait $${p%%:*} || rc=1; n=$${p#*:}; \
 	  echo "== signoff run signoff/$$n.toml"; cat build/signoff-$$n.log; done; exit $$rc

@@ -36,8 +36,8 @@ signoff with capacitance only, in signoff/argent_delta_core.toml. No figure come
 | idd_pd (<= 5 uA, ff_hot) | pd_current.ipd_ua | 2.71 (met) | pd_current, ff_hot | schematic |
 | gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct | ss_cold 0.024-0.236 (7 samples; sample 4 missed, pending), tt 0.025-0.030 (6), ff_hot 0.037-0.042 (7); 4 of 24 samples stop in ngspice at node vcm | gain_ab, CI's run of 9bc2ee7 (the 4.5 pF ota_g2) | schematic |
 | pm_ota_g2 / pm_cmfb_g2 (>= 60 / 55 deg) | stab_g2 (gain2's switches in every network) | 72.4 / 69.4 (met) | stab_g2, 3 corners, 2026-12-24 | schematic |
-| pm_ota_g2 / pm_cmfb_g2, drawn leaves | stab_g2 | 73.5 / 70.7 (met on the leaves; open in signoff while bias is not drawn) | stab_g2 in argent_delta_core, 3 corners, commit 643fc2c, 2026-12-24 | extracted leaves |
-| gain_err on the drawn gain2 (<= 0.2 %, nominal) | gain_ab.gain_err_pct | tt 0.036, ff_hot 0.049; ss_cold 0.322 (missed, pending) | gain_ab in argent_delta_core, CI's run of commit 643fc2c | extracted gain2, other blocks schematic |
+| pm_ota_g2 / pm_cmfb_g2, drawn leaves | stab_g2 | 75.1 / 70.8 (met on the leaves; open in signoff while bias is not drawn) | stab_g2 in argent_delta_core, 3 corners, `signoff sim`, 2026-12-24 (the wider-finger switches) | extracted leaves |
+| gain_err on the drawn gain2 (<= 0.2 %, nominal) | gain_ab.gain_err_pct | ss_cold 0.113 (met; tt 0.037, ff_hot 0.050), the switches drawn as fewer, wider fingers (0.322 at ss_cold before); open in signoff while the deck's other blocks are undrawn | gain_ab in argent_delta_core, 3 corners, `signoff sim`, 2026-12-24 | extracted gain2, other blocks schematic |
 | cap_ratio (project, <= 0.5 %) | caps_ratio.ratio_err_pct | 0.0086 (met) | caps_ratio, tt, 2026-12-24 | extracted |
 | DRC, LVS of gain2 and its 12 leaves | signoff drc, lvs | clean, matched | `signoff run signoff/argent_delta_core.toml`, 2026-12-24 | drawn |
 | pm_ota_i1 / pm_cmfb_i1 | stab_i1 | 80.6 / 89.5 | stab_i1, 3 corners | schematic |
@@ -59,10 +59,10 @@ This revision rebuilt the blocks for the corners (docs/results.md): every block'
 three corners except the charge-path rule (sw_path); the noise is met since ota_g2's Miller
 capacitors grew to 4.5 pF, and ota_i2, now two-stage, holds its swing and gain at 85 C and 1.08 V
 too. gain2's core is drawn, DRC clean
-and LVS matched, and its extraction runs in stab_g2 and gain_ab (the core configuration): the stage's gain error on the extracted gain2 is 0.036 % at tt and 0.049 % at ff_hot but 0.32 % at ss_cold, a miss that stands pending (the drawn output wiring slows the stage's loop at ss_cold). Two planted
+and LVS matched, and its extraction runs in stab_g2 and gain_ab (the core configuration): the stage's gain error on the extracted gain2 is 0.037 / 0.113 / 0.050 % at tt / ss_cold / ff_hot since the switches were drawn as fewer, wider fingers (0.32 % at ss_cold before). Two planted
 faults (tests/faults/) are caught: a circuit slip by stab_g2 and a drawing slip by caps_ratio. The whole-circuit run
-completes at all three corners (dc_all, wake, idd_active met) but takes about 137-140 min a corner in CI
-(docs/design-notes.md, Simulation). With the 4.5 pF ota_g2 the stage's gain error with mismatch reaches 0.236 % in one of eight samples at ss_cold (pending). Every row that is not met, and every part not built yet,
+completes at all three corners (dc_all, wake, idd_active met) but takes about 95 min a corner on a free
+core, and it sets CI's time (docs/results.md, Run time; docs/design-notes.md, Simulation). With the 4.5 pF ota_g2 the stage's gain error with mismatch reaches 0.236 % in one of eight samples at ss_cold (pending). Every row that is not met, and every part not built yet,
 stands in `signoff/pending` with its reason; CI prints that list. docs/results.md has the run times and the figures at each corner.
 
 ## Commands

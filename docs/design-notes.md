@@ -307,6 +307,35 @@ extracted or model.
   per-corner constants with the run named beside them; the row is pending until ota_i2 and the
   phase-1 paths are mended. (The row's first pass stood in CI's run of commit 741d865.)
 
+- **CI over its 7200 s (attempts 3 and 4 on the whole-circuit run's time, 2026-12-24).** CI's run of
+  commit 9bc2ee7 took 140.8 min on this machine, and the project's CI stopped it at 7200 s, so that
+  revision did not land. Where the time goes (scratch copies of signoff's own decks, one ngspice thread
+  each, `rusage all` after the run): adc_dc at tt to 12 us on an otherwise idle machine took 628.7 s
+  (52 s per simulated us, so about 95 min for the 108.8 us run on a free core): 54,036 accepted and
+  18,294 rejected points, 231,570 Newton iterations, 85 % of the time in the devices' load (536 s;
+  factor 54 s); with `.option klu` 600.6 s (the factor time halves, the load does not move). A
+  histogram of the accepted points over a cycle (cycles 20-30): about 1,848 a cycle, of which about
+  290 in the quiet stretches (the 1 ns cap) and about 550, 390 and 570 in the 20 ns after CLK's
+  rise, the R slot's end and CLK's fall. gain_ab (no XSPICE device, so ngspice keeps trtol 7) runs
+  about 1,070 accepted points a cycle, 27 s per simulated us at tt. Nine runs at once on the 8 cores
+  each ran at 0.79 of their pace alone (7 copies of a 3 us gain_ab against 123 s alone): the
+  machine gives about 7 runs' worth. Attempt 3: `.option xtrtol=7` on this revision's adc_dc:
+  stopped with "timestep too small" at 7.326 us (ss_cold) and 4.498 us (ff_hot; the same instant as
+  a stop of the first circuit). Attempt 4: xtrtol=3: ss_cold stopped at 25.69 us (21 min, about
+  1,330 accepted points a cycle). Besides, reltol 1e-3 set in the deck stopped at 2.55 / 7.24 /
+  6.45 us (tt / ss_cold / ff_hot) and reltol 3e-4 at 12.01 us (ss_cold); on gain_ab, trtol 20 stopped at 0.99 us (node vcm) and a 2 ns cap
+  went through 8 us with 15 % fewer points (6 % fewer iterations: not taken, for so little). Cause:
+  a larger step or tolerance puts larger steps against the clock edges, where a Newton iteration
+  diverges (Simulation, above). Fix, in what the project sets: gain_ab reads the same 8 A and 8 B
+  cycles a polarity in 56 cycles instead of 66 (two settling cycles after an input step instead of
+  four, 2 A and 2 B held-D cycles instead of 4 and 4); the drawn core's extracted run ends after the
+  loop-D segments (held = 0, 44 cycles), and gain2's transmission gates are drawn as fewer, wider
+  fingers (the extracted gain2 has 820 MOS, was 1,208: Magic extracts one MOS a finger); make
+  signoff runs the drawn core's configuration at nice 10 on 3 cores, so the main configuration's
+  three adc_dc runs never wait for a core. State: adc_dc keeps the configuration's settings and its
+  pace, about 95-100 min a corner, which now sets CI's time (results.md, Run time); the 25-minute
+  budget a corner stays missed (pending: whole_circuit_time).
+
 ## Layout of gain2 (layout/gain2_core.py, signoff/argent_delta_core.toml, extracted)
 
 - **Tops' tracks coupling to each other and to the bottoms.** In the first draw the capacitor
@@ -335,7 +364,7 @@ extracted or model.
   switch on the axis 23 um from a substrate tie (LU.a: 20 um); fix: a tie each side of it; in row C a
   well tie between each load and its cascode for the same rule. gain2 grew to 654.66 x 468.80 um (from
   634.6 x 447.0); its grounds' wiring rose from 94.4 to 115.1 fF and the outputs' from 740 to 758 fF.
-- **gain_err on the extracted gain2 misses at ss_cold (open).** CI's run of commit 643fc2c
+- **gain_err on the extracted gain2 missed at ss_cold (met after attempt 1, below).** CI's run of commit 643fc2c
   (2026-12-24, argent_delta_core, gain_ab with build/extracted/gain2.spice: every finger and the
   drawn wiring, capacitance only; clkgen, bias, comp and int1 as schematics; nominal matching) read
   gain_err_pct 0.0356 % at tt and 0.0491 % at ff_hot, but 0.3219 % at ss_cold, with both cycles'
@@ -357,6 +386,21 @@ extracted or model.
   0.32 %. Next: gain_ab's phase residues on the extracted gain2 at ss_cold, and
   stab_g2 and sw_ron with the drawn outputs' and grounds' loads. Row pending
   (argent_delta_core:spec:gain_err/schematic).
+- **The same miss, attempt 1: the transmission gates as fewer, wider fingers (met).** Drawn for CI's
+  time (the extracted gain2 had one MOS a finger, 1,208 of them), gain2's transmission-gate leaves now
+  have the same widths in fewer fingers: gain2_tg43 20 fingers of 8.6u / 17.2u (was 43 of 4u / 8u),
+  gain2_tg37 20 of 7.4u / 14.8u, gain2_tg21 10 of 8.4u / 16.8u, gain2_tg13 10 of 6.5u / 13u. The
+  leaves are narrower (gain2_tg43 33.63 um, was 57.09) and taller, and so are the bottoms' rows: gain2 599.58 x
+  468.80 um (was 654.66 x 468.80), 820 extracted MOS, wiring 5,345 fF in all (was 5,755); each output
+  658 / 661 fF (was 758 / 761), each bottom 408-418 fF (was 441-451), grounds and tops unchanged
+  (summed per net from the extracted netlist by a scratch script). DRC, LVS and PEX pass on all 13
+  cells (`signoff run signoff/argent_delta_core.toml --only drc,lvs,pex`, 2026-12-24). gain_ab on the
+  extracted gain2 (`signoff sim signoff/argent_delta_core.toml gain_ab`, nominal, the 44-cycle deck,
+  2026-12-24): 0.0373 % at tt (gain_a 1.9993, gain_b 1.9992), 0.1134 % at ss_cold (2.0024, 2.0021;
+  grounds' common mode 5.76 mV below VICM, was 9.45), 0.0500 % at ff_hot: the row's schematic item is
+  met at the three corners, so its pending row left. Likely cause (not isolated by a run): the output
+  buses' load and their coupling to the bottoms' switch wiring, which the narrower rows cut by about
+  100 fF an output; the gain at ss_cold is still 0.11 % above 2, against 0.018 % on the schematic.
 
 ## Gain stage: gain error with mismatch after the 4.5 pF ota_g2 (open)
 

@@ -45,6 +45,43 @@ all three corners in the installed ngspice (schematic), so dc_all and wake are j
 The ss_cold run no longer stops at 6.545 us (the rows above are the 1.64 pF ota_g2's revision). The
 run time misses the 25-minute budget a corner by more than five times (pending: whole_circuit_time).
 
+### Run time (CI's 7200 s; 2026-12-24)
+
+CI's run of commit 9bc2ee7 took 140.8 min here, and the project's CI stopped that revision at its
+7200 s. Scratch copies of signoff's own decks, one ngspice thread each, `rusage all` after the run
+(schematic):
+
+| run | machine | result | wall time | points and iterations |
+|---|---|---|---|---|
+| adc_dc, tt, to 12 us | idle but for one other run | 52 s per simulated us (about 95 min for the 108.8 us run) | 628.7 s | 54,036 accepted, 18,294 rejected, 231,570 iterations; load 536 s, factor 54 s |
+| the same with .option klu | the same | the same points | 600.6 s | factor 28 s, load unchanged |
+| gain_ab, tt, to 8 us (494 MOS, no XSPICE device) | idle | 27 s per simulated us after the start | 219.2 s | 21,883 accepted (about 1,070 a cycle), 101,255 iterations |
+| gain_ab, tt, to 3 us, 7 copies at once (9 runs on 8 cores) | full | each at 0.79 of its pace alone | 153-161 s (123 s alone) | - |
+| gain_ab, tt, whole 56-cycle deck (`signoff sim ... --samples 0`) | 5-9 runs | gain_err_pct 0.0272 (gain_a = gain_b = 1.9995), held-D 0.0271 | 865 s | - |
+| gain_ab on the extracted gain2 (argent_delta_core, 44 cycles, 820 MOS), ss_cold | 5-8 runs | gain_err_pct 0.1134 | 1,603 s | - |
+
+Accepted points over one adc_dc cycle (tt, cycles 20-30 of the run above): about 1,848 a cycle, of
+which about 290 in the quiet stretches (5 a 5 ns: the 1 ns cap), about 550 in the 20 ns after CLK's
+rise, 390 around the R slot's end (55-75 ns) and 570 after CLK's fall (195-215 ns).
+
+Solver settings tried on this revision's adc_dc (scratch, whole 108.8 us runs; none is used):
+
+| setting | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| .option xtrtol=7 | stopped by hand at 8 min (the others had stopped) | stopped at 7.326 us | stopped at 4.498 us |
+| .option xtrtol=3 | stopped by hand (ss_cold had stopped) | stopped at 25.69 us after 21.1 min (about 1,330 accepted points a cycle) | stopped by hand |
+| reltol 1e-3 in the deck | stopped at 2.552 us | stopped at 7.244 us | stopped at 6.452 us |
+| reltol 3e-4 in the deck | stopped by hand | stopped at 12.01 us | stopped by hand |
+
+On gain_ab (tt, to 8 us): trtol 20 stopped at 0.99 us (node vcm); a 2 ns cap on the step went
+through with 18,608 accepted points (15 % fewer) and 94,933 iterations (6 % fewer), not taken.
+
+What the project changed for CI's time: gain_ab reads the same 8 A and 8 B cycles a polarity in 56
+cycles (was 66); the drawn core's extracted gain_ab ends after its loop-D segments (44 cycles); the
+drawn gain2's transmission gates are drawn as fewer, wider fingers (820 extracted MOS, was 1,208);
+make signoff runs the drawn core's configuration at nice 10 on 3 cores. adc_dc, about 95 min a
+corner on a free core, now sets CI's time.
+
 ### gain_ab (nominal, --samples 0)
 
 | corner | VDD | result |
@@ -154,8 +191,10 @@ the 4.5 pF ota_g2 (commit 6b6d1d8) unless said:
 | PEX (capacitance only) | extracted all 13; gain2 654.66 um x 468.80 um (306,900 um2; capacitor array 91,525 um2, ota_g2 175.65 x 158.70 um, 27,876 um2); the 1.64 pF ota_g2's drawing was 634.6 x 447.0 um with ota_g2 12,606 um2 |
 | extracted wiring (sum of wire capacitance per net, tt) | gain2: outputs OUTP/OUTN 758.2/761.4 fF, grounds G2A/G2B 115.1/115.5 fF; ota_g2: AN/AP 45.2/44.7 fF, FN/FP 63.1/64.0 fF. The 1.64 pF ota_g2's drawing: outputs 740/743 fF, grounds 94.4/94.8 fF, capacitor tops 164-168 fF, bottoms 441-451 fF, VINP/VINN 158 fF |
 | caps_ratio (extracted capacitor array, tt, `signoff sim signoff/argent_delta_core.toml caps_ratio`, 2026-12-24) | C1a/C1b/C2a/C2b 6.0222/6.0225/6.0226/6.0231 pF, ratio_err_pct 0.0086 (row cap_ratio <= 0.5 %: met); the tops' wiring 139.0-143.1 fF, pair differences 0.74 and 2.33 fF; the planted layout fault reads 25.0 % (below) |
-| stab_g2 on the extracted leaves (tt, ss_cold, ff_hot) | pm_ota_deg 76.98 / 73.47 / 74.83, pm_cmfb_deg 72.82 / 74.12 / 70.71 (rows >= 60, >= 55: met on the leaves), a0_db 77.77 / 79.93 / 76.23 (`signoff run` of a scratch copy of argent_delta_core with stab_g2 alone, commit 643fc2c, 2026-12-24); the 1.64 pF ota_g2's at tt: 76.2, 68.0. gain2's top-level wiring is not in this bench (the networks are built from the leaves). signoff leaves the rows open because the deck's bias is not drawn (signoff/pending) |
-| gain_ab on the extracted gain2 (row gain_err <= 0.2 %, nominal) | tt 0.0356 % (gain_a 1.99937, gain_b 1.9992), ff_hot 0.0491 % (1.9991, 1.99893), ss_cold 0.3219 % missed (2.00941, 2.00346; grounds' common mode 9.45 mV below VICM); held-D 0.0356 / 0.0491 / 0.3259 %. A CI run of commit 643fc2c (`.ci/run` on a clean clone, 2026-12-24; its argent_delta_core half completed, and the run was then stopped to put these rows in signoff/pending; the extracted gain2 has 1,372 MOS, one a finger, against the schematic's 128): about 100 min a corner with both configurations sharing 8 cores. Pending (docs/design-notes.md, Layout) |
+| stab_g2 on the extracted leaves with the wider-finger switches (`signoff sim signoff/argent_delta_core.toml stab_g2 --corner C`, 2026-12-24) | pm_ota_deg 77.29 / 75.40 / 75.13, pm_cmfb_deg 72.87 / 74.11 / 70.77 at tt / ss_cold / ff_hot (rows >= 60, >= 55: met on the leaves; open in signoff while bias is not drawn) |
+| stab_g2 on the extracted leaves, the earlier switch leaves (tt, ss_cold, ff_hot) | pm_ota_deg 76.98 / 73.47 / 74.83, pm_cmfb_deg 72.82 / 74.12 / 70.71 (rows >= 60, >= 55: met on the leaves), a0_db 77.77 / 79.93 / 76.23 (`signoff run` of a scratch copy of argent_delta_core with stab_g2 alone, commit 643fc2c, 2026-12-24); the 1.64 pF ota_g2's at tt: 76.2, 68.0. gain2's top-level wiring is not in this bench (the networks are built from the leaves). signoff leaves the rows open because the deck's bias is not drawn (signoff/pending) |
+| gain_ab on the extracted gain2 with the transmission gates as fewer, wider fingers (row gain_err <= 0.2 %, nominal; `signoff sim signoff/argent_delta_core.toml gain_ab --corner C`, 44-cycle deck, 2026-12-24) | tt 0.0373 % (gain_a 1.9993, gain_b 1.9992), ss_cold 0.1134 % (2.0024, 2.0021; grounds' common mode 5.76 mV below VICM), ff_hot 0.0500 % (1.9991, 1.9989): met at the three corners on the extracted gain2 (the row stays open in signoff while clkgen, bias, comp and int1's blocks are undrawn). Extraction: 820 MOS, wiring 5,345 fF, outputs 658 / 661 fF, bottoms 408-418 fF; gain2 599.58 x 468.80 um (281,080 um2); DRC, LVS, PEX pass on all 13 cells. 1,540-1,603 s a corner with 2-8 runs on the machine |
+| gain_ab on the extracted gain2, the earlier drawing (43 fingers of 4u / 8u in gain2_tg43; row gain_err <= 0.2 %, nominal) | tt 0.0356 % (gain_a 1.99937, gain_b 1.9992), ff_hot 0.0491 % (1.9991, 1.99893), ss_cold 0.3219 % missed (2.00941, 2.00346; grounds' common mode 9.45 mV below VICM); held-D 0.0356 / 0.0491 / 0.3259 %. A CI run of commit 643fc2c (`.ci/run` on a clean clone, 2026-12-24; its argent_delta_core half completed, and the run was then stopped to put these rows in signoff/pending; the extracted gain2 has 1,372 MOS, one a finger, against the schematic's 128): about 100 min a corner with both configurations sharing 8 cores. Pending (docs/design-notes.md, Layout) |
 
 gain2's top-level wiring as lumped loads (a scratch copy of stab_g2 with 740 fF on each output and
 94 fF on each ground added, the figures typed in from the 1.64 pF ota_g2's extraction above; that
