@@ -29,12 +29,12 @@ signoff with capacitance only, in signoff/argent_delta_core.toml. No figure come
 
 | row (limit) | figure | worst over the corners run | run | source |
 |---|---|---|---|---|
-| dc_typ (<= 1 % FS, tt) | adc_dc.dc_err_pct | 0.012 (met) | adc_dc, tt, CI's run of 9bc2ee7 | schematic |
-| dc_all (<= 1 % FS, every corner) | adc_dc.dc_err_pct | 0.097 at ss_cold (met; tt 0.012, ff_hot 0.024) | adc_dc, 3 corners, CI's run of 9bc2ee7 | schematic |
-| wake (<= 10 us) | adc_dc.t_valid_us | 6.733 (met, every corner) | adc_dc, 3 corners, CI's run of 9bc2ee7 | schematic |
-| idd_active (<= 800 uA, tt) | adc_dc.idd_ua | 619.8 (met; 374.0 at ss_cold, 933.8 at ff_hot) | adc_dc, tt, CI's run of 9bc2ee7 | schematic |
+| dc_typ (<= 1 % FS, tt) | adc_dc.dc_err_pct | 0.012 (met) | adc_dc, tt, CI's run of 7e4a397 | schematic |
+| dc_all (<= 1 % FS, every corner) | adc_dc.dc_err_pct | 0.097 at ss_cold (met; tt 0.012, ff_hot 0.024) | adc_dc, 3 corners, CI's run of 7e4a397 | schematic |
+| wake (<= 10 us) | adc_dc.t_valid_us | 6.733 (met, every corner) | adc_dc, 3 corners, CI's run of 7e4a397 | schematic |
+| idd_active (<= 800 uA, tt) | adc_dc.idd_ua | 619.8 (met; 374.0 at ss_cold, 933.8 at ff_hot) | adc_dc, tt, CI's run of 7e4a397 | schematic |
 | idd_pd (<= 5 uA, ff_hot) | pd_current.ipd_ua | 2.71 (met) | pd_current, ff_hot | schematic |
-| gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct | ss_cold 0.024-0.236 (7 samples; sample 4 missed, pending), tt 0.025-0.030 (6), ff_hot 0.037-0.042 (7); 4 of 24 samples stop in ngspice at node vcm | gain_ab, CI's run of 9bc2ee7 (the 4.5 pF ota_g2) | schematic |
+| gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct | ss_cold 0.024-0.236 (6 samples; sample 4 missed, pending), tt 0.025-0.030 (6), ff_hot 0.037-0.042 (7); 5 of 24 samples stop in ngspice at node vcm | gain_ab, CI's run of 7e4a397 (the 4.5 pF ota_g2, the 56-cycle deck) | schematic |
 | pm_ota_g2 / pm_cmfb_g2 (>= 60 / 55 deg) | stab_g2 (gain2's switches in every network) | 72.4 / 69.4 (met) | stab_g2, 3 corners, 2026-12-24 | schematic |
 | pm_ota_g2 / pm_cmfb_g2, drawn leaves | stab_g2 | 75.1 / 70.8 (met on the leaves; open in signoff while bias is not drawn) | stab_g2 in argent_delta_core, 3 corners, `signoff sim`, 2026-12-24 (the wider-finger switches) | extracted leaves |
 | gain_err on the drawn gain2 (<= 0.2 %, nominal) | gain_ab.gain_err_pct | ss_cold 0.113 (met; tt 0.037, ff_hot 0.050), the switches drawn as fewer, wider fingers (0.322 at ss_cold before); open in signoff while the deck's other blocks are undrawn | gain_ab in argent_delta_core, 3 corners, `signoff sim`, 2026-12-24 | extracted gain2, other blocks schematic |
@@ -62,7 +62,7 @@ too. gain2's core is drawn, DRC clean
 and LVS matched, and its extraction runs in stab_g2 and gain_ab (the core configuration): the stage's gain error on the extracted gain2 is 0.037 / 0.113 / 0.050 % at tt / ss_cold / ff_hot since the switches were drawn as fewer, wider fingers (0.32 % at ss_cold before). Two planted
 faults (tests/faults/) are caught: a circuit slip by stab_g2 and a drawing slip by caps_ratio. The whole-circuit run
 completes at all three corners (dc_all, wake, idd_active met) but takes about 95 min a corner on a free
-core, and it sets CI's time (docs/results.md, Run time; docs/design-notes.md, Simulation). With the 4.5 pF ota_g2 the stage's gain error with mismatch reaches 0.236 % in one of eight samples at ss_cold (pending). Every row that is not met, and every part not built yet,
+core, and it sets CI's time (105 min here for the commit CI ran) (docs/results.md, Run time; docs/design-notes.md, Simulation). With the 4.5 pF ota_g2 the stage's gain error with mismatch reaches 0.236 % in one of eight samples at ss_cold (pending). Every row that is not met, and every part not built yet,
 stands in `signoff/pending` with its reason; CI prints that list. docs/results.md has the run times and the figures at each corner.
 
 ## Commands

@@ -333,8 +333,9 @@ extracted or model.
   fingers (the extracted gain2 has 820 MOS, was 1,208: Magic extracts one MOS a finger); make
   signoff runs the drawn core's configuration at nice 10 on 3 cores, so the main configuration's
   three adc_dc runs never wait for a core. State: adc_dc keeps the configuration's settings and its
-  pace, about 95-100 min a corner, which now sets CI's time (results.md, Run time); the 25-minute
-  budget a corner stays missed (pending: whole_circuit_time).
+  pace, which now sets CI's time: CI's run of commit 7e4a397 took 105.1 min here, its adc_dc runs
+  101.6-104.7 min (results.md, Run time); the 25-minute budget a corner stays missed, and CI's margin
+  to its 7200 s is about 15 min on this machine (pending: whole_circuit_time).
 
 ## Layout of gain2 (layout/gain2_core.py, signoff/argent_delta_core.toml, extracted)
 

@@ -45,6 +45,20 @@ all three corners in the installed ngspice (schematic), so dc_all and wake are j
 The ss_cold run no longer stops at 6.545 us (the rows above are the 1.64 pF ota_g2's revision). The
 run time misses the 25-minute budget a corner by more than five times (pending: whole_circuit_time).
 
+CI's run of commit 7e4a397 (`.ci/run` on a clean clone beside ../shared with an empty HOME,
+2026-12-24; the same circuit; the drawn core's configuration at nice 10 on 3 cores; CI 6,303 s,
+105.1 min, in all, exit 0, both configurations SIGNOFF OPEN): adc_dc read the same figures as the run
+of 9bc2ee7, bit for bit in dc_mean:
+
+| corner | dc_err_pct (dc_mean) | t_valid_us | idd_ua | wall time | data rows |
+|---|---|---|---|---|---|
+| tt | 0.012 (0.249879) | 6.733 | 619.8 | 101.6 min | 500,469 |
+| ss_cold | 0.097 (0.249031) | 6.733 | 374.0 | 103.6 min | 504,849 |
+| ff_hot | 0.024 (0.249758) | 6.733 | 933.8 | 104.7 min | 492,745 |
+
+The three adc_dc runs set CI's time; the rest of the main configuration was done after about 62
+min and the drawn core's after about 80 (its extracted gain_ab ran at nice 10 until then).
+
 ### Run time (CI's 7200 s; 2026-12-24)
 
 CI's run of commit 9bc2ee7 took 140.8 min here, and the project's CI stopped that revision at its
@@ -80,7 +94,8 @@ What the project changed for CI's time: gain_ab reads the same 8 A and 8 B cycle
 cycles (was 66); the drawn core's extracted gain_ab ends after its loop-D segments (44 cycles); the
 drawn gain2's transmission gates are drawn as fewer, wider fingers (820 extracted MOS, was 1,208);
 make signoff runs the drawn core's configuration at nice 10 on 3 cores. adc_dc, about 95 min a
-corner on a free core, now sets CI's time.
+corner on a free core, now sets CI's time: CI's run of commit 7e4a397 took 105.1 min here (adc_dc
+101.6-104.7 min a corner; Whole circuit, above), against 140.8 min for 9bc2ee7.
 
 ### gain_ab (nominal, --samples 0)
 
@@ -132,6 +147,12 @@ reason. The samples of the 4.5 pF ota_g2 are CI's run below, where ss_cold misse
 
 ss_cold sample 4 misses the row (0.2 %); with the 1.64 pF ota_g2 the same seeds read 0.009-0.026 %
 at ss_cold. Pending (gain_err; docs/design-notes.md).
+
+CI's run of commit 7e4a397 (the 56-cycle deck, 2026-12-24): tt 0.0253-0.0303 (samples 2, 3, 5-8;
+1 and 4 stopped as before), ss_cold 0.147, 0.135, 0.236, 0.127, 0.024, 0.191 (samples 1, 2, 4, 5, 7,
+8: the same figures; sample 3 now stops at 21.69 us at node vcm, sample 6 at 8.42 us), ff_hot
+0.0369-0.0418 (samples 1-4, 6-8; 5 stopped at 6.06 us). Held-D within 0.002 % of the loop-D figure
+in every sample. 11-14 min a sample with the machine full.
 
 ### Blocks (schematic)
 
