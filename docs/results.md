@@ -48,7 +48,7 @@ run time misses the 25-minute budget a corner by more than five times (pending: 
 CI's run of commit 7e4a397 (`.ci/run` on a clean clone beside ../shared with an empty HOME,
 2026-12-24; the same circuit; the drawn core's configuration at nice 10 on 3 cores; CI 6,303 s,
 105.1 min, in all, exit 0, both configurations SIGNOFF OPEN): adc_dc read the same figures as the run
-of 9bc2ee7, bit for bit in dc_mean:
+of 9bc2ee7, dc_mean equal in the six digits printed:
 
 | corner | dc_err_pct (dc_mean) | t_valid_us | idd_ua | wall time | data rows |
 |---|---|---|---|---|---|
