@@ -1,6 +1,7 @@
 # Argent-Delta: build and check targets. Run from the project's root.
 #   make adc_dc   the main job: the whole modulator in transistors at the typical corner
 #   make crossings  the blocks' benches at the crossings (outside CI)
+#   make gain_cal  the gain-alone bench against the full-context one at tt (outside CI)
 #   make layout   gain2's drawn core (layout/gain2_core.py, the kit's KLayout PCells) into build/layout/
 #   make test     everything CI runs: set-up, the build, `signoff run` on each configuration, pytest
 
@@ -8,7 +9,7 @@ PYTHON ?= python3
 CONFIG := signoff/argent_delta.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all setup seq layout adc_dc test pytest signoff crossings clean
+.PHONY: all setup seq layout adc_dc test pytest signoff crossings gain_cal datasheet clean
 
 all: seq
 
@@ -49,20 +50,33 @@ adc_dc: setup seq
 crossings: setup seq
 	sh scripts/crossings.sh 4
 
+# Outside CI: benches/gain_ab.sp (gain2 alone, contract clocks) against benches/gain_ab_full.sp (gain2
+# with clkgen, bias, int1 and comp) at tt, nominal matching, the former with clkgen's widths from
+# clk_order (scripts/gain_cal.sh; about 20 min, three ngspice runs). Results in docs/results.md.
+gain_cal: setup seq
+	sh scripts/gain_cal.sh tt
+
+# The datasheet's model curves (docs/ds_*.png, committed), outside CI: matplotlib from
+# requirements-docs.txt.
+datasheet: setup
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-docs.txt
+	PYTHONPATH=. $(PYTHON) scripts/datasheet_plots.py docs
+
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration at once (each its own log in build/), then their outputs in turn. The main
-# configuration's three whole-circuit runs (adc_dc, the longest runs of CI) set CI's time, so they must
-# never wait for a core: the main configuration runs at normal priority on every core, every other
-# configuration (the drawn core's: its DRC, LVS, extraction and extracted gain_ab) at nice 10 on 3
-# cores, taking the cores that the main one leaves idle. ROOT is set because gain2.sp includes its
-# leaves as $$ROOT/cells/..., which signoff's LVS reads.
+# configuration's three whole-circuit runs (adc_dc, its first bench, the longest runs of CI) set CI's
+# time, so they must never wait for a core or share one: the main configuration runs on 6 cores (the
+# three adc_dc runs and three at a time of its other benches), every other configuration (the drawn
+# core's: its DRC, LVS, extraction and extracted gain_ab) at nice 10 on 2, so CI never has more runs
+# than the 8 cores. The other work, about 200 core-minutes, ends well within adc_dc's time. ROOT is
+# set because gain2.sp includes its leaves as $$ROOT/cells/..., which signoff's LVS reads.
 signoff: seq layout
 	@mkdir -p build; pids=""; \
 	for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  n=$$(basename $$c .toml); \
-	  case $$n in argent_delta) run="signoff run";; *) run="nice -n 10 signoff run -j 3";; esac; \
+	  case $$n in argent_delta) run="signoff run -j 6";; *) run="nice -n 10 signoff run -j 2";; esac; \
 	  ROOT=$(CURDIR) $$run $$c > build/signoff-$$n.log 2>&1 & pids="$$pids $$!:$$n"; \
 	done; rc=0; \
 	for p in $$pids; do wait $${p%%:*} || rc=1; n=$${p#*:}; \

@@ -5,8 +5,9 @@ adc_dc: the whole modulator from EN low, +0.25 FS DC, 256 cycles from VALID
 * 500 ohm (a sensor bridge's output resistance), CLK with 0.5 ns edges through 50 ohm, EN with 2 ns
 * edges through 1 kohm. +0.25 FS is +75 mV differential (architecture: +FS = +0.3 V at VIN).
 * The bias starts from zero current: EN is low at the operating point and rises at 0.5 us.
-* Prints (scripts: argent.decimator, the product's bitstream decimator): dc_err_pct, dc_mean,
-* t_valid_us, idd_ua.
+* Run by argent/adc_dc.py (bench adc_dc, a command): the table this deck writes goes through
+* argent.decimator, the product's bitstream decimator (dc_err_pct, dc_mean, t_valid_us, idd_ua), and
+* the model's block decks run beside it (dc_mean_model, dc_agree_pct).
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 * The sequencer as its gate-level netlist in d_cosim (cells/seq_cosim.sp; built by make seq).
 .include $ROOT/cells/seq_cosim.sp
@@ -64,12 +65,14 @@ CVALID valid 0 20f
 * 10 Gohm from every node to ground (about 0.1 nA at 1 V, below the junction leakage at 85 C)
 * lets the operating point converge with mismatch: the switched nodes float at DC.
 .option rshunt=1e10
-* The configuration's gear and reltol 1e-4, and a 1 ns print step (which caps the time step),
-* stay: with reltol 1e-3 or a larger step the kit's MOS models stopped at clock edges with
-* "timestep too small" (docs/design-notes.md); this is the slowest bench (docs/results.md).
+* The configuration's gear and reltol 1e-4 stay: with reltol 1e-3 the kit's MOS models stopped at
+* clock edges with "timestep too small" (docs/design-notes.md). This is the slowest bench
+* (docs/results.md, Whole circuit).
 .save v(en) v(clk) v(dout) v(valid) i(vdds)
-* The 1 ns step caps the time step: with a 2 ns or 10 ns cap the kit's MOS models stopped at
-* clock edges with "timestep too small" (docs/design-notes.md).
+* The 1 ns print step caps the time step (ngspice's default maximum step is the print step). Larger
+* caps stop: 10 ns and 100 ns at 3.325 us in 12 us cuts, and 5 ns at 33.01 us at ff_hot in CI's run
+* of commit 91dc6d2, each on a CLK rise with "timestep too small" and no cause named
+* (docs/design-notes.md, Simulation).
 .tran 1n {tstop}
 .control
 run

@@ -20,7 +20,8 @@ bias_start: bias start-up from zero current, on an EN step and on a slow VDD ram
 *    1.0 pC. The bench takes a few times the steady charge in both directions every cycle.
 *  - The load runs in every cycle up to cycle 64; cycles 64-66 are idle (VICM's unloaded level V0),
 *    cycle 67 carries one R slot and one Q2E event, then the load is idle to the end.
-* Prints (besides the rows above): vicm_v (VICM just before the R slot of the last loaded cycle),
+* Prints (besides the rows above): ib_g2_ua, ib_i1_ua, ib_i2_ua (copy S's IBG2, IBI1, IBI2 outputs,
+* each the mean current into its load over the last microsecond; iout_ua is IBG2's), vicm_v (VICM just before the R slot of the last loaded cycle),
 * vicm_settle_us (EN to the last pre-R-slot sample more than 1 mV from vicm_v; VALID comes about
 * 6.7 us after EN), vicm_step_mv (largest deviation from the pre-R-slot level over the last 8 loaded
 * cycles), vicm_event_mv (largest deviation from V0 in cycle 67), vicm_recover_mv (|VICM - V0| one
@@ -137,6 +138,11 @@ meas tran tlr when er=0 fall=last
 let t_settle_us = (tls - 0.5u)*1e6
 let t_settle_ramp_us = (tlr - 0.5u)*1e6
 let iout_ua = fs1*1e6
+* each IB output's settled current (copy S, into its OTA-like load): the band that the gain bench
+* and the other blocks' benches take their IB from (architecture, clock and bias contract)
+let ib_g2_ua = fs1*1e6
+let ib_i1_ua = fs2*1e6
+let ib_i2_ua = fs3*1e6
 let ibias_ua = fb*1e6
 let ramp_ratio = fr1/fs1
 
@@ -178,6 +184,9 @@ echo "t_settle_us = $&t_settle_us"
 echo "t_settle_ramp_us = $&t_settle_ramp_us"
 echo "t_ramp_us = 20"
 echo "iout_ua = $&iout_ua"
+echo "ib_g2_ua = $&ib_g2_ua"
+echo "ib_i1_ua = $&ib_i1_ua"
+echo "ib_i2_ua = $&ib_i2_ua"
 echo "ibias_ua = $&ibias_ua"
 echo "vicm_v = $&fv"
 echo "vicm_idle_v = $&v0"

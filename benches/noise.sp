@@ -1,7 +1,7 @@
 noise: the modulator's input-referred noise, 20 Hz to 10 kHz (estimate: .noise, sampled, plus kT/C)
 * ngspice has no periodic noise analysis, so the figure is an estimate built from three parts:
-*  1. kT/C of each sampling capacitor (4kT/C differential, both phases), white over 0 to fs/2, 1/OSR
-*     in band, referred to VIN through the gains in front of it.
+*  1. kT/C of each sampling capacitor (both phases), white over 0 to fs/2, 1/OSR in band, referred
+*     to VIN through the stage's charge equations and the gains in front of it.
 *  2. OTA thermal noise as sampled noise: .noise of each OTA (with its CMFB and bias) in the
 *     closed-loop network of the phase that ends in a sampling instant, output noise at the sampled
 *     quantity integrated from 10 kHz to 10 GHz (all that the loop passes; below 10 kHz is term 3),
@@ -24,10 +24,15 @@ noise: the modulator's input-referred noise, 20 Hz to 10 kHz (estimate: .noise, 
 * capacitors' kT/C, term 1) is taken out of the integral device by device.
 * Bias: two bias blocks (the circuit's own IB currents at the corner): the first feeds G2's amplify
 * copy, int1 and int2 and gives VICM; the second feeds G2's phase-1 copy.
-* Prints (uV rms at the modulator's differential input): kt_g2_uv, kt_i1_uv, kt_i2_uv,
-* ota_g2_th_uv (with its two phases ota_g2_th_ph2_uv, ota_g2_th_ph1_uv), ota_i1_th_uv, ota_i2_th_uv,
-* ota_g2_flicker_uv (the chopped residue; ota_g2_flicker_unchopped_uv beside it), ota_i1_flicker_uv,
-* vn_uv (root sum of squares); w_i2 (int2's in-band weight), temp_c (the analysis temperature).
+* Referral: every term is taken to U (gain2's differential output) with the factor that the stage's
+* charge equations as built give (model/stage.py, cycle_output and ground_factors: grounds' common mode
+* free, c1 sampling, c2 storing): U = 2 VID - 2 d1 - (1 + c2/c1) d2, d1 and d2 the grounds'
+* differential at the end of phase 1 and of phase 2; then to VIN by U = 2 VIN.
+* Prints (uV rms at the modulator's differential input), each term followed by its factor to U
+* (k_...): kt_g2_uv, kt_i1_uv, kt_i2_uv, ota_g2_th_ph2_uv, ota_g2_th_ph1_uv, ota_g2_th_uv,
+* ota_i1_th_uv, ota_i2_th_uv, ota_g2_flicker_uv (the chopped residue; ota_g2_flicker_unchopped_uv
+* beside it), ota_i1_flicker_uv; vn_uv (root sum of squares); w_i2 (int2's in-band weight), temp_c
+* (the analysis temperature).
 .include $ROOT/cells/int1.sp
 .include $ROOT/cells/int2.sp
 
@@ -53,12 +58,12 @@ XSU_PB BSP UN VSS VDD VDD VSS int1_tg wn=4u wp=8u m=13
 XSU_NB BSN UP VSS VDD VDD VSS int1_tg wn=4u wp=8u m=13
 XST_P TSP VICM Q2E VSS int1_ns wn=10u
 XST_N TSN VICM Q2E VSS int1_ns wn=10u
-XDP_P BSP VREFP DPB VDD int1_ps wp=4u
-XDP_N BSN VREFN DP VSS int1_ns wn=2u
-XDN_P BSP VREFN DN VSS int1_ns wn=2u
-XDN_N BSN VREFP DNB VDD int1_ps wp=4u
-XIT_P TSP VG1N Q1E VSS int1_ns wn=4u
-XIT_N TSN VG1P Q1E VSS int1_ns wn=4u
+XDP_P BSP VREFP DPB VDD int1_ps wp=12u
+XDP_N BSN VREFN DP VSS int1_ns wn=6u
+XDN_P BSP VREFN DN VSS int1_ns wn=6u
+XDN_N BSN VREFP DNB VDD int1_ps wp=12u
+XIT_P TSP VG1N Q1E VSS int1_ns wn=8u
+XIT_N TSN VG1P Q1E VSS int1_ns wn=8u
 XRST_GP VG1P VICM RST VSS int1_ns wn=1u
 XRST_GN VG1N VICM RST VSS int1_ns wn=1u
 XRST_P XP VCM RST RSTB VDD VSS int1_tg wn=1u wp=2u
@@ -68,14 +73,14 @@ XWG_N VG1N VSS cap_cmim w=3.16u l=3.16u
 XWO_P XP VSS cap_cmim w=4.47u l=4.47u
 XWO_N XN VSS cap_cmim w=4.47u l=4.47u
 * int2's input network on X1 (its sampling switch is open in this phase)
-XSX_P BS2P XP Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=3
-XSX_N BS2N XN Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=3
+XSX_P BS2P XP Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=6
+XSX_N BS2N XN Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=6
 XCS2P TS2P BS2P cap_cmim w=25.8u l=25.8u
 XCS2N TS2N BS2N cap_cmim w=25.8u l=25.8u
-XST2_P TS2P VICM Q2E VSS int2_ns wn=2u
-XST2_N TS2N VICM Q2E VSS int2_ns wn=2u
-XIT2_P TS2P VG2N Q1E VSS int2_ns wn=2u
-XIT2_N TS2N VG2P Q1E VSS int2_ns wn=2u
+XST2_P TS2P VICM Q2E VSS int2_ns wn=6u
+XST2_N TS2N VICM Q2E VSS int2_ns wn=6u
+XIT2_P TS2P VG2N Q1E VSS int2_ns wn=6u
+XIT2_N TS2N VG2P Q1E VSS int2_ns wn=6u
 RVG2P VG2P VICM 10k noisy=0
 RVG2N VG2N VICM 10k noisy=0
 * DC paths: each output to the opposite ground shifted by VCM - VICM (grounds at VICM), and a
@@ -101,16 +106,16 @@ XCSP TSP BSP cap_cmim w=25.8u l=25.8u
 XCSN TSN BSN cap_cmim w=25.8u l=25.8u
 XCFP VG2N XP cap_cmim w=18.25u l=18.25u
 XCFN VG2P XN cap_cmim w=18.25u l=18.25u
-XSX_P BSP UP Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=3
-XSX_N BSN UN Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=3
-XST_P TSP VICM Q2E VSS int2_ns wn=2u
-XST_N TSN VICM Q2E VSS int2_ns wn=2u
-XDP_P BSP VREFP DP DPB VDD VSS int2_tg wn=3u wp=6u m=2
-XDP_N BSN VREFN DP DPB VDD VSS int2_tg wn=3u wp=6u m=2
-XDN_P BSP VREFN DN DNB VDD VSS int2_tg wn=3u wp=6u m=2
-XDN_N BSN VREFP DN DNB VDD VSS int2_tg wn=3u wp=6u m=2
-XIT_P TSP VG2N Q1E VSS int2_ns wn=2u
-XIT_N TSN VG2P Q1E VSS int2_ns wn=2u
+XSX_P BSP UP Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=6
+XSX_N BSN UN Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=6
+XST_P TSP VICM Q2E VSS int2_ns wn=6u
+XST_N TSN VICM Q2E VSS int2_ns wn=6u
+XDP_P BSP VREFP DP DPB VDD VSS int2_tg wn=3u wp=6u m=12
+XDP_N BSN VREFN DP DPB VDD VSS int2_tg wn=3u wp=6u m=12
+XDN_P BSP VREFN DN DNB VDD VSS int2_tg wn=3u wp=6u m=12
+XDN_N BSN VREFP DN DNB VDD VSS int2_tg wn=3u wp=6u m=12
+XIT_P TSP VG2N Q1E VSS int2_ns wn=6u
+XIT_N TSN VG2P Q1E VSS int2_ns wn=6u
 XRST_GP VG2P VICM RST VSS int2_ns wn=1u
 XRST_GN VG2N VICM RST VSS int2_ns wn=1u
 XRST_P XP VCM RST RSTB VDD VSS int2_tg wn=1u wp=2u
@@ -232,19 +237,48 @@ let fb = 10e3
 let cg2 = 6e-12
 let cs1 = 2e-12
 let cs2 = 1e-12
-* gain2's flicker factor (paper eq. 11): output (2 + C1/C1') vos, over the stage gain 2
-let kfl_g2 = (2 + cg2/cg2)/2
+* Factors to U, from the charge equations as built (model/stage.py; tests/test_stage.py holds the
+* known answers 2 and 2 for four equal capacitors). c1 = c2 = cg2 here.
+* phase 1: the grounds' differential d1 reaches U with -2, whatever c2/c1 (not the published c1/c1')
+let k_g2_ph1 = 2
+* phase 2: the run reads U itself (its network carries the 1 + c2/c1 of d2)
+let k_g2_ph2 = 1
+* a slow offset (d1 = d2): 2 + 1 + c2/c1 = 4 at U (the published grounds-held stage: 2 + c1/c1' = 3)
+let k_g2_os = 3 + cg2/cg2
+* int1: an error vg on Cs1 is an error vg at U
+let k_i1 = 1
 * int2's weight: in-band mean of |16 (1 - z^-1)|^2 = 256 * 4 sin^2(pi f/fs), 20 Hz to 10 kHz
 let nw = 4001
 let fw = fl + (fb - fl)*vector(nw)/(nw - 1)
 let w_i2 = mean(1024*sin(pi*fw/fs)^2)
 echo "w_i2 = $&w_i2"
 
-* kT/C: 4kT/C differential over 0 to fs/2, 1/OSR in band
-* gain2: at VIN directly; int1: at U, /2 to VIN; int2: at X1, x 16(1 - z^-1) to U, /2 to VIN
-let kt_g2_uv = 1e6*sqrt(4*kb*tk/(cg2*osr))
-let kt_i1_uv = 1e6*sqrt(4*kb*tk/(cs1*osr)/4)
-let kt_i2_uv = 1e6*sqrt(4*kb*tk/(cs2*osr)*w_i2/4)
+* int2: an error at X1 reaches U through 16 (1 - z^-1), whose in-band rms is sqrt(w_i2)
+let k_i2 = sqrt(w_i2)
+
+* kT/C: white over 0 to fs/2, 1/OSR in band, referred to U, then /2 to VIN. gain2, three parts:
+* - phase 1: a noise voltage in series with c1 (its input and top switches) enters as VIN does, 2 at
+*   U (k_kt_g2_ph1); kT/c1 a side, 2kT/c1 differential. Noise in series with c2, then in feedback,
+*   only moves the output: the grounds' charge sets c2's.
+* - the grounds' reset: RE's opening leaves each ground with a charge of variance kT (c1 + c2 + cpg);
+*   the grounds' difference dQ reaches U as dQ/c1 (k_kt_g2_rst; model/stage.py, cycle_output with
+*   qa0 and qb0), a variance 2kT (2 c1 + cpg)/c1^2 at U. cpg: the grounds' own capacitance,
+*   an estimate (0.15 pF of switch junctions and wiring, as the networks' XG, and ota_g2's input
+*   pair's gate, 30 x 8u x 0.5u = 120 um2 a side).
+* - phase 2: two paths a side, c2 through its top switch and VCM switch, and the flipped c1 through
+*   its crossed top switch and flip switch in feedback; each reaches U with c2/c1 = 1 and 1
+*   (k_kt_g2_ph2) and is taken at kT/C a side, its most (the feedback path's resistance is seen at
+*   U only within the loop's bandwidth, well below its RC corner): 4kT/C differential.
+* int1: Cs1's 4kT/C (both phases) is an error at U (k_i1); int2: Cs2's at X1 (k_i2).
+let cpg = 1e-12
+let k_kt_g2_ph1 = 2
+let k_kt_g2_rst = 1
+let k_kt_g2_ph2 = 1
+let kt_g2_u2 = k_kt_g2_ph1^2*2*kb*tk/cg2 + k_kt_g2_rst^2*2*kb*tk*(2*cg2 + cpg)/cg2^2
+let kt_g2_u2 = kt_g2_u2 + k_kt_g2_ph2^2*4*kb*tk/cg2
+let kt_g2_uv = 1e6*sqrt(kt_g2_u2/osr)/2
+let kt_i1_uv = 1e6*k_i1*sqrt(4*kb*tk/(cs1*osr))/2
+let kt_i2_uv = 1e6*k_i2*sqrt(4*kb*tk/(cs2*osr))/2
 
 * Device lists: the switches of I1 and I2 (TG halves, NMOS switches), whose own noise is their
 * capacitor's kT/C (term 1); each OTA's devices for its 1/f sum (differential path and bias).
@@ -278,115 +312,117 @@ set fl_i1 = ( xm1.nsg13_lv_pmos_flicker xm2.nsg13_lv_pmos_flicker xmsp.nsg13_lv_
 + xmnb.nsg13_lv_nmos_flicker xmb2.nsg13_lv_pmos_flicker xmcb.nsg13_lv_nmos_flicker
 + xmb3.nsg13_lv_nmos_flicker xmcpb.nsg13_lv_pmos_flicker )
 
-* run 1 (spectra in noise1, totals in noise2): G2 amplify phase, U (what int1's Cs1 takes at
-* Q2E's fall)
-noise v(op2,on2) vni2 dec 40 10k 10g 1
-setplot noise1
-let s_g2p2 = integ(onoise_spectrum^2)
-let v_g2p2 = s_g2p2[length(s_g2p2) - 1]
-* run 2 (noise3, noise4): G2 phase 1, the grounds' differential voltage (what the sampling pair
-* leaves with at G1E's fall)
-noise v(yp1,xn1) vni1 dec 40 10k 10g 1
-setplot noise3
-let s_g2p1 = integ(onoise_spectrum^2)
-let v_g2p1 = s_g2p1[length(s_g2p1) - 1]
-* run 3 (noise5, noise6): G2 amplify phase in band: the OTA devices' 1/f parts at U, divided by the
-* gain from the OTA's input to U (onoise/inoise). Gate-current shot noise is left out: into a
-* floating ground it reads as 1/f^2 here, but the grounds are reset every cycle (R slot).
-noise v(op2,on2) vni2 dec 40 20 10k 1
-setplot noise5
-let fsum = onoise_spectrum*0
-foreach d $fl_g2
-  let fsum = fsum + onoise_n.xa2.$d^2
-end
-let s_g2fl = integ(fsum*(inoise_spectrum/onoise_spectrum)^2)
-let v_g2fl = s_g2fl[length(s_g2fl) - 1]
-* run 4 (noise7, noise8): int1's integrating phase, the voltage on Cs1 (what Cs1 leaves with at
-* Q1E's fall), the switches' own noise taken out
-noise v(smp1) v.xi1.vni dec 40 10k 10g 1
-setplot noise7
-let sw = onoise_spectrum*0
-foreach d $sw_i1
-  let sw = sw + onoise_n.xi1.$d^2
-end
-let s_i1 = integ(onoise_spectrum^2 - sw)
-let v_i1 = s_i1[length(s_i1) - 1]
-let s_i1sw = integ(sw)
-let v_i1sw = s_i1sw[length(s_i1sw) - 1]
-* run 5 (noise9, noise10): int1 in band, the OTA devices' 1/f parts referred to its input
-noise v(smp1) v.xi1.vni dec 40 20 10k 1
-setplot noise9
-let fsum = onoise_spectrum*0
-foreach d $fl_i1
-  let fsum = fsum + onoise_n.xi1.xota.$d^2
-end
-let s_i1fl = integ(fsum*(inoise_spectrum/onoise_spectrum)^2)
-let v_i1fl = s_i1fl[length(s_i1fl) - 1]
-* run 6 (noise11, noise12): int2's integrating phase, the voltage on Cs2, its switches' noise out
-noise v(smp2) v.xi2.vni dec 40 10k 10g 1
-setplot noise11
-let sw = onoise_spectrum*0
-foreach d $sw_i2
-  let sw = sw + onoise_n.xi2.$d^2
-end
-let s_i2 = integ(onoise_spectrum^2 - sw)
-let v_i2 = s_i2[length(s_i2) - 1]
-let s_i2sw = integ(sw)
-let v_i2sw = s_i2sw[length(s_i2sw) - 1]
-* run 7 (noise13, noise14): stage chopping (architecture: pair 2 samples VIN crossed in cycle B,
-* int1 samples U crossed): the OTA's input noise reaches int1 multiplied by (-1)^n, so what lands
-* in band is its noise within fb of fs/2. Its 1/f parts there, referred to the OTA's input as in
-* run 3; run 3's in-band figure is printed as the unchopped term for comparison.
+* Runs, one a column: the output (the sampled quantity), the .noise input, the sweep (type, points,
+* from, to), the kind, the device list (rdl: 0 none, 1 fl_g2, 2 sw_i1, 3 fl_i1, 4 sw_i2) and its
+* instance prefix, the factor to U, the switches' figure (sw runs) and the figure (uV rms at VIN).
+* Run r leaves its spectra in plot noise(2r - 1). Kinds:
+* th: sampled noise, the output noise integrated from 10 kHz to 10 GHz (below 10 kHz is the 1/f
+*   term), white over 0 to fs/2, 1/OSR in band;
+* sw: as th, the listed switches' own noise taken out (their capacitors' kT/C, term 1) and printed
+*   beside it;
+* fl: in band, the listed OTA devices' 1/f parts at the output, divided by the gain from the OTA's
+*   input to the output (onoise/inoise), so referred to the OTA's input; not sampled.
+* The runs:
+* 1 G2 amplify phase, U: what int1's Cs1 takes at Q2E's fall; to U with k_g2_ph2.
+* 2 G2 phase 1, the grounds' differential d1: what the sampling pair leaves with at G1E's fall;
+*   k_g2_ph1.
+* 3 G2 amplify phase in band, printed as the unchopped term beside run 7's. Gate-current shot noise
+*   is left out: into a floating ground it reads as 1/f^2 here, but the grounds are reset every
+*   cycle (R slot). gain2's slow input noise reaches U as a slow offset, k_g2_os.
+* 4 int1's integrating phase, the voltage on Cs1: Cs1 leaves with the ground's noise vg at Q1E's
+*   fall, a charge Cs1 vg into Cf1, an error vg at U (k_i1).
+* 5 int1 in band: an error vos at U (Cs1 moves between VICM and VICM + vos, k_i1).
+* 6 int2's integrating phase, the voltage on Cs2: Cs2 leaves with vg, an error vg at X1 (k_i2).
+* 7 stage chopping (architecture: pair 2 samples VIN crossed in cycle B, int1 samples U crossed):
+*   the OTA's input noise reaches int1 multiplied by (-1)^n, so what lands in band is its noise
+*   within fb of fs/2; its 1/f parts there, as in run 3. This chopped residue is gain2's term in the
+*   sum, taken with the same 4: its noise near fs/2 reaches d1 and d2 about half a clock apart,
+*   where |2 + 2 exp(-j w dt)| is at most 4 (2 sqrt(2) at exactly half a clock).
 let fc_lo = fs/2 - fb
 let fc_hi = fs/2 + fb
-noise v(op2,on2) vni2 lin 201 $&fc_lo $&fc_hi 1
-setplot noise13
-let fsum = onoise_spectrum*0
-foreach d $fl_g2
-  let fsum = fsum + onoise_n.xa2.$d^2
+set rout = ( v(op2,on2) v(yp1,xn1) v(op2,on2) v(smp1)    v(smp1)    v(smp2)    v(op2,on2) )
+set rsrc = ( vni2       vni1       vni2       v.xi1.vni v.xi1.vni  v.xi2.vni  vni2       )
+set rsw  = ( dec        dec        dec        dec       dec        dec        lin        )
+set rnp  = ( 40         40         40         40        40         40         201        )
+set rf1  = ( 10k        10k        20         10k       20         10k        $&fc_lo    )
+set rf2  = ( 10g        10g        10k        10g       10k        10g        $&fc_hi    )
+set rkd  = ( th         th         fl         sw        fl         sw         fl         )
+compose rdl values 0    0          1          2         3          4          1
+set rpre = ( -          -          xa2        xi1       xi1.xota   xi2        xa2        )
+set rk   = ( k_g2_ph2   k_g2_ph1   k_g2_os    k_i1      k_i1       k_i2       k_g2_os    )
+set rfsw = ( -          -          -          sw_i1_uv  -          sw_i2_uv   -          )
+set rfig = ( ota_g2_th_ph2_uv ota_g2_th_ph1_uv ota_g2_flicker_unchopped_uv ota_i1_th_uv
++ ota_i1_flicker_uv ota_i2_th_uv ota_g2_flicker_uv )
+* each figure in the const plot; the runs' plots hold only their spectra and sums
+foreach f $rfig sw_i1_uv sw_i2_uv
+  let $f = 0
 end
-let s_g2ch = integ(fsum*(inoise_spectrum/onoise_spectrum)^2)
-let v_g2ch = s_g2ch[length(s_g2ch) - 1]
+let r = 1
+while r le $#rout
+  noise $rout[$&r] $rsrc[$&r] $rsw[$&r] $rnp[$&r] $rf1[$&r] $rf2[$&r] 1
+  let pn = 2*r - 1
+  setplot noise$&pn
+  set kd = $rkd[$&r]
+  set pre = $rpre[$&r]
+  set f = $rfig[$&r]
+  set fsw = $rfsw[$&r]
+  set k = $rk[$&r]
+  set devs = ( )
+  if rdl[r-1] eq 1
+    set devs = ( $fl_g2 )
+  end
+  if rdl[r-1] eq 2
+    set devs = ( $sw_i1 )
+  end
+  if rdl[r-1] eq 3
+    set devs = ( $fl_i1 )
+  end
+  if rdl[r-1] eq 4
+    set devs = ( $sw_i2 )
+  end
+  let dsum = onoise_spectrum*0
+  foreach d $devs
+    let dsum = dsum + onoise_n.{$pre}.$d^2
+  end
+  strcmp notfl $kd fl
+  strcmp notsw $kd sw
+  if $notfl eq 0
+    let sint = integ(dsum*(inoise_spectrum/onoise_spectrum)^2)
+    let vint = sint[length(sint) - 1]
+    let $f = 1e6*$k*sqrt(vint)/2
+  else
+    if $notsw eq 0
+      let sint = integ(onoise_spectrum^2 - dsum)
+      let ssw = integ(dsum)
+      let vsw = ssw[length(ssw) - 1]
+      let $fsw = 1e6*$k*sqrt(vsw/osr)/2
+    else
+      let sint = integ(onoise_spectrum^2)
+    end
+    let vint = sint[length(sint) - 1]
+    let $f = 1e6*$k*sqrt(vint/osr)/2
+  end
+  let r = r + 1
+end
 
 setplot const
-* Referrals (variances in V^2, then uV rms at VIN):
-* G2 amplify: U's noise sampled by int1, white over 0 to fs/2, 1/OSR in band, /2 (U = 2 VIN).
-* G2 phase 1: the sampling pair leaves the grounds with their noise vg and, flipped, moves C1 vg
-*   onto the other ground: vg C1/C1' at U (the "1" of the paper's 2 + C1/C1'); 1/OSR, then /2.
-* int1: Cs1 leaves with the ground's noise vg, a charge Cs1 vg into Cf1, the same as an error vg
-*   at U; 1/OSR, then /2.
-* int2: Cs2 leaves with vg, an error vg at X1; x 16(1 - z^-1) to U (x1 = U/16/(1 - z^-1)), its
-*   in-band mean w_i2; 1/OSR, then /2.
-let ota_g2_th_ph2_uv = 1e6*sqrt(noise1.v_g2p2/osr/4)
-let ota_g2_th_ph1_uv = 1e6*sqrt(noise3.v_g2p1/osr/4)
 let ota_g2_th_uv = sqrt(ota_g2_th_ph2_uv^2 + ota_g2_th_ph1_uv^2)
-let ota_i1_th_uv = 1e6*sqrt(noise7.v_i1/osr/4)
-let ota_i2_th_uv = 1e6*sqrt(noise11.v_i2*w_i2/osr/4)
-let sw_i1_uv = 1e6*sqrt(noise7.v_i1sw/osr/4)
-let sw_i2_uv = 1e6*sqrt(noise11.v_i2sw*w_i2/osr/4)
-* 1/f: gain2's slow input noise vos gives (2 + C1/C1') vos at U (eq. 11), /2 to VIN; int1's is an
-* error vos at U (Cs1 moves between VICM and VICM + vos), /2 to VIN. gain2's term in the sum is
-* the chopped residue (run 7); the unchopped in-band figure (run 3) is printed beside it.
-let ota_g2_flicker_unchopped_uv = 1e6*kfl_g2*sqrt(noise5.v_g2fl)
-let ota_g2_flicker_uv = 1e6*kfl_g2*sqrt(noise13.v_g2ch)
-let ota_i1_flicker_uv = 1e6*sqrt(noise9.v_i1fl)/2
 let kt_sq = kt_g2_uv^2 + kt_i1_uv^2 + kt_i2_uv^2
 let th_sq = ota_g2_th_uv^2 + ota_i1_th_uv^2 + ota_i2_th_uv^2
 let fl_sq = ota_g2_flicker_uv^2 + ota_i1_flicker_uv^2
 let vn_uv = sqrt(kt_sq + th_sq + fl_sq)
-echo "kt_g2_uv = $&kt_g2_uv"
-echo "kt_i1_uv = $&kt_i1_uv"
-echo "kt_i2_uv = $&kt_i2_uv"
-echo "ota_g2_th_ph2_uv = $&ota_g2_th_ph2_uv"
-echo "ota_g2_th_ph1_uv = $&ota_g2_th_ph1_uv"
-echo "ota_g2_th_uv = $&ota_g2_th_uv"
-echo "ota_i1_th_uv = $&ota_i1_th_uv"
-echo "ota_i2_th_uv = $&ota_i2_th_uv"
-echo "ota_g2_flicker_uv = $&ota_g2_flicker_uv"
-echo "ota_g2_flicker_unchopped_uv = $&ota_g2_flicker_unchopped_uv"
-echo "ota_i1_flicker_uv = $&ota_i1_flicker_uv"
-echo "sw_i1_uv = $&sw_i1_uv"
-echo "sw_i2_uv = $&sw_i2_uv"
-echo "vn_uv = $&vn_uv"
+* each term followed by its factor to U, under the factor's printed name
+let k_kt_i1 = k_i1
+let k_kt_i2 = k_i2
+let k_i1_th = k_i1
+let k_i2_th = k_i2
+let k_i1_flicker = k_i1
+foreach f kt_g2_uv k_kt_g2_ph1 k_kt_g2_rst k_kt_g2_ph2 kt_i1_uv k_kt_i1 kt_i2_uv k_kt_i2
++ ota_g2_th_ph2_uv k_g2_ph2 ota_g2_th_ph1_uv k_g2_ph1 ota_g2_th_uv ota_i1_th_uv k_i1_th ota_i2_th_uv
++ k_i2_th ota_g2_flicker_uv ota_g2_flicker_unchopped_uv k_g2_os ota_i1_flicker_uv k_i1_flicker
++ sw_i1_uv sw_i2_uv vn_uv
+  let x = $f
+  echo "$f = $&x"
+end
 .endc
 .end

@@ -29,9 +29,10 @@ stab_g2: ota_g2 and cmfb_g2 loop gains in the gain stage's phase-2 and phase-1 n
 * V(VBCM) + Vocm - V(VCM), through 1 MH. A bootstrapped switch's boosted gate has no DC level in an
 * operating point (its boot capacitor is charged only in a transient), so each sw_boot gate G gets
 * its level through 1 MH: V(A) + kboot*VDD when its line is high, 0 V (XMD holds it on CBOT, XMG CBOT
-* on VSS) when low. kboot is the settled G - A over VDD of sw_boot as gain2 uses it (ws 18u, cbw 8u,
-* A at VCM, CK high 180 ns), a scratch transient (build/h6/boot_k.sp, 2026-12-24, schematic): 0.668
-* at ss_cold (G - A 0.72 V), 0.652 at tt (0.78 V), 0.622 at ff_hot (0.82 V); chosen by VDD below.
+* on VSS) when low. kboot is the settled G - A over VDD of sw_boot as gain2 uses it (ws 18u, cbw
+* 6.5u, cpw 3.8u, A at VCM), sw_ron's boot_g_minus_a_v (`signoff sim ... sw_ron`, 2026-12-26,
+* schematic): 0.673 at ss_cold (G - A 0.727 V), 0.629 at tt (0.755 V), 0.573 at ff_hot (0.757 V);
+* chosen by VDD below.
 * gain2's leaves, each as drawn (layout/gain2_core.py): in signoff/argent_delta_core.toml each is
 * replaced by its extraction, so there the loops run on the drawn OTA, CMFB, capacitor array,
 * boosters and switches (not on gain2's own wiring between them: the loop is cut inside gain2)
@@ -48,7 +49,7 @@ stab_g2: ota_g2 and cmfb_g2 loop gains in the gain stage's phase-2 and phase-1 n
 .include $ROOT/cells/int1.sp
 
 .param va=1 ia=0
-.param kboot={vdd < 1.14 ? 0.668 : (vdd < 1.26 ? 0.652 : 0.622)}
+.param kboot={vdd < 1.14 ? 0.673 : (vdd < 1.26 ? 0.629 : 0.573)}
 
 * One gain stage frozen in one slot. Line levels ls1 ... ldp are 0 or 1; every line and complement has
 * its own source. Names as cells/gain2.sp: G2A = OTA INP (closes through OUTN), G2B = INN.
@@ -155,12 +156,12 @@ XSU_PB BSP ON F2 F2B VDD VSS int1_tg wn=4u wp=8u m=13
 XSU_NB BSN OP F2 F2B VDD VSS int1_tg wn=4u wp=8u m=13
 XST_P TSP VICM P2 VSS int1_ns wn=10u
 XST_N TSN VICM P2 VSS int1_ns wn=10u
-XDP_P BSP VREFP DPB VDD int1_ps wp=4u
-XDP_N BSN VREFN DP VSS int1_ns wn=2u
-XDN_P BSP VREFN DN VSS int1_ns wn=2u
-XDN_N BSN VREFP DNB VDD int1_ps wp=4u
-XIT_P TSP VICM P1 VSS int1_ns wn=4u
-XIT_N TSN VICM P1 VSS int1_ns wn=4u
+XDP_P BSP VREFP DPB VDD int1_ps wp=12u
+XDP_N BSN VREFN DP VSS int1_ns wn=6u
+XDN_P BSP VREFN DN VSS int1_ns wn=6u
+XDN_N BSN VREFP DNB VDD int1_ps wp=12u
+XIT_P TSP VICM P1 VSS int1_ns wn=8u
+XIT_N TSN VICM P1 VSS int1_ns wn=8u
 
 * DC paths (see the header)
 LDP YP VICM 1e6

@@ -36,12 +36,12 @@ XSU_PB BSP UN VSS VDD VDD VSS int1_tg wn=4u wp=8u m=13
 XSU_NB BSN UP VSS VDD VDD VSS int1_tg wn=4u wp=8u m=13
 XST_P TSP VICM Q2E VSS int1_ns wn=10u
 XST_N TSN VICM Q2E VSS int1_ns wn=10u
-XDP_P BSP VREFP DPB VDD int1_ps wp=4u
-XDP_N BSN VREFN DP VSS int1_ns wn=2u
-XDN_P BSP VREFN DN VSS int1_ns wn=2u
-XDN_N BSN VREFP DNB VDD int1_ps wp=4u
-XIT_P TSP VG1N Q1E VSS int1_ns wn=4u
-XIT_N TSN VG1P Q1E VSS int1_ns wn=4u
+XDP_P BSP VREFP DPB VDD int1_ps wp=12u
+XDP_N BSN VREFN DP VSS int1_ns wn=6u
+XDN_P BSP VREFN DN VSS int1_ns wn=6u
+XDN_N BSN VREFP DNB VDD int1_ps wp=12u
+XIT_P TSP VG1N Q1E VSS int1_ns wn=8u
+XIT_N TSN VG1P Q1E VSS int1_ns wn=8u
 XRST_GP VG1P VICM RST VSS int1_ns wn=1u
 XRST_GN VG1N VICM RST VSS int1_ns wn=1u
 XRST_P XP VCM RST RSTB VDD VSS int1_tg wn=1u wp=2u
@@ -51,14 +51,14 @@ XWG_N VG1N VSS cap_cmim w=3.16u l=3.16u
 XWO_P XP VSS cap_cmim w=4.47u l=4.47u
 XWO_N XN VSS cap_cmim w=4.47u l=4.47u
 * int2's input network on X1 (as cells/int2.sp): sampling switch, Cs2, top switch to VICM
-XSX_P BS2P XP Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=3
-XSX_N BS2N XN Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=3
+XSX_P BS2P XP Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=6
+XSX_N BS2N XN Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=6
 XCS2P TS2P BS2P cap_cmim w=25.8u l=25.8u
 XCS2N TS2N BS2N cap_cmim w=25.8u l=25.8u
-XST2_P TS2P VICM Q2E VSS int2_ns wn=2u
-XST2_N TS2N VICM Q2E VSS int2_ns wn=2u
-XIT2_P TS2P VG2N Q1E VSS int2_ns wn=2u
-XIT2_N TS2N VG2P Q1E VSS int2_ns wn=2u
+XST2_P TS2P VICM Q2E VSS int2_ns wn=6u
+XST2_N TS2N VICM Q2E VSS int2_ns wn=6u
+XIT2_P TS2P VG2N Q1E VSS int2_ns wn=6u
+XIT2_N TS2N VG2P Q1E VSS int2_ns wn=6u
 * int2's virtual grounds held at VICM through the source resistance of its OTA's input (stand-in)
 RVG2P VG2P VICM 10k
 RVG2N VG2N VICM 10k
@@ -101,9 +101,13 @@ CRN vrefn 0 50p
 * gain2's output at mid-scale (source resistance of its OTA's output)
 RUP vcm up 1k
 RUN vcm un 1k
-* bias: the bias block's 10 uA mirror outputs
-IB1 ib1 0 10u
-IB2 ib2 0 10u
+* bias: one of the bias block's mirror outputs at its band's low end (the OTA's slowest; the loop
+* crossovers here are the OTA loop contract's minimums, rows fc_*): the project rows ib_i1_tt,
+* ib_i1_ss_cold and ib_i1_ff_hot on bias_start hold the band (their min); a fixed 10 uA put the
+* crossover at ss_cold 1.5-1.8 times what the circuit's 5.2 uA gives (docs/design-notes.md)
+.param ibl={vdd < 1.14 ? 5.2u : (vdd > 1.26 ? 13.8u : 9.0u)}
+IB1 ib1 0 {ibl}
+IB2 ib2 0 {ibl}
 * frozen phases
 VHI hi 0 {vdd}
 VLO lo 0 0

@@ -28,16 +28,16 @@ XCSP TSP BSP cap_cmim w=25.8u l=25.8u
 XCSN TSN BSN cap_cmim w=25.8u l=25.8u
 XCFP VG1N XP cap_cmim w=18.25u l=18.25u
 XCFN VG1P XN cap_cmim w=18.25u l=18.25u
-XSX_P BSP UP Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=3
-XSX_N BSN UN Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=3
-XST_P TSP VICM Q2E VSS int2_ns wn=2u
-XST_N TSN VICM Q2E VSS int2_ns wn=2u
-XDP_P BSP VREFP DP DPB VDD VSS int2_tg wn=3u wp=6u m=2
-XDP_N BSN VREFN DP DPB VDD VSS int2_tg wn=3u wp=6u m=2
-XDN_P BSP VREFN DN DNB VDD VSS int2_tg wn=3u wp=6u m=2
-XDN_N BSN VREFP DN DNB VDD VSS int2_tg wn=3u wp=6u m=2
-XIT_P TSP VG1N Q1E VSS int2_ns wn=2u
-XIT_N TSN VG1P Q1E VSS int2_ns wn=2u
+XSX_P BSP UP Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=6
+XSX_N BSN UN Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=6
+XST_P TSP VICM Q2E VSS int2_ns wn=6u
+XST_N TSN VICM Q2E VSS int2_ns wn=6u
+XDP_P BSP VREFP DP DPB VDD VSS int2_tg wn=3u wp=6u m=12
+XDP_N BSN VREFN DP DPB VDD VSS int2_tg wn=3u wp=6u m=12
+XDN_P BSP VREFN DN DNB VDD VSS int2_tg wn=3u wp=6u m=12
+XDN_N BSN VREFP DN DNB VDD VSS int2_tg wn=3u wp=6u m=12
+XIT_P TSP VG1N Q1E VSS int2_ns wn=6u
+XIT_N TSN VG1P Q1E VSS int2_ns wn=6u
 XRST_GP VG1P VICM RST VSS int2_ns wn=1u
 XRST_GN VG1N VICM RST VSS int2_ns wn=1u
 XRST_P XP VCM RST RSTB VDD VSS int2_tg wn=1u wp=2u
@@ -88,9 +88,13 @@ CRN vrefn 0 50p
 * int1's output at mid-scale (source resistance of its OTA's output)
 RUP vcm up 1k
 RUN vcm un 1k
-* bias: the bias block's 10 uA mirror outputs
-IB1 ib1 0 10u
-IB2 ib2 0 10u
+* bias: one of the bias block's mirror outputs at its band's low end (the OTA's slowest; the loop
+* crossovers here are the OTA loop contract's minimums, rows fc_*): the project rows ib_i2_tt,
+* ib_i2_ss_cold and ib_i2_ff_hot on bias_start hold the band (their min); a fixed 10 uA put the
+* crossover at ss_cold 1.5-1.8 times what the circuit's 5.2 uA gives (docs/design-notes.md)
+.param ibl={vdd < 1.14 ? 5.2u : (vdd > 1.26 ? 13.8u : 9.0u)}
+IB1 ib1 0 {ibl}
+IB2 ib2 0 {ibl}
 * frozen phases
 VHI hi 0 {vdd}
 VLO lo 0 0

@@ -18,37 +18,36 @@ sw_ron: every switch kind of gain2 (6 pF), int1 and int2 at its level; path time
 * Limits (architecture): conducting devices <= VDD + 0.1 V; off devices' junctions and gate-to-bulk
 * inside the kit's lv ratings (sg13g2_moslv_parm.lib: 1.6 V).
 * Part 3: each charge path's time constant, tau = sum(Ron) * C * 1.1 (cmim bcs) + the driving OTA's
-* loop time constant, and residue exp(-slot/tau), against the shortest slot the path gets. Slots:
-* clk_order lines measured at 50 %: RE 36.6 ns (ff_hot, bcs: the shortest R slot; scratch run of
-* clk_order, 2026-12-23), S1 (gain2's phase 1) 101.7 ns and F1 184.5 ns (clk_order s1_width_ns and
-* f1_width_ns at ss_cold with this revision's clkgen, 2026-12-23), Q2E 182.0 ns, Q1E 183.3 ns
-* (ss_cold, scratch run); the shortest of the corners is used at every corner. OTA loop time
-* constants 1/(2 pi f_c), f_c each phase's differential loop crossover, typed in per corner from
-* the stab benches (2026-12-23, schematic, this revision's OTAs): ota_g2 amplify (stab_g2 fd2) 17.67
-* / 13.20 / 23.13 MHz and phase 1 (fd1) 19.19 / 14.24 / 25.46 MHz; ota_i1 integrating (stab_i1
-* ugf_mhz) 10.52 / 11.85 / 9.41 MHz and holding (ugf_ph2_mhz) 13.10 / 20.82 / 11.42 MHz; ota_i2
-* integrating (stab_i2 ugf_mhz, the two-stage ota_i2, 2026-12-24, schematic) 9.15 / 10.99 / 8.79 MHz
-* (tt / ss_cold / ff_hot). They are constants
-* here: a change to an OTA needs them typed in again. The rule is tau <= slot / 10 (residue <=
-* 4.5e-5); each corner's figures use that corner's Ron and OTA time constants.
+* loop time constant, and residue exp(-slot/tau), against the shortest slot the path gets: the
+* clock contract's minimum widths (architecture; clk_order holds them as rows clk_r_slot,
+* clk_phase1, clk_phase2 at every corner): R slot 28 ns (RE, the early line, ends up to about 1.4 ns
+* sooner: a residue in the 1e-6 range either way), phase 1 (S) 135 ns, phase 2 (F, and Q2E for the
+* integrators' sampling) 175 ns, the integrators' phase 1 (Q1E) 166 ns (the R slot, a 3 ns gap and
+* phase 1). The same slots at every corner. OTA loop time constants 1/(2 pi f_c), f_c each phase's
+* differential loop crossover at the OTA loop contract's minimum for the corner (project rows fc_* on
+* the stab benches, signoff/argent_delta.toml, which hold each OTA to it; the .param lines ft*
+* below). The rule is tau <= slot / 10 (residue <= 4.5e-5); each corner's figures use that corner's
+* Ron and OTA time constants.
+* The measures are loops in .control over tables of switches, booster devices and paths; Part 2's
+* times follow from VCK's pulse.
 .include $ROOT/cells/gain2.sp
 .include $ROOT/cells/int1.sp
 .include $ROOT/cells/int2.sp
 .csparam vsup={vdd}
 .param vcm={vdd/2}
 .param vicm={vdd < 1.1 ? 0.326 : (vdd > 1.3 ? 0.382 : 0.358)}
-* OTA loop time constants of this corner (see above), in seconds
-.param ftg2a={vdd < 1.1 ? 13.20e6 : (vdd > 1.3 ? 23.13e6 : 17.67e6)}
-.param ftg2p1={vdd < 1.1 ? 14.24e6 : (vdd > 1.3 ? 25.46e6 : 19.19e6)}
-.param fti1i={vdd < 1.1 ? 11.85e6 : (vdd > 1.3 ? 9.41e6 : 10.52e6)}
-.param fti1h={vdd < 1.1 ? 20.82e6 : (vdd > 1.3 ? 11.42e6 : 13.10e6)}
-.param fti2i={vdd < 1.1 ? 10.99e6 : (vdd > 1.3 ? 8.79e6 : 9.15e6)}
+* OTA loop crossovers (Hz) at the contract's minimums, ss_cold : ff_hot : tt: ota_g2 amplify (a) and
+* phase 1 (p1), ota_i1 integrating (i) and holding (h), ota_i2 integrating
+.param ftg2a={vdd < 1.1 ? 10.6e6 : (vdd > 1.3 ? 18.4e6 : 14.5e6)}
+.param ftg2p1={vdd < 1.1 ? 12.0e6 : (vdd > 1.3 ? 20.1e6 : 15.7e6)}
+.param fti1i={vdd < 1.1 ? 11.3e6 : (vdd > 1.3 ? 16.6e6 : 13.9e6)}
+.param fti1h={vdd < 1.1 ? 14.3e6 : (vdd > 1.3 ? 18.3e6 : 15.8e6)}
+.param fti2i={vdd < 1.1 ? 12.6e6 : (vdd > 1.3 ? 22.3e6 : 17.5e6)}
 .csparam tg2a={1/(6.283185307*ftg2a)}
 .csparam tg2p1={1/(6.283185307*ftg2p1)}
 .csparam ti1i={1/(6.283185307*fti1i)}
 .csparam ti1h={1/(6.283185307*fti1h)}
 .csparam ti2i={1/(6.283185307*fti2i)}
-.csparam vicmv={vicm}
 VDDS vdd 0 {vdd}
 
 * ---- Part 1: level sources; each switch's far side through its own 10 mV source ----
@@ -75,42 +74,42 @@ VMT bt lv 0.01
 XT lv bt vdd 0 gain2_ns wn=24u
 VMRE bre lv 0.01
 XRE lv bre vdd 0 gain2_ns wn=48u
-* int1 (cells/int1.sp): sampling TG 52u/104u (13 x 4u/8u), top NMOS 10u, DAC NMOS 2u to VREFN, PMOS 4u to
-* VREFP, top to the ground NMOS 4u
+* int1 (cells/int1.sp): sampling TG 52u/104u (13 x 4u/8u), top NMOS 10u, DAC NMOS 6u to VREFN, PMOS 12u to
+* VREFP, top to the ground NMOS 8u
 VMSU bsu lu 0.01
 XSU lu bsu vdd 0 vdd 0 int1_tg wn=4u wp=8u m=13
 VMST1 bst1 lv 0.01
 XST1 lv bst1 vdd 0 int1_ns wn=10u
 VMDN bdn lrn 0.01
-XDN lrn bdn vdd 0 int1_ns wn=2u
+XDN lrn bdn vdd 0 int1_ns wn=6u
 VMDP bdp lrp 0.01
-XDP lrp bdp 0 vdd int1_ps wp=4u
+XDP lrp bdp 0 vdd int1_ps wp=12u
 VMIT1 bit1 lv 0.01
-XIT1 lv bit1 vdd 0 int1_ns wn=4u
-* int2 (cells/int2.sp): sampling TG 9u/18u (3 x 3u/6u), VR8 TGs 6u/12u (2 x 3u/6u), tops NMOS 2u
+XIT1 lv bit1 vdd 0 int1_ns wn=8u
+* int2 (cells/int2.sp): sampling TG 18u/36u (6 x 3u/6u), VR8 TGs 36u/72u (12 x 3u/6u), tops NMOS 6u
 VMSX bsx lx 0.01
-XSX lx bsx vdd 0 vdd 0 int2_tg wn=3u wp=6u m=3
+XSX lx bsx vdd 0 vdd 0 int2_tg wn=3u wp=6u m=6
 VM8P b8p l8p 0.01
-X8P l8p b8p vdd 0 vdd 0 int2_tg wn=3u wp=6u m=2
+X8P l8p b8p vdd 0 vdd 0 int2_tg wn=3u wp=6u m=12
 VM8N b8n l8n 0.01
-X8N l8n b8n vdd 0 vdd 0 int2_tg wn=3u wp=6u m=2
+X8N l8n b8n vdd 0 vdd 0 int2_tg wn=3u wp=6u m=12
 VMST2 bst2 lv 0.01
-XST2 lv bst2 vdd 0 int2_ns wn=2u
+XST2 lv bst2 vdd 0 int2_ns wn=6u
 
-* ---- Part 2: the bootstrapped VCM switch (cells/sw_boot.sp, ws 18u, boot cap 8u square) ----
+* ---- Part 2: the bootstrapped VCM switch (cells/sw_boot.sp as gain2 has it: ws 18u, boot cap 6.5u square, P's cap 3.8u) ----
 .param tper=390.625n
 VCK ck 0 PULSE(0 {vdd} 50n 0.5n 0.5n 150n {tper})
 VCKB ckb 0 PULSE({vdd} 0 50n 0.5n 0.5n 150n {tper})
 VBA ba 0 {vcm}
 * Ron: far side at VCM + 10 mV
 VBR bbr 0 {vcm+0.01}
-XBR ba bbr ck ckb vdd 0 sw_boot ws=18u cbw=8u
+XBR ba bbr ck ckb vdd 0 sw_boot ws=18u cbw=6.5u cpw=3.8u
 * charge injection: far side on 1 pF
-XBQ ba bbq ck ckb vdd 0 sw_boot ws=18u cbw=8u
+XBQ ba bbq ck ckb vdd 0 sw_boot ws=18u cbw=6.5u cpw=3.8u
 XCQ bbq 0 cap_cmim w=25.8u l=25.8u
 * stress: far side on 6 pF, precharged by a bench switch between 250 and 350 ns of every period,
 * to 0.1 V and VDD - 0.1 V in alternate periods
-XBS ba bbs ck ckb vdd 0 sw_boot ws=18u cbw=8u
+XBS ba bbs ck ckb vdd 0 sw_boot ws=18u cbw=6.5u cpw=3.8u
 XCS bbs 0 cap_cmim w=63.2u l=63.2u
 VPRE vpre 0 PULSE(0.1 {vdd-0.1} 0 1n 1n {tper} {2*tper})
 VPCTL pctl 0 PULSE(0 1 250n 1n 1n 100n {tper})
@@ -119,365 +118,241 @@ SPRE bbs vpre pctl 0 swpre
 
 .control
 set num_threads=1
+* What the parts carry from one analysis to the next (each opens a plot) is kept in vectors of the
+* const plot; a vector that a failed analysis or measure leaves undefined stops the run with an
+* error.
+setplot const
 let vcm = vsup/2
-let lo = vcm - 0.3
-let hi = vcm + 0.3
-* U range
-dc VLU $&lo $&hi 0.01
-let r = 1e-5/abs(i(VMFB))
-let v1 = vecmax(r)
-set ron_fb = "$&v1"
-let r = 1e-5/abs(i(VMFL))
-let v1 = vecmax(r)
-set ron_fl = "$&v1"
-let r = 1e-5/abs(i(VMSU))
-let v1 = vecmax(r)
-set ron_su = "$&v1"
-* VIN range
-let lo = vcm - 0.25
-let hi = vcm + 0.25
-dc VLI $&lo $&hi 0.01
-let r = 1e-5/abs(i(VMIN))
-let v1 = vecmax(r)
-set ron_in = "$&v1"
-* X1 range
-let lo = vcm - 0.1
-let hi = vcm + 0.1
-dc VLX $&lo $&hi 0.01
-let r = 1e-5/abs(i(VMSX))
-let v1 = vecmax(r)
-set ron_sx = "$&v1"
-* fixed levels
-op
-let v1 = 1e-5/abs(i(VMFB))
-set ron_fb_vcm = "$&v1"
-let v1 = 1e-5/abs(i(VMRO))
-set ron_out = "$&v1"
-let v1 = 1e-5/abs(i(VMT))
-set ron_t = "$&v1"
-let v1 = 1e-5/abs(i(VMRE))
-set ron_re = "$&v1"
-let v1 = 1e-5/abs(i(VMST1))
-set ron_st1 = "$&v1"
-let v1 = 1e-5/abs(i(VMDN))
-set ron_dn = "$&v1"
-let v1 = 1e-5/abs(i(VMDP))
-set ron_dp = "$&v1"
-let v1 = 1e-5/abs(i(VMIT1))
-set ron_it1 = "$&v1"
-let v1 = 1e-5/abs(i(VM8P))
-let v2 = 1e-5/abs(i(VM8N))
-if v2 gt v1
-  let v1 = v2
+* ---- Part 1: Ron (kohm) = 10 mV / |I| in each switch's meter, the worst over its level's sweep
+* (VLU, VLI, VLX: VCM +- 0.3, 0.25, 0.1 V in 10 mV steps) or at the operating point (op). Table:
+* level (rlv), meter (rmt), name (rnm; printed as ron_NAME_kohm where rpr is 1). fb_vcm (the
+* feedback TG at VCM) goes into ron_fb_vcm_kohm; VR8P and VR8N into ron_i2_vr8_kohm, the higher ----
+set lvs = ( vlu vli vlx op )
+compose lvh values 0.3 0.25 0.1 0
+set rlv = ( vlu   vlu   vlu  vli   vlx  op     op     op     op    op     op      op      op    op      op      op     )
+set rmt = ( vmfb  vmfl  vmsu vmin  vmsx vmfb   vmro   vmt    vmre  vmst1  vmdn    vmdp    vmit1 vm8p    vm8n    vmst2  )
+set rnm = ( g2_fb g2_fl i1_s g2_in i2_s fb_vcm g2_out g2_top g2_re i1_top i1_dacn i1_dacp i1_it i2_vr8p i2_vr8n i2_top )
+set rpr = ( 1     1     1    1     1    0      1      1      1     1      1       1       1     0       0       1      )
+* each Ron is kept as printed ($&, six digits): Part 3's paths take that value
+foreach n $rnm i2_vr8 g2_v_boot
+  let ron_$n = 0
 end
-set ron_vr8 = "$&v1"
-let v1 = 1e-5/abs(i(VMST2))
-set ron_st2 = "$&v1"
+let j = 1
+while j le $#lvs
+  set l = $lvs[$&j]
+  if j lt $#lvs
+    let lo = vcm - lvh[j-1]
+    let hi = vcm + lvh[j-1]
+    dc $l $&lo $&hi 0.01
+  else
+    op
+  end
+  let k = 1
+  while k le $#rmt
+    strcmp other $rlv[$&k] $l
+    if $other eq 0
+      set m = $rmt[$&k]
+      set n = $rnm[$&k]
+      unlet v1
+      let v1 = vecmax(1e-5/abs(i($m)))
+      let ron_$n = $&v1
+      if $rpr[$&k] eq 1
+        echo "ron_{$n}_kohm = $&v1"
+      end
+    end
+    let k = k + 1
+  end
+  let j = j + 1
+end
+let ron_i2_vr8 = ron_i2_vr8p
+if ron_i2_vr8n gt ron_i2_vr8
+  let ron_i2_vr8 = ron_i2_vr8n
+end
+echo "ron_i2_vr8_kohm = $&ron_i2_vr8"
 
-* Part 2: transient (the level sources above stay at their DC values)
+* ---- Part 2: transient (the level sources above stay at their DC values). Times follow from VCK:
+* its third closed phase (CK high) from td + 2 T to td + 2 T + tr + pw, 831-981 ns ----
 save v(ck) v(ckb) v(ba) v(bbs) v(bbq) v(xbr.g) i(VBR)
 + v(xbs.g) v(xbs.cbot) v(xbs.ct) v(xbs.p) v(vdd)
 tran 0.1n 1.6u
+let pk = @vck[pulse]
+let tend = pk[2] + 2*pk[6] + pk[3] + pk[5]
+* Ron and the gate near the end of the closed phase (975 ns), the charge left on 1 pF from there to
+* 1100 ns, when it is open
+let tron = tend - 6.75n
+let tqo = tron + 125n
 let vdv = v(vdd)[0]
 let hf = vdv/2
 let iv = abs(i(VBR))
-* closed 831-981 ns (third period): Ron at 975 ns
-let ionb = 1
-meas tran ionb find iv at=975n
-let v1 = 0.01/ionb/1000
-set ron_boot = "$&v1"
-let gfin = 1
-meas tran gfin find v(xbr.g) at=975n
-let gt = vcm + 0.9*(gfin - vcm)
-let tck = 1
-let tg = 0
+unlet ionb gfin tck tg tckb tgo qa qb
+meas tran ionb find iv at=tron
+meas tran gfin find v(xbr.g) at=tron
+let ronb = 0.01/ionb/1000
+let ron_g2_v_boot = $&ronb
+echo "ron_g2_v_boot_kohm = $&ronb"
+let gboost = gfin - vcm
+echo "boot_g_minus_a_v = $&gboost"
+* delays: CK's rise to the gate at 90 % of its boost, CKB's rise to the gate back at VCM
+let gth = vcm + 0.9*(gfin - vcm)
 meas tran tck when v(ck)=$&hf rise=3
-meas tran tg when v(xbr.g)=$&gt rise=3
-let v1 = (tg - tck)*1e9
-set t_on = "$&v1"
-let tckb = 1
-let tgo = 0
+meas tran tg when v(xbr.g)=$&gth rise=3
+let ton = (tg - tck)*1e9
+echo "boot_t_on_ns = $&ton"
 meas tran tckb when v(ckb)=$&hf rise=3
 meas tran tgo when v(xbr.g)=$&vcm fall=3
-let v1 = (tgo - tckb)*1e9
-set t_off = "$&v1"
-let qa = 0
-let qb = 0
-meas tran qa find v(bbq) at=975n
-meas tran qb find v(bbq) at=1100n
-let v1 = (qb - qa)*1e-12*1e15
-set q_inj = "$&v1"
-let v1 = gfin - vcm
-set g_boost = "$&v1"
+let toff = (tgo - tckb)*1e9
+echo "boot_t_off_ns = $&toff"
+meas tran qa find v(bbq) at=tron
+meas tran qb find v(bbq) at=tqo
+let qinj = (qb - qa)*1e-12*1e15
+echo "boot_qinj_fc = $&qinj"
 
-* stress figures of XBS over 0.4-1.6 us; called again at -40 C at 1.32 V
+* stress figures of XBS over 0.4-1.6 us (from after the first period's precharge); a second pass
+* at -40 C at 1.32 V. Each device: drain, gate, source, bulk and type (n 1, p -1); XMB and XMPD are
+* gated by G, XMPU by CK, XMG and XMD by CKB, XMC by G, XMT by P.
+set dvn = ( ms  mb  mg  md  mc  mt  mpu mpd )
+set dvd = ( va  vcb vcb vg  vct vg  vp  vp  )
+set dvg = ( vg  vg  vkb vkb vg  vp  vk  vg  )
+set dvs = ( vb  va  vz  vcb vd0 vct vd0 vcb )
+set dvb = ( vz  vz  vz  vz  vct vct vd0 vz  )
+set dvt = ( 1   1   1   1   -1  -1  -1  1   )
 set st_suffix = ""
-set st_pass = 1
-label stress
-let tt = time
-let w = tt gt 0.4u
-let va = v(ba)
-let vb = v(bbs)
-let vg = v(xbs.g)
-let vcb = v(xbs.cbot)
-let vct = v(xbs.ct)
-let vp = v(xbs.p)
-let vk = v(ck)
-let vkb = v(ckb)
-let vd0 = v(vdd)
-let vz = 0*vd0
-let gcmax = 0
-let vdsmax = 0
-let jmax = 0
-let gbmax = 0
-* each device: d g s b and type (n: 1, p: -1), in the order XMS XMB XMG XMD XMC XMT XMPU XMPD
-foreach k 1 2 3 4 5 6 7 8
-  if $k eq 1
-    set dv = ms
-    let xd = va
-    let xg = vg
-    let xs = vb
-    let xb = vz
-    let ty = 1
-  end
-  if $k eq 2
-    set dv = mb
-    let xd = vcb
-    let xg = vg
-    let xs = va
-    let xb = vz
-    let ty = 1
-  end
-  if $k eq 3
-    set dv = mg
-    let xd = vcb
-    let xg = vkb
-    let xs = vz
-    let xb = vz
-    let ty = 1
-  end
-  if $k eq 4
-    set dv = md
-    let xd = vg
-    let xg = vkb
-    let xs = vcb
-    let xb = vz
-    let ty = 1
-  end
-  if $k eq 5
-    set dv = mc
-    let xd = vct
-    let xg = vg
-    let xs = vd0
-    let xb = vct
-    let ty = -1
-  end
-  if $k eq 6
-    set dv = mt
-    let xd = vg
-    let xg = vp
-    let xs = vct
-    let xb = vct
-    let ty = -1
-  end
-  if $k eq 7
-    set dv = mpu
-    let xd = vp
-    let xg = vk
-    let xs = vd0
-    let xb = vd0
-    let ty = -1
-  end
-  if $k eq 8
-    set dv = mpd
-    let xd = vp
-    let xg = vk
-    let xs = vcb
-    let xb = vz
-    let ty = 1
-  end
-  let e1 = ty*(xg - xs)
-  let e2 = ty*(xg - xd)
-  let gc = (e1 + e2 + abs(e1 - e2))/2
-  let on = gc gt 0.25
-  let m1 = vecmax(w*on*gc)
-  let m2 = vecmax(w*on*abs(xd - xs))
-  let j1 = ty*(xd - xb)
-  let j2 = ty*(xs - xb)
-  let jj = (j1 + j2 + abs(j1 - j2))/2
-  let m3 = vecmax(w*jj)
-  let m4 = vecmax(w*(1 - on)*abs(xg - xb))
-  echo "boot device $dv$st_suffix: gc_on $&m1 vds_on $&m2 junction $&m3 vgb_off $&m4"
-  if m1 gt gcmax
-    let gcmax = m1
-  end
-  if m2 gt vdsmax
-    let vdsmax = m2
-  end
-  if m3 gt jmax
-    let jmax = m3
-  end
-  if m4 gt gbmax
-    let gbmax = m4
-  end
-end
-let gm = vecmax(w*vg)
-echo "boot_gc_on_max_v$st_suffix = $&gcmax"
-echo "boot_vds_on_max_v$st_suffix = $&vdsmax"
-echo "boot_junc_max_v$st_suffix = $&jmax"
-echo "boot_vgb_off_max_v$st_suffix = $&gbmax"
-echo "boot_g_max_v$st_suffix = $&gm"
-* margin to the conducting-device limit VDD + 0.1 V (project row boot_stress), the lesser of the
-* gate-to-channel and |Vds| maxima
-let smg = 1000*(vsup + 0.1 - gcmax)
-if 1000*(vsup + 0.1 - vdsmax) lt smg
-  let smg = 1000*(vsup + 0.1 - vdsmax)
-end
-echo "boot_on_margin_mv$st_suffix = $&smg"
-if $st_pass eq 1
-  if vsup gt 1.3
-    set st_pass = 2
+foreach pass 1 2
+  if $pass eq 2
+    if vsup le 1.3
+      break
+    end
     set st_suffix = "_m40"
     option temp=-40
     tran 0.1n 1.6u
-    goto stress
   end
+  let w = time gt 0.4u
+  let va = v(ba)
+  let vb = v(bbs)
+  let vg = v(xbs.g)
+  let vcb = v(xbs.cbot)
+  let vct = v(xbs.ct)
+  let vp = v(xbs.p)
+  let vk = v(ck)
+  let vkb = v(ckb)
+  let vd0 = v(vdd)
+  let vz = 0*vd0
+  let gcmax = 0
+  let vdsmax = 0
+  let jmax = 0
+  let gbmax = 0
+  let k = 1
+  while k le $#dvn
+    set xd = $dvd[$&k]
+    set xg = $dvg[$&k]
+    set xs = $dvs[$&k]
+    set xb = $dvb[$&k]
+    let ty = $dvt[$&k]
+    let e1 = ty*($xg - $xs)
+    let e2 = ty*($xg - $xd)
+    let gc = (e1 + e2 + abs(e1 - e2))/2
+    let on = gc gt 0.25
+    let m1 = vecmax(w*on*gc)
+    let m2 = vecmax(w*on*abs($xd - $xs))
+    let j1 = ty*($xd - $xb)
+    let j2 = ty*($xs - $xb)
+    let jj = (j1 + j2 + abs(j1 - j2))/2
+    let m3 = vecmax(w*jj)
+    let m4 = vecmax(w*(1 - on)*abs($xg - $xb))
+    echo "boot device $dvn[$&k]$st_suffix: gc_on $&m1 vds_on $&m2 junction $&m3 vgb_off $&m4"
+    if m1 gt gcmax
+      let gcmax = m1
+    end
+    if m2 gt vdsmax
+      let vdsmax = m2
+    end
+    if m3 gt jmax
+      let jmax = m3
+    end
+    if m4 gt gbmax
+      let gbmax = m4
+    end
+    let k = k + 1
+  end
+  let gm = vecmax(w*vg)
+  echo "boot_gc_on_max_v$st_suffix = $&gcmax"
+  echo "boot_vds_on_max_v$st_suffix = $&vdsmax"
+  echo "boot_junc_max_v$st_suffix = $&jmax"
+  echo "boot_vgb_off_max_v$st_suffix = $&gbmax"
+  echo "boot_g_max_v$st_suffix = $&gm"
+  * margin to the conducting-device limit VDD + 0.1 V (project row boot_stress), the lesser of the
+  * gate-to-channel and |Vds| maxima
+  let smg = 1000*(vsup + 0.1 - gcmax)
+  if 1000*(vsup + 0.1 - vdsmax) lt smg
+    let smg = 1000*(vsup + 0.1 - vdsmax)
+  end
+  echo "boot_on_margin_mv$st_suffix = $&smg"
 end
 
-* ---- Part 3: paths (ohm, F, s) ----
-let rin = $ron_in*1000
-let rfb = $ron_fb*1000
-let rfl = $ron_fl*1000
-let rt = $ron_t*1000
-let rre = $ron_re*1000
-let rcm = $ron_boot*1000
-let rsu = $ron_su*1000
-let rst1 = $ron_st1*1000
-let rdac = $ron_dn*1000
-if $ron_dp gt $ron_dn
-  let rdac = $ron_dp*1000
+* project row sw_ron_vcm: output, feedback and VCM switches of the gain stage at VCM
+let rvcm = ron_fb_vcm
+foreach n g2_out g2_v_boot
+  if ron_$n gt rvcm
+    let rvcm = ron_$n
+  end
 end
-let rit1 = $ron_it1*1000
-let rsx = $ron_sx*1000
-let rst2 = $ron_st2*1000
-let rvr8 = $ron_vr8*1000
+echo "ron_fb_vcm_kohm = $&rvcm"
+
+* ---- Part 3: paths (ohm, F, s). Each Ron as printed, in ohm; the DAC device is the weaker of
+* VREFP/VREFN ----
+let ron_i1_dac = ron_i1_dacn
+if ron_i1_dacp gt ron_i1_dacn
+  let ron_i1_dac = ron_i1_dacp
+end
+foreach n g2_in g2_fb g2_fl g2_top g2_re g2_v_boot i1_s i1_top i1_dac i1_it i2_s i2_top i2_vr8
+  let r_$n = ron_$n*1000
+end
+* each path's sum of Ron:
+* g2_r, the R slot: V (bootstrapped, to VCM) + T (top to its ground) + RE, which carries both
+* capacitors of its ground (counted twice); no OTA in the path
+let rs_g2_r = r_g2_v_boot + r_g2_top + 2*r_g2_re
+* g2_in, phase 1 input: 500 ohm source + input TG + top switch (the source drives it)
+let rs_g2_in = 500 + r_g2_in + r_g2_top
+* g2_fb, phase 1 feedback: storing pair's bottom to the output + top on its ground
+let rs_g2_fb = r_g2_fb + r_g2_top
+* g2_fl, phase 2 flip: bottom to the output + crossed top (24u NMOS as T)
+let rs_g2_fl = r_g2_fl + r_g2_top
+* g2_v, phase 2 storing pair's dump: bottom to VCM (bootstrapped) + top on its ground
+let rs_g2_v = r_g2_v_boot + r_g2_top
+* i1_s, int1 sampling U: TG + top to VICM
+let rs_i1_s = r_i1_s + r_i1_top
+* i1_d, int1 phase 1: DAC device + top into the ground
+let rs_i1_d = r_i1_dac + r_i1_it
+* i2_s, int2 sampling X1: TG + top to VICM
+let rs_i2_s = r_i2_s + r_i2_top
+* i2_d, int2 phase 1: VR8 TG + top into the ground (6u NMOS, as the sampling top)
+let rs_i2_d = r_i2_vr8 + r_i2_top
+* Table: path, capacitor (cmim bcs, x 1.1), the driving OTA's loop time constant (0: none), slot:
+* ota_g2 in phase 1 for g2_fb, in its amplify phase for g2_fl, g2_v and i1_s; ota_i1 integrating
+* for i1_d, holding for i2_s; ota_i2 integrating for i2_d
 let c6 = 6p*1.1
 let c2 = 2p*1.1
 let c1 = 1p*1.1
-* R slot: V (bootstrapped, to VCM) + T (top to its ground) + RE, which carries both capacitors of
-* its ground (counted twice); no OTA in the path
-let tau = (rcm + rt + 2*rre)*c6
-let res = exp(-36.6n/tau)
-let tn = tau*1e9
+set pn = ( g2_r g2_in g2_fb g2_fl g2_v i1_s i1_d i2_s i2_d )
+set pc = ( c6   c6    c6    c6    c6   c2   c2   c1   c1   )
+set po = ( 0    0     tg2p1 tg2a  tg2a tg2a ti1i ti1h ti2i )
+set ps = ( 28n  135n  135n  175n  175n 175n 166n 175n 166n )
 let pmax = 0
-echo "path_g2_r_tau_ns = $&tn"
-echo "path_g2_r_res = $&res"
-if res > pmax
-  let pmax = res
-end
-* phase 1 input: 500 ohm source + input TG + top switch (the source drives it)
-let tau = (500 + rin + rt)*c6
-let res = exp(-101.7n/tau)
-let tn = tau*1e9
-echo "path_g2_in_tau_ns = $&tn"
-echo "path_g2_in_res = $&res"
-if res > pmax
-  let pmax = res
-end
-* phase 1 feedback: storing pair's bottom to the output + top on its ground, ota_g2 phase 1
-let tau = (rfb + rt)*c6 + tg2p1
-let res = exp(-101.7n/tau)
-let tn = tau*1e9
-echo "path_g2_fb_tau_ns = $&tn"
-echo "path_g2_fb_res = $&res"
-if res > pmax
-  let pmax = res
-end
-* phase 2 flip: bottom to the output + crossed top (24u NMOS as T), ota_g2 amplify phase
-let tau = (rfl + rt)*c6 + tg2a
-let res = exp(-184.4n/tau)
-let tn = tau*1e9
-echo "path_g2_fl_tau_ns = $&tn"
-echo "path_g2_fl_res = $&res"
-if res > pmax
-  let pmax = res
-end
-* phase 2 storing pair's dump: bottom to VCM (bootstrapped) + top on its ground
-let tau = (rcm + rt)*c6 + tg2a
-let res = exp(-184.4n/tau)
-let tn = tau*1e9
-echo "path_g2_v_tau_ns = $&tn"
-echo "path_g2_v_res = $&res"
-if res > pmax
-  let pmax = res
-end
-* int1 sampling U: TG + top to VICM, driven by ota_g2 (amplify phase)
-let tau = (rsu + rst1)*c2 + tg2a
-let res = exp(-182.0n/tau)
-let tn = tau*1e9
-echo "path_i1_s_tau_ns = $&tn"
-echo "path_i1_s_res = $&res"
-if res > pmax
-  let pmax = res
-end
-* int1 phase 1: DAC device (the weaker of VREFP/VREFN) + top into the ground, ota_i1 integrating
-let tau = (rdac + rit1)*c2 + ti1i
-let res = exp(-183.3n/tau)
-let tn = tau*1e9
-echo "path_i1_d_tau_ns = $&tn"
-echo "path_i1_d_res = $&res"
-if res > pmax
-  let pmax = res
-end
-* int2 sampling X1: TG + top to VICM, driven by ota_i1 (hold phase)
-let tau = (rsx + rst2)*c1 + ti1h
-let res = exp(-182.0n/tau)
-let tn = tau*1e9
-echo "path_i2_s_tau_ns = $&tn"
-echo "path_i2_s_res = $&res"
-if res > pmax
-  let pmax = res
-end
-* int2 phase 1: VR8 TG + top into the ground (2u NMOS as the sampling top), ota_i2 integrating
-let tau = (rvr8 + rst2)*c1 + ti2i
-let res = exp(-183.3n/tau)
-let tn = tau*1e9
-echo "path_i2_d_tau_ns = $&tn"
-echo "path_i2_d_res = $&res"
-if res > pmax
-  let pmax = res
+let k = 1
+while k le $#pn
+  set p = $pn[$&k]
+  unlet tau res
+  let tau = rs_{$p}*$pc[$&k] + $po[$&k]
+  let res = exp(-$ps[$&k]/tau)
+  let tn = tau*1e9
+  echo "path_{$p}_tau_ns = $&tn"
+  echo "path_{$p}_res = $&res"
+  if res > pmax
+    let pmax = res
+  end
+  let k = k + 1
 end
 * the worst path residue of the three stages (project row sw_path)
 echo "path_max_res = $&pmax"
-
-* ---- Ron figures (kohm) ----
-echo "ron_g2_in_kohm = $ron_in"
-echo "ron_g2_fb_kohm = $ron_fb"
-echo "ron_g2_fl_kohm = $ron_fl"
-echo "ron_g2_v_boot_kohm = $ron_boot"
-echo "ron_g2_out_kohm = $ron_out"
-echo "ron_g2_top_kohm = $ron_t"
-echo "ron_g2_re_kohm = $ron_re"
-echo "ron_i1_s_kohm = $ron_su"
-echo "ron_i1_top_kohm = $ron_st1"
-echo "ron_i1_dacn_kohm = $ron_dn"
-echo "ron_i1_dacp_kohm = $ron_dp"
-echo "ron_i1_it_kohm = $ron_it1"
-echo "ron_i2_s_kohm = $ron_sx"
-echo "ron_i2_vr8_kohm = $ron_vr8"
-echo "ron_i2_top_kohm = $ron_st2"
-echo "boot_g_minus_a_v = $g_boost"
-echo "boot_t_on_ns = $t_on"
-echo "boot_t_off_ns = $t_off"
-echo "boot_qinj_fc = $q_inj"
-* project row sw_ron_vcm: output, feedback and VCM switches of the gain stage at VCM
-let v1 = $ron_fb_vcm
-if $ron_out gt v1
-  let v1 = $ron_out
-end
-if $ron_boot gt v1
-  let v1 = $ron_boot
-end
-echo "ron_fb_vcm_kohm = $&v1"
 .endc
 .end

@@ -69,244 +69,109 @@ LCM_i2 cs_i2 cmc_i2 1e12
 
 .control
 set num_threads=1
-* every scalar is carried in a variable: each op and ac run opens a new plot
-set a0_g2 = 0
-set a0_i1 = 0
-set a0_i2 = 0
-set fd_g2 = 0
-set edge_g2_p = 0.45
-set eg_g2_p = -999
-set g27_g2_p = -999
-set pg_g2 = 0
-set px_g2 = 0
-set fd_i1 = 0
-set edge_i1_p = 0.45
-set eg_i1_p = -999
-set pg_i1 = 0
-set px_i1 = 0
-set fd_i2 = 0
-set edge_i2_p = 0.45
-set eg_i2_p = -999
-set pg_i2 = 0
-set px_i2 = 0
-foreach xv 0.000 0.005 0.010 0.015 0.020 0.025 0.030 0.035 0.040 0.045 0.050 0.055 0.060 0.065 0.070 0.075 0.080 0.085 0.090 0.095 0.100 0.105 0.110 0.115 0.120 0.125 0.130 0.135 0.140 0.145 0.150 0.155 0.160 0.165 0.170 0.175 0.180 0.185 0.190 0.195 0.200 0.205 0.210 0.215 0.220 0.225 0.230 0.235 0.240 0.245 0.250 0.255 0.260 0.265 0.270 0.275 0.280 0.285 0.290 0.295 0.300 0.305 0.310 0.315 0.320 0.325 0.330 0.335 0.340 0.345 0.350 0.355 0.360 0.365 0.370 0.375 0.380 0.385 0.390 0.395 0.400 0.405 0.410 0.415 0.420 0.425 0.430 0.435 0.440 0.445 0.450
-  let vt2 = 2*$xv
-  alter vt dc = $&vt2
-  op
-  let bad = abs(v(outp_g2) - v(outn_g2) - 2*$xv) gt 2m
-  set bad_g2 = $&bad
-  let bad = abs(v(outp_i1) - v(outn_i1) - 2*$xv) gt 2m
-  set bad_i1 = $&bad
-  let bad = abs(v(outp_i2) - v(outn_i2) - 2*$xv) gt 2m
-  set bad_i2 = $&bad
-  ac lin 1 10 10
-  let g = db(mag((v(outp_g2) - v(outn_g2))/(v(inp_g2) - v(inn_g2))))
-  let g = g*(1 - $bad_g2) - 100*$bad_g2
-  set g_g2 = $&g
-  let first = abs($xv) lt 1m
-  if first
-    set a0_g2 = $g_g2
-  else
-    let th = $a0_g2 - 20*log10(2)
-    let cross = ($fd_g2 eq 0) and ($g_g2 lt th)
-    if cross
-      let ex = abs($px_g2 + ($xv - $px_g2)*($pg_g2 - th)/($pg_g2 - $g_g2))
-      set edge_g2_p = $&ex
-      set fd_g2 = 1
-    end
-  end
-  let atsw = abs(abs($xv) - 0.3) lt 1m
-  if atsw
-    set eg_g2_p = $g_g2
-  end
-  let at27 = abs(abs($xv) - 0.27) lt 1m
-  if at27
-    set g27_g2_p = $g_g2
-  end
-  set pg_g2 = $g_g2
-  set px_g2 = $xv
-  let g = db(mag((v(outp_i1) - v(outn_i1))/(v(inp_i1) - v(inn_i1))))
-  let g = g*(1 - $bad_i1) - 100*$bad_i1
-  set g_i1 = $&g
-  let first = abs($xv) lt 1m
-  if first
-    set a0_i1 = $g_i1
-  else
-    let th = $a0_i1 - 20*log10(2)
-    let cross = ($fd_i1 eq 0) and ($g_i1 lt th)
-    if cross
-      let ex = abs($px_i1 + ($xv - $px_i1)*($pg_i1 - th)/($pg_i1 - $g_i1))
-      set edge_i1_p = $&ex
-      set fd_i1 = 1
-    end
-  end
-  let atsw = abs(abs($xv) - 0.08) lt 1m
-  if atsw
-    set eg_i1_p = $g_i1
-  end
-  set pg_i1 = $g_i1
-  set px_i1 = $xv
-  let g = db(mag((v(outp_i2) - v(outn_i2))/(v(inp_i2) - v(inn_i2))))
-  let g = g*(1 - $bad_i2) - 100*$bad_i2
-  set g_i2 = $&g
-  let first = abs($xv) lt 1m
-  if first
-    set a0_i2 = $g_i2
-  else
-    let th = $a0_i2 - 20*log10(2)
-    let cross = ($fd_i2 eq 0) and ($g_i2 lt th)
-    if cross
-      let ex = abs($px_i2 + ($xv - $px_i2)*($pg_i2 - th)/($pg_i2 - $g_i2))
-      set edge_i2_p = $&ex
-      set fd_i2 = 1
-    end
-  end
-  let atsw = abs(abs($xv) - 0.27) lt 1m
-  if atsw
-    set eg_i2_p = $g_i2
-  end
-  set pg_i2 = $g_i2
-  set px_i2 = $xv
-  let done = ($fd_g2 eq 1) and ($fd_i1 eq 1) and ($fd_i2 eq 1) and (abs($xv) gt 0.305)
-  if done
-    break
+* Per OTA: its name and largest swing per side (V). Each op and ac run opens a new plot, so what a
+* sweep carries from level to level is kept in vectors of the const plot; every gain kept passes
+* through $& (six digits) first, as when these were variables.
+set otas = ( g2 i1 i2 )
+set swing = ( 0.3 0.08 0.27 )
+setplot const
+let k = 0
+let g27_p = -999
+let g27_n = -999
+foreach o $otas
+  let a0_$o = 0
+  let bad_$o = 0
+  let fd_$o = 0
+  let pg_$o = 0
+  let px_$o = 0
+  foreach sg p n
+    let edge_{$o}_$sg = 0.45
+    let eg_{$o}_$sg = -999
   end
 end
-set fd_g2 = 0
-set edge_g2_n = 0.45
-set eg_g2_n = -999
-set g27_g2_n = -999
-set pg_g2 = 0
-set px_g2 = 0
-set fd_i1 = 0
-set edge_i1_n = 0.45
-set eg_i1_n = -999
-set pg_i1 = 0
-set px_i1 = 0
-set fd_i2 = 0
-set edge_i2_n = 0.45
-set eg_i2_n = -999
-set pg_i2 = 0
-set px_i2 = 0
-foreach xv 0.000 -0.005 -0.010 -0.015 -0.020 -0.025 -0.030 -0.035 -0.040 -0.045 -0.050 -0.055 -0.060 -0.065 -0.070 -0.075 -0.080 -0.085 -0.090 -0.095 -0.100 -0.105 -0.110 -0.115 -0.120 -0.125 -0.130 -0.135 -0.140 -0.145 -0.150 -0.155 -0.160 -0.165 -0.170 -0.175 -0.180 -0.185 -0.190 -0.195 -0.200 -0.205 -0.210 -0.215 -0.220 -0.225 -0.230 -0.235 -0.240 -0.245 -0.250 -0.255 -0.260 -0.265 -0.270 -0.275 -0.280 -0.285 -0.290 -0.295 -0.300 -0.305 -0.310 -0.315 -0.320 -0.325 -0.330 -0.335 -0.340 -0.345 -0.350 -0.355 -0.360 -0.365 -0.370 -0.375 -0.380 -0.385 -0.390 -0.395 -0.400 -0.405 -0.410 -0.415 -0.420 -0.425 -0.430 -0.435 -0.440 -0.445 -0.450
-  let vt2 = 2*$xv
-  alter vt dc = $&vt2
-  op
-  let bad = abs(v(outp_g2) - v(outn_g2) - 2*$xv) gt 2m
-  set bad_g2 = $&bad
-  let bad = abs(v(outp_i1) - v(outn_i1) - 2*$xv) gt 2m
-  set bad_i1 = $&bad
-  let bad = abs(v(outp_i2) - v(outn_i2) - 2*$xv) gt 2m
-  set bad_i2 = $&bad
-  ac lin 1 10 10
-  let g = db(mag((v(outp_g2) - v(outn_g2))/(v(inp_g2) - v(inn_g2))))
-  let g = g*(1 - $bad_g2) - 100*$bad_g2
-  set g_g2 = $&g
-  let first = abs($xv) lt 1m
-  if first
-    set a0_g2 = $g_g2
-  else
-    let th = $a0_g2 - 20*log10(2)
-    let cross = ($fd_g2 eq 0) and ($g_g2 lt th)
-    if cross
-      let ex = abs($px_g2 + ($xv - $px_g2)*($pg_g2 - th)/($pg_g2 - $g_g2))
-      set edge_g2_n = $&ex
-      set fd_g2 = 1
+* two sweeps, x = 0.000 outward in 5 mV steps to +-0.450 V per side (p: positive, n: negative)
+foreach sg p n
+  strcmp neg $sg n
+  foreach o $otas
+    let fd_$o = 0
+    let pg_$o = 0
+    let px_$o = 0
+  end
+  let k = 0
+  while k le 90
+    * x as the text of three decimals the level list always had (ngspice reads 0.3 and 0.300 as
+    * numbers an ulp apart)
+    let m = 1000 + 5*k
+    strslice d "$&m" 1 3
+    set xv = 0.$d
+    if (k gt 0) and ($neg eq 0)
+      set xv = -0.$d
     end
-  end
-  let atsw = abs(abs($xv) - 0.3) lt 1m
-  if atsw
-    set eg_g2_n = $g_g2
-  end
-  let at27 = abs(abs($xv) - 0.27) lt 1m
-  if at27
-    set g27_g2_n = $g_g2
-  end
-  set pg_g2 = $g_g2
-  set px_g2 = $xv
-  let g = db(mag((v(outp_i1) - v(outn_i1))/(v(inp_i1) - v(inn_i1))))
-  let g = g*(1 - $bad_i1) - 100*$bad_i1
-  set g_i1 = $&g
-  let first = abs($xv) lt 1m
-  if first
-    set a0_i1 = $g_i1
-  else
-    let th = $a0_i1 - 20*log10(2)
-    let cross = ($fd_i1 eq 0) and ($g_i1 lt th)
-    if cross
-      let ex = abs($px_i1 + ($xv - $px_i1)*($pg_i1 - th)/($pg_i1 - $g_i1))
-      set edge_i1_n = $&ex
-      set fd_i1 = 1
+    let vt2 = 2*$xv
+    alter vt dc = $&vt2
+    op
+    * a level the servo did not reach counts as gain -100 dB
+    foreach o $otas
+      let bad_$o = abs(v(outp_$o) - v(outn_$o) - 2*$xv) gt 2m
     end
-  end
-  let atsw = abs(abs($xv) - 0.08) lt 1m
-  if atsw
-    set eg_i1_n = $g_i1
-  end
-  set pg_i1 = $g_i1
-  set px_i1 = $xv
-  let g = db(mag((v(outp_i2) - v(outn_i2))/(v(inp_i2) - v(inn_i2))))
-  let g = g*(1 - $bad_i2) - 100*$bad_i2
-  set g_i2 = $&g
-  let first = abs($xv) lt 1m
-  if first
-    set a0_i2 = $g_i2
-  else
-    let th = $a0_i2 - 20*log10(2)
-    let cross = ($fd_i2 eq 0) and ($g_i2 lt th)
-    if cross
-      let ex = abs($px_i2 + ($xv - $px_i2)*($pg_i2 - th)/($pg_i2 - $g_i2))
-      set edge_i2_n = $&ex
-      set fd_i2 = 1
+    ac lin 1 10 10
+    let w = 1
+    foreach o $otas
+      let g = db(mag((v(outp_$o) - v(outn_$o))/(v(inp_$o) - v(inn_$o))))
+      let g = g*(1 - bad_$o) - 100*bad_$o
+      let gs = $&g
+      if abs($xv) lt 1m
+        let a0_$o = gs
+      else
+        * the range's edge: the first level 6.02 dB down, linear in dB from the level before
+        let th = a0_$o - 20*log10(2)
+        if (fd_$o eq 0) and (gs lt th)
+          let ex = abs(px_$o + ($xv - px_$o)*(pg_$o - th)/(pg_$o - gs))
+          let edge_{$o}_$sg = $&ex
+          let fd_$o = 1
+        end
+      end
+      if abs(abs($xv) - $swing[$&w]) lt 1m
+        let eg_{$o}_$sg = gs
+      end
+      let pg_$o = gs
+      let px_$o = $xv
+      let w = w + 1
     end
-  end
-  let atsw = abs(abs($xv) - 0.27) lt 1m
-  if atsw
-    set eg_i2_n = $g_i2
-  end
-  set pg_i2 = $g_i2
-  set px_i2 = $xv
-  let done = ($fd_g2 eq 1) and ($fd_i1 eq 1) and ($fd_i2 eq 1) and (abs($xv) gt 0.305)
-  if done
-    break
+    * ota_g2 at +-0.27 V per side, the level of its 72 dB budget
+    if abs(abs($xv) - 0.27) lt 1m
+      let g27_$sg = pg_g2
+    end
+    let done = abs($xv) gt 0.305
+    foreach o $otas
+      let done = done and (fd_$o eq 1)
+    end
+    if done
+      break
+    end
+    let k = k + 1
   end
 end
-let rng = 1000*min($edge_g2_p, $edge_g2_n)
-let mrg = rng - 300
-let egd = min($eg_g2_p, $eg_g2_n)
-let rp = 1000*$edge_g2_p
-let rn = 1000*$edge_g2_n
-echo "g2_a0_db = $a0_g2"
-echo "g2_range_mv = $&rng"
-echo "g2_margin_mv = $&mrg"
-echo "g2_edge_gain_db = $&egd"
-echo "g2_range_pos_mv = $&rp"
-echo "g2_range_neg_mv = $&rn"
-let g27 = min($g27_g2_p, $g27_g2_n)
+* per OTA: range (the lesser edge), margin against its largest swing, the lesser gain at +-swing
+let w = 1
+foreach o $otas
+  let a0 = a0_$o
+  let rng = 1000*min(edge_{$o}_p, edge_{$o}_n)
+  let mrg = rng - 1000*$swing[$&w]
+  let egd = min(eg_{$o}_p, eg_{$o}_n)
+  let rp = 1000*edge_{$o}_p
+  let rn = 1000*edge_{$o}_n
+  echo "{$o}_a0_db = $&a0"
+  echo "{$o}_range_mv = $&rng"
+  echo "{$o}_margin_mv = $&mrg"
+  echo "{$o}_edge_gain_db = $&egd"
+  echo "{$o}_range_pos_mv = $&rp"
+  echo "{$o}_range_neg_mv = $&rn"
+  let w = w + 1
+end
+let g27 = min(g27_p, g27_n)
 echo "g2_gain_027_db = $&g27"
-echo "g2_gain_027_pos_db = $g27_g2_p"
-echo "g2_gain_027_neg_db = $g27_g2_n"
-let rng = 1000*min($edge_i1_p, $edge_i1_n)
-let mrg = rng - 80
-let egd = min($eg_i1_p, $eg_i1_n)
-let rp = 1000*$edge_i1_p
-let rn = 1000*$edge_i1_n
-echo "i1_a0_db = $a0_i1"
-echo "i1_range_mv = $&rng"
-echo "i1_margin_mv = $&mrg"
-echo "i1_edge_gain_db = $&egd"
-echo "i1_range_pos_mv = $&rp"
-echo "i1_range_neg_mv = $&rn"
-let rng = 1000*min($edge_i2_p, $edge_i2_n)
-let mrg = rng - 270
-let egd = min($eg_i2_p, $eg_i2_n)
-let rp = 1000*$edge_i2_p
-let rn = 1000*$edge_i2_n
-echo "i2_a0_db = $a0_i2"
-echo "i2_range_mv = $&rng"
-echo "i2_margin_mv = $&mrg"
-echo "i2_edge_gain_db = $&egd"
-echo "i2_range_pos_mv = $&rp"
-echo "i2_range_neg_mv = $&rn"
+echo "g2_gain_027_pos_db = $&g27_p"
+echo "g2_gain_027_neg_db = $&g27_n"
 .endc
 .end

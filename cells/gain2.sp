@@ -24,7 +24,7 @@
 * OTA convention: OUTP - OUTN = +A (INP - INN); G2A = INP closes through OUTN, G2B = INN through OUTP.
 * Result: OUTP - OUTN = 2 (VINP - VINN) in phase 2.
 *
-* Includes cells/sw_boot.sp (decks include this file only).
+* Includes $ROOT/cells/sw_boot.sp and $ROOT/cells/gain2_caps.sp (ROOT: the project's root); decks include this file only.
 * Phase lines (docs/blocks.md): S1/S2 = phase 1 of cycle A/B, F1/F2 = phase 2 of cycle A/B,
 * V1/V2 = bottoms to VCM, T1/T2 = tops to their own ground, RE/R/RB = reset slot, Q1/Q2 = CMFB phases.
 
@@ -76,14 +76,14 @@ XCAPS T1A B1A T1B B1B T2A B2A T2B B2B gain2_caps
 XS1A_IN B1A VINP S1 S1B VDD VSS gain2_tg wn=5u wp=10u m=13
 XS1A_FB B1A OUTN S2 S2B VDD VSS gain2_tg wn=4u wp=8u m=43
 XS1A_FL B1A OUTP F1 F1B VDD VSS gain2_tg wn=4u wp=8u m=37
-XS1A_CM VCM B1A V1 V1B VDD VSS sw_boot ws=18u cbw=8u
+XS1A_CM VCM B1A V1 V1B VDD VSS sw_boot ws=18u cbw=6.5u cpw=3.8u
 XT1A_OW T1A G2A T1 VSS gain2_ns wn=24u
 XT1A_X T1A G2B F1 VSS gain2_ns wn=24u
 * Pair 1, side b (C1b): samples VINN, feedback to OUTP, flips onto G2A/OUTN.
 XS1B_IN B1B VINN S1 S1B VDD VSS gain2_tg wn=5u wp=10u m=13
 XS1B_FB B1B OUTP S2 S2B VDD VSS gain2_tg wn=4u wp=8u m=43
 XS1B_FL B1B OUTN F1 F1B VDD VSS gain2_tg wn=4u wp=8u m=37
-XS1B_CM VCM B1B V1 V1B VDD VSS sw_boot ws=18u cbw=8u
+XS1B_CM VCM B1B V1 V1B VDD VSS sw_boot ws=18u cbw=6.5u cpw=3.8u
 XT1B_OW T1B G2B T1 VSS gain2_ns wn=24u
 XT1B_X T1B G2A F1 VSS gain2_ns wn=24u
 * Pair 2, side a (C2a): samples VINN in cycle B (chopped), feedback to OUTN in cycle A, flips
@@ -91,14 +91,14 @@ XT1B_X T1B G2A F1 VSS gain2_ns wn=24u
 XS2A_IN B2A VINN S2 S2B VDD VSS gain2_tg wn=5u wp=10u m=13
 XS2A_FB B2A OUTN S1 S1B VDD VSS gain2_tg wn=4u wp=8u m=43
 XS2A_FL B2A OUTP F2 F2B VDD VSS gain2_tg wn=4u wp=8u m=37
-XS2A_CM VCM B2A V2 V2B VDD VSS sw_boot ws=18u cbw=8u
+XS2A_CM VCM B2A V2 V2B VDD VSS sw_boot ws=18u cbw=6.5u cpw=3.8u
 XT2A_OW T2A G2A T2 VSS gain2_ns wn=24u
 XT2A_X T2A G2B F2 VSS gain2_ns wn=24u
 * Pair 2, side b (C2b): samples VINP in cycle B (chopped).
 XS2B_IN B2B VINP S2 S2B VDD VSS gain2_tg wn=5u wp=10u m=13
 XS2B_FB B2B OUTP S1 S1B VDD VSS gain2_tg wn=4u wp=8u m=43
 XS2B_FL B2B OUTN F2 F2B VDD VSS gain2_tg wn=4u wp=8u m=37
-XS2B_CM VCM B2B V2 V2B VDD VSS sw_boot ws=18u cbw=8u
+XS2B_CM VCM B2B V2 V2B VDD VSS sw_boot ws=18u cbw=6.5u cpw=3.8u
 XT2B_OW T2B G2B T2 VSS gain2_ns wn=24u
 XT2B_X T2B G2A F2 VSS gain2_ns wn=24u
 

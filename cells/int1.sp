@@ -17,10 +17,14 @@
 *    14.1 ns from stab_g2 at ss_cold, 2026-12-23, schematic) in Q2E (182 ns at ss_cold): at most
 *    about 1.9 kohm for both switches. U swings VCM +- 0.3 V and to the rails at overload, so a
 *    bootstrapped gate would exceed the kit's 1.6 V junction and gate-drain ratings (cells/sw_boot.sp):
-*    TG 52u/104u, path tau 17.9 ns (sw_ron, ss_cold, 2026-12-23, schematic).
+*    TG 52u/104u, path tau 17.9 ns (sw_ron, ss_cold, 2026-12-23, schematic). Against the clock
+*    contract's 175 ns and ota_g2's loop contract (10.6 MHz, 15.0 ns) it reads 18.81 ns against 17.5
+*    (sw_ron, ss_cold, 2026-12-26): a wider TG loads ota_g2's output (design review R4), so this
+*    path waits on ota_g2's speed (signoff/pending: sw_path).
 *  - DAC: VREFN (VCM - 0.3 V) through an NMOS, VREFP (VCM + 0.3 V) through a PMOS: each level
-*    keeps 0.84 V of gate drive at 1.08 V, so one device per level (no TG) meets the path
-*    (tau 12.6 ns with ota_i1's 8.1 ns, sw_ron at ss_cold).
+*    keeps 0.84 V of gate drive at 1.08 V, so one device per level (no TG). ota_i1's integrating
+*    loop (11.3 MHz at ss_cold, 14.1 ns) takes most of the path's 16.6 ns, so PMOS 12u, NMOS 6u and
+*    the top 8u: 0.42 + 0.33 kohm, path 15.7 ns, residue 2.6e-5 (sw_ron at ss_cold, 2026-12-26).
 * Transmission gate and NMOS switch (sizes per instance).
 * m parallel copies of one finger each: a single-finger sg13_lv_pmos wider than about 15u loses most
 * of its conductance in the kit's model (scratch .op, ss_cold and tt: x2.3 per um at 20u, x170 at
@@ -59,14 +63,14 @@ XSU_PB BSP UN F2 F2B VDD VSS int1_tg wn=4u wp=8u m=13
 XSU_NB BSN UP F2 F2B VDD VSS int1_tg wn=4u wp=8u m=13
 XST_P TSP VICM Q2E VSS int1_ns wn=10u
 XST_N TSN VICM Q2E VSS int1_ns wn=10u
-* Phase 1: DAC level on the bottom, top to the ground. VREFP through a 4u PMOS (1.25 kohm at
-* 0.84 V, ss_cold), VREFN through a 2u NMOS (0.99 kohm at 0.24 V); top NMOS 4u at VICM (0.77 kohm).
-XDP_P BSP VREFP DPB VDD int1_ps wp=4u
-XDP_N BSN VREFN DP VSS int1_ns wn=2u
-XDN_P BSP VREFN DN VSS int1_ns wn=2u
-XDN_N BSN VREFP DNB VDD int1_ps wp=4u
-XIT_P TSP VG1N Q1E VSS int1_ns wn=4u
-XIT_N TSN VG1P Q1E VSS int1_ns wn=4u
+* Phase 1: DAC level on the bottom, top to the ground. VREFP through a 12u PMOS (0.42 kohm at
+* 0.84 V, ss_cold), VREFN through a 6u NMOS (0.28 kohm at 0.24 V); top NMOS 8u at VICM (0.33 kohm).
+XDP_P BSP VREFP DPB VDD int1_ps wp=12u
+XDP_N BSN VREFN DP VSS int1_ns wn=6u
+XDN_P BSP VREFN DN VSS int1_ns wn=6u
+XDN_N BSN VREFP DNB VDD int1_ps wp=12u
+XIT_P TSP VG1N Q1E VSS int1_ns wn=8u
+XIT_N TSN VG1P Q1E VSS int1_ns wn=8u
 
 * RST hold (static): small devices, local inverter for the PMOS halves.
 XRSTI RSTB RST VDD VSS sg13g2_inv_1

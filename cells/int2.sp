@@ -9,12 +9,13 @@
 * Switch sizes from the path rule (architecture; benches/sw_ron.sp prints each path's time constant
 * and residue): sum of switch resistances times the capacitance (x1.1 for cap bcs) plus the driving
 * OTA's time constant <= a tenth of the shortest slot, switches at ss, 1.08 V, -40 C. X1 sits within
-* about VCM +- 0.1 V and VR8P/N at VCM +- 37.5 mV, near mid-rail where a TG is weakest; on 1 pF a
-* 9u/18u (sampling) and 6u/12u (VR8) TG: sw_ron at ss_cold (2026-12-23, schematic): sampling TG
-* 9.4 kohm, VR8 TG 8.5 kohm, tops 1.77 kohm. With the OTAs' loop time constants included (sw_ron,
-* ss_cold, 2026-12-24, the two-stage ota_i2, schematic) the sampling path takes 19.95 ns and the
-* integrating path 25.84 ns against 18.2 and 18.3: the rule is missed through the OTAs' loops, not
-* these switches (signoff/pending: sw_path).
+* about VCM +- 0.1 V and VR8P/N at VCM +- 37.5 mV, near mid-rail where a TG is weakest. Each path's
+* OTA takes most of its tenth of the slot at ss_cold (ota_i1 holding 14.3 MHz, 11.1 ns, of the
+* sampling path's 17.5; ota_i2 12.6 MHz, 12.6 ns, of the phase-1 path's 16.6), so the switches get
+* the rest: sampling TG 18u/36u (6 x 3u/6u), 4.71 kohm, and top 6u, 0.47 kohm (path 16.8 ns,
+* residue 3.0e-5); VR8 TG 36u/72u (12 x 3u/6u), 1.42 kohm, and top 6u (path 14.7 ns, 1.3e-5)
+* (sw_ron at ss_cold, 2026-12-26, schematic). The VR8 TGs put 72 um NMOS on DP/DN and 144 um PMOS
+* on DPB/DNB: clkgen drives those lines through inv_4/inv_8 (clk_order).
 
 * Transmission gate and NMOS switch (sizes per instance).
 * m parallel copies of one finger each (wide single-finger PMOS: see cells/int1.sp).
@@ -41,19 +42,19 @@ XCFP VG2N XP cap_cmim w=18.25u l=18.25u
 XCFN VG2P XN cap_cmim w=18.25u l=18.25u
 
 * Phase 2: sample X1.
-* TG 9u/18u (3 x 3u/6u) on X1; top NMOS 2u at VICM.
-XSX_P BSP XIP Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=3
-XSX_N BSN XIN Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=3
-XST_P TSP VICM Q2E VSS int2_ns wn=2u
-XST_N TSN VICM Q2E VSS int2_ns wn=2u
+* TG 18u/36u (6 x 3u/6u) on X1, 4.7 kohm at ss_cold; top NMOS 6u at VICM, 0.47 kohm.
+XSX_P BSP XIP Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=6
+XSX_N BSN XIN Q2 Q2B VDD VSS int2_tg wn=3u wp=6u m=6
+XST_P TSP VICM Q2E VSS int2_ns wn=6u
+XST_N TSN VICM Q2E VSS int2_ns wn=6u
 * Phase 1: eighth-scale DAC level on the bottom, top to the ground.
-* VR8 switches TG 6u/12u (2 x 3u/6u; mid-rail levels); top NMOS 2u at VICM.
-XDP_P BSP VR8P DP DPB VDD VSS int2_tg wn=3u wp=6u m=2
-XDP_N BSN VR8N DP DPB VDD VSS int2_tg wn=3u wp=6u m=2
-XDN_P BSP VR8N DN DNB VDD VSS int2_tg wn=3u wp=6u m=2
-XDN_N BSN VR8P DN DNB VDD VSS int2_tg wn=3u wp=6u m=2
-XIT_P TSP VG2N Q1E VSS int2_ns wn=2u
-XIT_N TSN VG2P Q1E VSS int2_ns wn=2u
+* VR8 switches TG 36u/72u (12 x 3u/6u; mid-rail levels), 1.42 kohm at ss_cold; top NMOS 6u at VICM.
+XDP_P BSP VR8P DP DPB VDD VSS int2_tg wn=3u wp=6u m=12
+XDP_N BSN VR8N DP DPB VDD VSS int2_tg wn=3u wp=6u m=12
+XDN_P BSP VR8N DN DNB VDD VSS int2_tg wn=3u wp=6u m=12
+XDN_N BSN VR8P DN DNB VDD VSS int2_tg wn=3u wp=6u m=12
+XIT_P TSP VG2N Q1E VSS int2_ns wn=6u
+XIT_N TSN VG2P Q1E VSS int2_ns wn=6u
 
 * RST hold (static).
 XRSTI RSTB RST VDD VSS sg13g2_inv_1

@@ -22,9 +22,14 @@ With all four capacitors mismatched the A/B-averaged error is of much higher ord
 held-ground square law of the reference's eq. 3, and the held-ground quadrupling. The 2e-14 and 64
 figures come from the same equations run once with a seeded spread (model, not transistors).
 
-**Status.** Still open and listed: ``model_ideal`` (quad_pos, quad_neg, flip_linear) stands in
-``signoff/pending``. Before the model bench is built, the limits' owner is asked which capacitor
-connection the quadrupling rows describe (a stage whose grounds are held, for example by a
-common-mode loop on the inputs, or the circuit as built); the model will solve the circuit that is
-built. The transistor stage's A/B gain is measured by ``gain_ab``, which also prints the grounds'
-common-mode step (``vgcm_step_mv``).
+**Status (2026-12-26).** Bench ``model_ideal`` (``python3 -m model.ideal``) solves the circuit as
+built with each ground's parasitic capacitance to ground (cpa, cpb; the architecture's floating
+grounds): the parasitics' difference turns the grounds' common-mode step into a differential, so the
+averaged error is second order again, about 8e-7 at 1 % spread with a parasitic of 0.13 of a
+capacitor. One seeded draw of the six capacitances gives quad_ratio_pos 4.034, quad_ratio_neg 3.967
+and the plain flip-around stage's flip_ratio 2.016, met in ``signoff sim`` (model, not transistors;
+``docs/results.md``); the rows left ``signoff/pending``. With equal parasitics the same draw keeps
+only the residue above (1.9e-14 at 1 %). The held-ground stage also gives a ratio near 4, at about
+90 times the error (7.3e-5 for this draw at 1 %), so the rows do not tell the two connections apart;
+which one they were written for stays a question for the limits' owner. The transistor stage's A/B gain is measured by ``gain_ab``, which also prints the
+grounds' common-mode step (``vgcm_step_mv``).

@@ -383,53 +383,69 @@ class Row:
 
 
 def sw_boot(ly):
-    """Locally bootstrapped NMOS switch (cells/sw_boot.sp), default sizes ws 18u, cbw 8u."""
+    """Locally bootstrapped NMOS switch (cells/sw_boot.sp), default sizes ws 18u, cbw 6.5u, cpw 3.8u."""
     d = Drawer(ly, "sw_boot")
     r = Row(d)
     r.tap("ptap1", "VSS")                       # the NMOS' body: substrate on VSS
     r.gap(1.0)
-    # main switch 18u as 4 fingers of 4.5u (A outside, B between)
-    r.mos("nmos", 18, 0.13, 4, ["A", "B", "A", "B", "A"], "G")
+    # The main switch XMS, one finger of 18u as the netlist has it (the kit's model gives a narrow
+    # finger less conductance per um: at ss, -40 C, 4.5u fingers 1.41 times the Ron of one 18u
+    # finger, 9u fingers 1.18 times), lying under the gate channel (turned 270 degrees: its strips
+    # run along the row, its gate contact at its left end), so that the row's other devices stay
+    # short and the tracks of P and G low. A (the upper strip) runs on past the Activ's right end and
+    # drops there, B drops under its strip; both to tracks under the device and up on Metal3.
+    xms, yms, wms = 1.0, -4.5, 18.0
+    d.pcell("nmos", {"w": f"{wms:g}u", "l": "0.13u", "ng": 1}, xms, yms, rot=3)
+    d.box("GatPoly", xms - 0.58, yms - 0.555, xms - 0.18, yms - 0.255)
+    d.box("Cont", xms - 0.51, yms - 0.485, xms - 0.35, yms - 0.325)
+    d.box("Metal1", xms - 0.56, yms - 0.535, xms - 0.30, yms - 0.275)
+    r.rise.setdefault("G", []).append((xms - 0.43, yms - 0.405))
+    d.box("Metal1", xms + wms - 0.05, yms - 0.23, xms + wms + 0.9, yms - 0.07)
+    r.bottom.setdefault("A", []).append((xms + wms + 0.8, yms - 0.23))
+    r.bottom.setdefault("B", []).append((xms + wms - 1.0, yms - 0.74))
+    r.mos("nmos", 1, 0.13, 1, ["CBOT", "A"], "G")        # XMB
     r.gap(1.0)
-    r.mos("nmos", 1, 0.13, 1, ["CBOT", "A"], "CK")       # XMB
+    r.mos("nmos", 2, 0.13, 1, ["CBOT", "VSS"], "CKB")    # XMG
     r.gap(1.0)
-    r.mos("nmos", 1, 0.13, 1, ["CBOT", "VSS"], "CKB")    # XMG
+    r.mos("nmos", 0.5, 0.26, 1, ["G", "CBOT"], "CKB")    # XMD
     r.gap(1.0)
-    r.mos("nmos", 1, 0.13, 1, ["G", "CBOT"], "CKB")      # XMD
-    r.gap(1.0)
-    r.mos("nmos", 1, 0.13, 1, ["P", "CBOT"], "CK")       # XMPD
+    r.mos("nmos", 1, 0.13, 1, ["P", "CBOT"], "G")        # XMPD
     # n-well on CT (XMC, XMT and their tap); NWell 0.31 around the PMOS (NW.c), 0.31 from NMOS Activ
     r.gap(1.5)
     w0 = r.x
     r.mos("pmos", 1, 0.13, 1, ["CT", "VDD"], "G")        # XMC
     r.gap(0.8)                                           # pSD 0.18 around each: 0.44 apart (pSD.b 0.31)
-    r.mos("pmos", 2, 0.13, 1, ["G", "CT"], "P")          # XMT
+    r.mos("pmos", 3, 0.13, 2, ["G", "CT", "G"], "P")     # XMT, 2 fingers of 1.5u
     r.gap(0.6)
     r.tap("ntap1", "CT")
+    # the well stays under 3.0 tall: a taller one gets a generated nBuLay (NBL.a against the tap's)
     d.box("NWell", w0 - 0.31, -0.31, r.x + 0.31, 2.31)
     # n-well on VDD (XMPU), 2.0 from the other (NW.b 0.62; different potentials)
     r.gap(2.0 + 0.62)
     w1 = r.x
-    r.mos("pmos", 0.5, 0.13, 1, ["P", "VDD"], "CK")      # XMPU
+    r.mos("pmos", 0.5, 0.5, 1, ["P", "VDD"], "CK")       # XMPU
     r.gap(0.6)
     r.tap("ntap1", "VDD")
     d.box("NWell", w1 - 0.31, -0.31, r.x + 0.31, 1.31)
-    # boot capacitor 8u x 8u right of the Metal3 climbs; top (CT) through TopVia2 and a TopMetal2
-    # stub, bottom (CBOT) through a Metal5 tab, each to a stack down to its Metal2 track
-    order_up = ["A", "B", "CBOT", "G", "P", "VDD", "CT", "VSS"]
+    assert xms + wms + 0.8 < r.x + 1.0 + 3 * MP - 0.6, "XMS's A drop must stay left of the climbs"
+    # A's and B's climbs right of the gate channel's three (G, P and CKB), then the boot capacitor
+    # 6.5u x 6.5u, then P's 3.8u capacitor to CKB; each plate through a stub to a stack down to its
+    # Metal2 track (cap_to_tracks). B's track nearest the row, beside A's only.
+    climb = {"A": r.x + 1.0 + 3 * MP, "B": r.x + 1.0 + 4 * MP}
+    order_up = ["B", "A", "CBOT", "G", "CT", "VDD", "P", "CKB", "VSS"]
     order_dn = ["G", "P", "CK", "CKB"]
-    top = max(4.5, 2.0)
+    top = 2.0                                    # the row's tallest Activ (XMG)
     y_up = {net: top + 1.0 + n * MP for n, net in enumerate(order_up)}
-    xcap = r.x + 1.0 + 2 * MP + 7.0
-    ycap = y_up["CBOT"] - 1.5
-    d.pcell("cmim", {"w": "8u", "l": "8u"}, xcap, ycap)
-    x_cbot, x_ct = xcap - 3.0, xcap - 6.0
-    d.wire("Metal5", xcap - 0.3, y_up["CBOT"], x_cbot, y_up["CBOT"], 0.6)
-    d.via("Metal2", "Metal5", x_cbot, y_up["CBOT"], 2)
-    d.via("TopMetal1", "TopMetal2", xcap + 1.5, y_up["CT"])
-    d.wire("TopMetal2", xcap + 1.5, y_up["CT"], x_ct, y_up["CT"], 2.0)
-    d.pcell("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal2", "vn_columns": 2, "vn_rows": 2}, x_ct, y_up["CT"])
-    r.wire_up(order_up, order_dn, {"CBOT": [x_cbot], "CT": [x_ct]}, label=["A", "B", "CK", "CKB", "VDD", "VSS"])
+    xcap = r.x + 1.0 + 5 * MP + 7.0
+    reach = {"B": [climb["B"] - 2.0]}
+    for net, x in cap_to_tracks(d, xcap, 6.5, "CT", "CBOT", y_up).items():
+        reach.setdefault(net, []).append(x)
+    # P's capacitor: its stacks 6.0 and 3.0 left of its MIM, clear of the boot capacitor's plates
+    xcp = xcap + 6.5 + 0.6 + 2.1 + 6.0
+    for net, x in cap_to_tracks(d, xcp, 3.8, "P", "CKB", y_up).items():
+        reach.setdefault(net, []).append(x)
+    r.wire_up(order_up, order_dn, reach, label=["A", "B", "CK", "CKB", "VDD", "VSS"],
+              bottom=(yms - 1.71, ["A", "B"], climb))
     return d.cell
 
 
@@ -741,15 +757,19 @@ def ota_g2(ly):
 # substrate ties, its PMOS (wp * m, gate CB) between ties in a VDD well, each as nf fingers (the
 # strips alternate A and B); nf is below m so that the extracted netlist, one MOS a finger, stays
 # small enough for the stage's transient (CI's time), and a finger's width stays on the 10 nm grid.
-# An NMOS switch: fingers of 6u (one of 1u) between ties.
+# An NMOS switch: fingers of 24u (one of 1u) between ties, as wide as the netlist's single device
+# (gain2_ns24) or half of it (gain2_ns48): the kit's model gives a narrow finger less conductance per
+# um, so the 6u fingers drawn before had 1.4 (24u) and 1.6 (48u) times the netlist's Ron at ss,
+# -40 C, and the R slot's reset path did not settle (docs/design-notes.md, Layout of gain2).
 # ---------------------------------------------------------------------------------------------
 def gain2_switch(ly, name, wn, wp=0, m=1, nf=None):
     d = Drawer(ly, name)
     r = Row(d)
-    ng = (nf or m) if wp else max(1, round(wn / 6))
+    ng = (nf or m) if wp else max(1, round(wn / 24))
     r.tap("ptap1", "VSS")
     r.gap(1.0)
-    r.mos("nmos", wn * m, 0.13, ng, alt("A", "B", ng), "C", contact=ng // 2)
+    # the NMOS switches' B outside (gain2_ns48's VICM), so that A (the ground) takes the shared strip
+    r.mos("nmos", wn * m, 0.13, ng, alt("A", "B", ng) if wp else alt("B", "A", ng), "C", contact=ng // 2)
     r.gap(1.0)
     r.tap("ptap1", "VSS")
     if wp:

@@ -22,8 +22,12 @@ architecture; this page only says how the blocks join.
 
 ## Phases (clkgen outputs; T = 390.625 ns, CLK from the bench, 50 % duty)
 
-Each cycle starts at CLK's rise. Cycles alternate A, B, A, ... (A/B toggles at CLK's rise while
-every A/B-gated line is low; EN low resets the toggle to A and holds every line low).
+Each cycle starts at CLK's rise. Cycles alternate A, B, A, ... (A/B toggles at R's rise, while
+every A/B-gated line is low; EN low resets the toggle to A and holds every line low). Phase 1's
+lines end on CLK's fall delayed by about 5 ns (clkgen's ckd), so that CLK's high half holds the
+gap, the R slot, a second gap and phase 1. Clock contract (architecture; rows clk_r_slot,
+clk_phase1, clk_phase2, clk_gap, clk_edge on clk_order): R >= 28 ns, S >= 135 ns, F >= 175 ns, gaps
+>= 3 ns, edges <= 1.5 ns at every corner.
 
 | line | high when |
 |---|---|
@@ -31,9 +35,9 @@ every A/B-gated line is low; EN low resets the toggle to A and holds every line 
 | Q2E | early phase 2: falls before Q2 (integrators' sampling tops) |
 | Q1, Q1B | integrators' phase 1: CLK high, after the non-overlap gap (Q1B its complement) |
 | Q1E | early integrators' phase 1: falls before Q1 |
-| R, RB | gain2 reset slot: 40 ns from Q2's fall plus the gap (RB its complement) |
+| R, RB | gain2 reset slot: from Q1's rise, 28 ns or more by the clock contract (RB its complement) |
 | RE | early R: falls before R |
-| G1 | gain2's phase 1 (internal to clkgen): from R's end plus the gap to CLK's fall |
+| G1 | gain2's phase 1 (internal to clkgen): from R's end plus the gap to CLK's fall delayed by about 5 ns (135 ns or more by the clock contract) |
 | G1E | early G1 (internal to clkgen): falls before G1 |
 | S1, S1B | G1 in cycle A (pair 1 samples VIN; pair 2 bottoms in feedback) |
 | S2, S2B | G1 in cycle B (pair 2 samples VIN; pair 1 bottoms in feedback) |
@@ -65,6 +69,8 @@ pair, DP-DN, Q2-DP/DN.
 | bias | VDD VSS EN IBG2 IBI1 IBI2 VICM |
 | seq | VDD VSS CLK EN RST VALID (from rtl/seq.sv by Yosys; two views: kit transistor cells, build/seq/seq.sp, and the gate-level netlist in d_cosim, cells/seq_cosim.sp) |
 | adc_top | VDD VSS VINP VINN VCM VREFP VREFN VR8P VR8N CLK EN DOUT VALID |
+
+cells/gain2.sp includes cells/sw_boot.sp and cells/gain2_caps.sp as $ROOT/cells/..., so a deck that includes it must run with ROOT set to the project's root.
 
 CMFB phases: P1/P1B and P2/P2B are two non-overlapping phases and their complements; every stage
 connects Q1/Q1B to P1/P1B and Q2/Q2B to P2/P2B. The comparator's CLK is Q2 (it evaluates at Q2's

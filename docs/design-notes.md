@@ -26,7 +26,7 @@ extracted or model.
     gate: its discharge NMOS has a drain junction and gate-to-drain on the boosted node. At VCM
     (0.66 V at 1.32 V) that allows a boost of 0.71 VDD; a terminal that swings towards VDD (VIN, U,
     X1, up to about 1.0 V at a 1.2 FS overload) would allow 0.44 VDD, weaker than a plain gate. Fix:
-    cells/sw_boot.sp (8 MOS, 96 fF boot capacitor, boot terminal at VCM) for the bottoms' VCM
+    cells/sw_boot.sp (8 MOS, then a 96 fF boot capacitor, boot terminal at VCM) for the bottoms' VCM
     switches only; every switch whose terminals swing is a widened TG. Its conducting gate-to-channel
     maximum is 1.179 V at ss_cold against the VDD + 0.1 V limit of 1.18 V (1 mV of margin; likeliest
     cause, not isolated: CK feedthrough into the top-plate node at CK's rise).
@@ -118,6 +118,16 @@ extracted or model.
   level and keep the NMOS drivers on, while RST ties the outputs to VCM. Fix: two 0.5u NMOS clamp
   stage 1's outputs to VSS on PD; 2.71 uA (row 5 uA).
 
+- **ota_g2's earlier cuts (moved here from the cell's comments, 2026-12-26).**
+  - CMC's share of the VN/VNC branch: with 1 unit of 10 the common-mode loop was slower; with 4 of
+    10 the swing bench lost its operating point. 3 of 10 is taken.
+  - Drivers at W/L 24: at ff_hot, L = 0.5u gave VGS 0.332 V, 1u 0.303 V and 2u 0.271 V (scratch .op,
+    10 uA IB).
+  - Rz: 4u read pm 56.8 deg (fails), and 12u brought the zero near the crossover again (stab_g2
+    sweep, tt, 2026-12-24). 8u is taken.
+  - Power-down: with stage 1's outputs floating, the outputs drew 43 uA from VCM at ff_hot for over a
+    microsecond (pd_current, 2026-12-23), so the clamps were added.
+
 ## Integrator amplifiers (schematic; stab_i1, stab_i2, swing and scratch transients)
 
 - **ota_i2's swing at 85 C (crossings; swing, stab_i2, sw_ron, schematic, 2026-12-24).** The folded
@@ -152,6 +162,43 @@ extracted or model.
   directly at the start of phase 1 (about 350 mV differential at the grounds), and the OTA slews it
   back on its 10 uA branch current: 0.18 % left at 145 ns at ss_cold against 0.05 % (scratch
   transient; 0.046 % tt, 0.03 % ff_hot). Next: branch current to 15 uA or more output load.
+- **The integrators' loop contract read the OTAs at 10 uA at every corner (stab_i1, stab_i2,
+  2026-12-26, schematic).** Cause: the two stab benches pulled each OTA's IB with a fixed 10 uA, while
+  bias gives 5.2-6.9 uA at ss_cold and 13.8-15.9 uA at ff_hot (rows ib_i1_*, ib_i2_*); in weak
+  inversion the loop follows the current, so the fc_i1_* and fc_i2_* minimums at ss_cold stood 1.5-1.8
+  times the circuit's: ota_i2 6.11 MHz at 5.2 uA against 10.99 at 10 uA, ota_i1 7.90 against 12.10
+  (holding 11.05 against 17.70). Fix: both benches take IB at the band's low end of the corner, as
+  stab_g2 (the bias block) and gain_ab already did; the contract rows were set again from them.
+- **sw_path missed on int1's and int2's paths (sw_ron, 2026-12-26, schematic).** Cause: every
+  integrator path's OTA loop alone took about a tenth of its slot: int2's phase-1 path (166 ns) was
+  25.96 ns at ss_cold (VR8 TG 8.55 kohm + top 1.77 kohm on 1.1 pF, 11.35 ns, and ota_i2's loop,
+  14.6 ns at the old contract's 10.9 MHz; the pending list's 21.4 ns was int2's sampling path,
+  itself missed at 2.76e-4), int1's DAC path 19.28 ns at ff_hot; with the loops read at bias's real
+  IB (above) ss_cold was worse still. Fix, integrators' side only: ota_i2's tail 7 -> 22 units,
+  output sources 5 -> 18 units, Rz 120 -> 70 squares (Cc kept); ota_i1's tail 14 -> 28 units with
+  its sinks 12 -> 20 units; int2's VR8 TGs 2 -> 12 fingers, its sampling TGs 3 -> 6 fingers, its tops
+  2u -> 6u; int1's DAC devices 4u/2u -> 12u/6u, its top into the ground 4u -> 8u; clkgen's DAC lines
+  through inv_8/inv_4. Result: int1 and int2 meet the rule at tt, ss_cold and ff_hot (results.md).
+  On the way:
+  - a larger Rz lifts the loop's crossover through its zero and takes phase 2's margin (beta ~1):
+    at a 14-unit tail, 80 / 160 / 200 squares read 13.2 / 18.7 / 26.5 MHz at tt, phase 2 68 / 39 /
+    28 deg; the rule's 1/(2 pi f_c) then stands for a loop that a doublet slows, so Rz was kept at
+    the value where phase 1 reads 77-80 deg, not the one with the highest crossover;
+  - output devices and sources 1.5 times (m 30 / 15, 14-unit tail, Cc 12u) left phase 2 at 55.1 deg
+    against 55.7 (tt): the output pole is not what limits it;
+  - ota_i1's tail at 36 units (90 uA) gave 12.9 MHz at ss_cold against 11.3 at 28: the pair (480 um2
+    a side, kept for 1/f) leaves weak inversion, and a0 fell to 61.7 dB at ff_hot;
+  - the wider int2 switches lowered stab_i2's crossover at ss_cold from 11.76 to 10.33 MHz (16-unit
+    tail): the old switches' resistance had hidden part of Cs2 from the ground near the crossover,
+    so the tail went on to 22 units;
+  - with those switches clkgen's DP/DN NOR3 gave a 2.04 ns edge at ss_cold against the contract's
+    1.5 ns (clk_order, 78 um NMOS and 156 um PMOS a line): the NOR3 now drives DPB/DNB through an
+    inv_8 and DP/DN follow through an inv_4 (0.34 ns at ss_cold).
+  Costs: ota_i2 68.9 uA and ota_i1 113.9 uA at tt at IB = 10 uA (scratch .op; 28.3 and 75.6
+  before), about 79 uA more on adc_dc's 627 (not run: about 706 uA at tt against 800); the
+  architecture's 30 uA for ota_i2 and 100 uA for ota_i1 are exceeded. Still open: int1's sampling
+  path (ota_g2 driving, 18.81 ns against 17.5 at ss_cold) and gain2's paths (next entry's subject,
+  results.md).
 
 ## Clocks, comparator and sequencer (schematic; clk_order, comp_res, comp_offset, scratch runs)
 
@@ -179,6 +226,20 @@ extracted or model.
   time point fell inside the band. Fix: one threshold at half the supply (cells/seq_cosim.sp);
   RST then fell at 4.1085 us in the whole circuit (scratch run to 4.5 us, tt).
 
+- **The stock power grid on a small core (seq_flow, ORFS, 2026-12-26).** At CORE_UTILIZATION 25 the
+  sequencer's core was 42.7 um wide and the platform's pdn.tcl stopped the flow with PDN-0185
+  ("Insufficient width (42.72 um) to add straps on layer TopMetal1 ... total strap width 40.0 um and
+  offset 13.6 um"): its TopMetal1 and TopMetal2 straps start 13.6 um in. Fix: CORE_UTILIZATION 12
+  (core 61.4 x 60.5 um, die 97.1 um square), which keeps the stock grid; a smaller die would need a
+  grid of the design's own.
+- **The reset test read every sample as unknown (seq_sim, Icarus 13, 2026-12-26).** The bench's
+  first run counted all 1234 checks of the RTL as unknown outputs while RST and VALID printed 1 and 0.
+  Cause: Icarus 13's $isunknown returns 1 on a concatenation ($isunknown({RST, VALID})) whatever the
+  bits; in a scratch module it gave 1 for {1, 0} built from two nets and from two variables, 0 for a
+  lone net and for a constant 2'b10. Fix: each output tested on its own with === against 0 and 1
+  (benches/seq_tb.sv, known()); tests/test_seq_sim.py keeps a Z and an X case that must count.
+  The sequencer itself met every check in both views on the bench's first complete run.
+
 - **Clock drivers sized for stand-in loads (this revision; clk_order, schematic).** With the path-rule
   switches each gain-stage line drives 0.1-0.95 mm of gate, not the 50-100 fF of cmim stand-ins that
   clk_order had: the old drivers gave S2 a 5.9 ns edge at ss_cold and the A-cycle lines never pulsed
@@ -188,6 +249,37 @@ extracted or model.
   while V1/V2 fall after it): each gap now starts from a gate on the loaded complements. Bench: the
   A/B- and D-gated lines have no complete second pulse before EN falls, so only their first edges
   are measured. clkgen: 195 MOS (was 169), 27.8 uA at tt.
+
+- **Phase 1 shorter than the clock contract at ss_cold; a lean clkgen that did not shorten the run
+  (2026-12-25; clk_order at three corners and four crossings, scratch adc_dc cuts, schematic).**
+  The previous clkgen gave gain2's phase 1 101.7 ns at ss_cold (the contract asks 135 ns): its R
+  slot spread 39.8-72.0 ns over the corners (an inv_1 behind the timer's RC drove 40 um of gate,
+  so the slow corner added gate delay to the RC's own 1.5 times), and CLK's high half held two
+  d_e delays and two 7-10 ns gaps besides. Fix (cells/clkgen.sp): two small inverters of gain
+  after the timer's RC (the edge of RE read 1.84 ns at ss_cold without them); the late phases as
+  Q1 = Q1E or Q1E-delayed, so they rise with the early ones and the gaps carry no d_e; phase 1 ends
+  on CLK's fall delayed about 5 ns (ckd), which moves the slow corner's spare from phase 2 (F has
+  175 ns to hold) to phase 1; the timer at 255 um of rppd. clk_order (signoff sim, 2026-12-25):
+  R 30.9 / 37.5 / 47.1 ns, phase 1 160.4 / 152.2 / 139.6 ns, phase 2 186.8 / 184.4 / 179.8 ns, gaps
+  3.83 / 4.99 / 6.86 ns, slowest edge 0.56 / 0.74 / 1.07 ns (ff_hot / tt / ss_cold); at the four
+  crossings R >= 30.6 ns (ff_hot at 1.08 V) and phase 1 >= 140.7 ns (ss_cold at 85 C). The
+  contract's figures are project rows on clk_order (clk_r_slot, clk_phase1, clk_phase2, clk_edge).
+  The cut also had the run time in view (design review R8: fewer devices, fewer gates chained
+  between a trigger and each line): 159 MOS (195), each TG pair a wide NAND2 on the complement and
+  an inv_16 on the true line. It did not shorten the whole-circuit run: scratch copies of adc_dc to
+  12 us at tt, five runs at once on the 8 cores, read 55,750 accepted points and 231,083
+  iterations in 1,720.7 s against 54,068 and 231,904 in 1,750.7 s for the previous clkgen beside
+  it (1.7 % less time); each clock event still takes 60-200 accepted points (histogram of cycles
+  20-30), most of them in the analog blocks' response (the flip at Q2's rise with the comparator:
+  about 330 points). With a 5 ns cap on the step (`.tran 1n 12u 0 5n`) the same cut read 49,049
+  points (9 % fewer), 218,518 iterations and 1,707.2 s, and ran through 12 us at ss_cold and
+  ff_hot too; not taken without a whole run at every corner (a 2 ns print step stopped earlier
+  circuits, Simulation below). A first cut left internal stack nodes of the wide gates floating
+  with EN low, and clk_order's operating point at ss_cold ended in NaN. The cut taken still has
+  such nodes (two off devices in series with EN low); clk_order's operating point converges only
+  through ngspice's transient fallback after gmin and source stepping fail (signoff's note in CI's
+  run of a0ed584), without the 10 Gohm shunts that the whole-circuit decks carry. Open: a defined
+  DC state for those nodes.
 ## Gain stage: gain error (gain_ab, 8 mismatch samples at tt, schematic)
 
 - **Attempt 1, plain folded cascode (53 dB).** gain_err_pct 0.115-0.230 % over 7 samples (one run
@@ -336,6 +428,137 @@ extracted or model.
   pace, which now sets CI's time: CI's run of commit 7e4a397 took 105.1 min here, its adc_dc runs
   101.6-104.7 min (results.md, Run time); the 25-minute budget a corner stays missed, and CI's margin
   to its 7200 s is about 15 min on this machine (pending: whole_circuit_time).
+- **CI over its 7200 s again (attempt 5 on the whole-circuit run's time, 2026-12-26).** The project's CI
+  stopped commit a0ed584 at its 7200 s; CI's run of it here took 6,365 s, adc_dc 94.7-105.5 min a
+  corner. Measured (scratch copies of signoff's deck, docs/results.md, Run time, 2026-12-26): eight
+  one-thread ngspice runs at once keep nearly their pace alone, so CI's time is adc_dc's at tt. The
+  scratch folders of earlier sessions took the kit's .spiceinit, which runs ngspice on two threads:
+  their wall times compare only among themselves. Tried: (a) the sequencer as its transistor view
+  (build/seq/seq.sp) instead of d_cosim, so no XSPICE device and ngspice keeps trtol 7: 39 % fewer
+  accepted points on a 12 us cut at tt, but 294 more MOS (799 against 505) at the same cost a MOS an
+  iteration, so 3.7 % less time; with a 5 ns cap it stopped with "timestep too small" at node vdd at
+  0.64-1.41 us at every corner, and with one XSPICE bridge added (trtol 1 again) it ran on, so the
+  larger truncation tolerance is what stopped it. (b) With the d_cosim sequencer, caps of 10 ns and
+  100 ns stopped at 3.325 us (a CLK rise; ngspice names no cause) at tt and ff_hot, the 100 ns cap at
+  ss_cold too. (c) The 5 ns cap with the d_cosim sequencer: 8.8 % less time (911.2 s against
+  998.6 s to 12 us at tt, one thread), 5.4 % fewer iterations. Cause: the run's time is iterations
+  times devices; the iterations sit in the bursts after each of the cycle's clock events (60-525
+  accepted points a burst) and are set by ngspice's truncation control, tightened by the XSPICE
+  device; the sequencer's transistors cost what trtol 7 saves. (d) adc_dc took the 5 ns cap (design
+  review R8), and in CI's run of commit 91dc6d2 its whole run at ff_hot stopped at 33.0125 us (a CLK
+  rise) with "timestep too small" and no cause named, as the 10 ns cap did at 3.325 us: with the
+  d_cosim sequencer a cap above the 1 ns print step stops on a CLK rise sooner or later. State: adc_dc
+  keeps the 1 ns cap; no lever tried here shortens it by more than 4 % without a stop; CI's time
+  stays near 106 min here against the project's 120 and the architecture's 75 (whole_circuit_time,
+  pending). What is left is the circuit's iterations a cycle (the bursts after each clock event,
+  about 7,500 iterations a cycle at 505 MOS) and its device count.
+
+- **The points are clkgen's, and a leaner clkgen did not cut them (attempt 6 on the whole-circuit
+  run's time, 2026-12-26).** The project's CI stopped the previous revision at its 7200 s again.
+  Measured (docs/results.md, Run time: what sets the points a cycle):
+  - adc_dc's time is the PSP devices' evaluations: 82 % of the time is load, 59 % of perf's samples
+    are in psp103.osdi.
+  - clkgen alone with its modelled loads, at trtol 1, takes 1,880 accepted points a cycle, the same
+    as the whole circuit.
+  - The same loads from ideal sources take 1,399 at clkgen's own line timing. With every line of an
+    event at one instant they take 994, and with a +-0.2 ns spread 1,088.
+  - Tried on clkgen (tt, the same deck): a faster timer reset, d_e RCs a third as long, T as one
+    NAND3, a wider A/B slave and doubled Q drivers. Each gave 1-2 %, all five together 7 %.
+  - A dual-rail output stage (every line one gate from k1n/k1 and k2n/k2) aligned each event's lines
+    within about 1 ns and met clk_order at tt, but read 1,879: its own stages cost what the
+    alignment saved.
+  - Cause: every sequential stage that moves a large charge costs 20-40 points at trtol 1, whatever
+    its edge rate. An event needs about three such stages between a timing node and a 1 pF line.
+    The lines alone, each event's together, take about 1,000 points a cycle (about 45 % fewer). Four
+    tapered inverters before each line, started together, already take 1,580 (16 % fewer).
+  - State: clkgen unchanged; adc_dc about 100-150 min a corner on this machine (whole_circuit_time,
+    pending).
+  - So a clock generator of real gates reaches about 15-25 % fewer points at best, not the factor of
+    two that the architecture's 50 min a corner needs.
+
+- **CI ran past its stop again; what it spends after the whole circuit (attempt 7 on the
+  whole-circuit run's time, 2026-12-26).** The project's CI stopped the previous revision at its
+  7200 s. Cause found in CI's own folders: signoff runs the faults after every bench, so the longest
+  fault run is added to adc_dc's time, and fault_circuit_model's bench model ran its block decks one
+  after another (5 min). Fix: gain_ab beside the other decks (about 2 min), and adc_dc's block decks
+  at a lower priority than the whole circuit. Tried and not taken: a 2 ns step cap (three whole runs
+  unfinished after 104 min of CPU each on a shared machine). State: adc_dc's 95-160 min a corner is
+  unchanged; it is set by the points a cycle (trtol 1 from the sequencer's XSPICE devices) and the
+  device count (docs/results.md), and stays pending (whole_circuit_time).
+
+- **Stops at node vcm on the V edges (design review R9; 2026-12-26, schematic; fixed in sw_boot).** gain_ab nominal at
+  ss_cold stopped at 10.6137 us ("timestep too small", `set ngdebug`: "node vcm is nan") on R's rise,
+  where V1 and V2 rise and all four sw_boot close; at the last accepted point every booster node
+  was in range, P (XMT's gate, a few fF) falling about 1 V in 0.2 ns and G about to follow.
+  - Not the DC state: every gain bench starts with the V lines low, where every booster node is
+    driven. Closed, G and CT are held from below by XMC acting as a diode from VDD: a closed .op
+    (one sw_boot, ss_cold) converges with CT 0.84 V and G 0.80 V with the 10 Gohm shunts, both
+    0.98 V without. No added element can hold them harder: more than about 1e-9 S on them empties
+    the boost by more than 1 mV in a 214 ns closed phase.
+  - Diagnosis (scratch copies of the same deck with `.option reltol=1e-3` added, a stress that makes
+    the stop likelier, and RCM's 100 ohm changed by 1e-12 relative between copies; not a fix;
+    stops among the copies that finished): the cell as it is, 2 of 6 (at the deck's own
+    tolerances 0 of 6 perturbed copies, the unperturbed deck stopping); XMD on P (below), 3 of 6;
+    the four boosters replaced by an ideal gate source following CK to the same boosted level, 0 of
+    5; by a plain TG, 0 of 5; XMC's and XMT's n-well on an ideal VDD + 0.7 V, 1 of 5; a 40 kohm
+    rppd in series with XMS's gate, 3 of 6 (gain error 5-7 %); 10 fF more on CBOT, 2 of 4; 10 fF
+    on P, 0 of 3, 20 fF on P and G, 0 of 5, an NMOS gate of 1u/1.3u on P with XMPU at 1.5u, 0 of 5,
+    but the stage's gain error at 1.7 %, 22 % and 21 %; the same with XMPD at 3u, 1 of 4 (1.5 %);
+    XMPU 4x weaker with XMPD at 2u, 1 of 1 (on V's fall); XMT twice as wide, 2 of 3; XMB at
+    0.5u/0.26u, 3 of 4.
+  - Cause, as far as isolated: the booster's own switching, chiefly the tiny, high-gain P node
+    (and G behind it), not the floating well or the DC state. Slowing P removes the stops in the
+    stress set but loses the boost, since XMB (gate CK) lifts CBOT, and CT above VDD, before G has
+    risen and XMC hands the boot charge back to VDD; a race-free order (XMB on G, with XMD on P)
+    floats CBOT below ground (XMPD 1.49 V gate-to-channel, sw_ron at ss_cold, scratch).
+  - Tried and not taken: XMD's gate on P instead of CKB (XMT and XMD one inverter between CT and
+    CBOT, so that they do not fight as the switch closes). sw_ron: boot_stress margin 42.9 / 69.7
+    / 63.8 mV at ss_cold / tt / ff_hot (the cell as it is: 0.98 mV at ss_cold), the same Ron. But
+    in the circuit's own drive (overload_stress) XMC still conducts with G low and CT high: margin
+    -5.0 mV at ss_cold (missed; 19.5 mV with the cell as it is), 1.6 mV at tt, 18.6 mV at ff_hot
+    (56.6 mV with the cell as it is, 2026-12-25). gain_ab ran ss_cold nominal and 8 of 8 samples
+    to the end (0.031-0.050 %), but tt sample 2 stopped at 12.348 us at node vcm (a V rise),
+    which the cell as it is completes (the same draw, 0.0567 %), and the stress set stopped 3 of 6.
+    No gain on R9 and a loss in the circuit: the cell kept XMD on CKB (docs/results.md).
+  - Changed then: sw_ron's stress map had XMB's gate as G (it was CK); the cell's comments said what
+    its DC state is and why XMC conducted at CK's rise.
+  - Fixed (R9, 2026-12-26, branch r9-boot, schematic): sw_boot in Abo and Gray's order with P moved
+    by a capacitor. P has 22 fF (cap_cmim 3.8u) to CKB, so it falls with CKB's edge instead of
+    being pulled down in 0.2 ns by XMPD; XMB and XMPD are gated by G, so CBOT rises only once G is
+    up (CT never above VDD while XMC's gate is low) and P is held at CBOT at opening, so XMT stays
+    on and G follows CT down; XMD is 0.5u/0.26u so that G falls over CKB's edge; XMG is 2u to take
+    CBOT from XMB at opening; the boot capacitor is 6.5u (the gate's highest level 1.548 V at
+    1.32 V, -40 C). The same stress set (6 perturbed copies a corner): 0 of 6 stops at ss_cold and
+    0 of 6 at tt, where the cell as it was stopped 1 of 6 at each (9.832 us at ss_cold and
+    9.051 us at tt, both on R's rise). The
+    runs with the fixed cell are in docs/results.md (Design review R9: the fix).
+  - Trials on the way, each in the same stress set at ss_cold (scratch copies of signoff's own
+    gain_ab deck, `.option reltol=1e-3`, RCM 100 ohm times 1 + k 1e-12, k = 1-6; one thread each,
+    2026-12-26), with sw_ron where a trial got that far:
+    - The cell as it was plus 15 fF from P to CKB (P follows the clock): 0 of 6 stops, but
+      gain_err 0.145-0.150 % (0.030 % with the cell as it was), sw_ron boot_on_margin -35.1 mV at
+      ss_cold. Causes: XMB on CK still lifts CBOT, and CT above VDD, before G is up, and XMC hands
+      that charge back to VDD, so the boost falls short in the R slot (its memory, the grounds'
+      differential at RE's fall, 0.82 mV against 0.24 mV in the same copies); and the capacitor
+      lifts P above VDD at opening (XMPU's gate-to-channel 1.215 V) and shuts XMT early, so G stays
+      high while CBOT falls. With XMB 2u, a 9.2u boot capacitor and XMD 2u: gain_err 0.48-0.50 %
+      (memory 2.17 mV; a probed scratch gain_ab run at ss_cold put the gate at 1.18-1.23 V in the R
+      slot against 1.25-1.29 V for the cell as it was). With XMC gated by CK (no
+      charge handed back) and a 10u capacitor: sw_ron boot_on_margin -95.8 mV at ss_cold (XMD's
+      |Vds| 1.276 V at opening), boot_junction 1.652 V at ff_hot. Not taken.
+    - Abo and Gray's order (XMB and XMPD on G), XMT 3u, XMPU and XMPD 0.5u/0.5u, 19 fF from P to
+      CKB, a 7u capacitor: gain_err 0.0024-0.0025 %, sw_ron boot_on_margin 63.5 mV at ss_cold, but
+      1 of 6 stopped, at 15.6875 us on F2's fall (a V opening): XMB, gated by G, held CBOT against
+      XMG, and G fell 1 V in the last 0.3 ns of CKB's edge once XMD turned on (a scratch one-cell
+      transient at ss_cold). With XMG 2u, a 6.5u
+      capacitor and 22 fF on P: 1 of 6 (18.0636 us, R's fall). Cause: the opening was left to
+      XMD's late, strong turn-on, with XMPD too weak to hold P at CBOT. Fix: the cell above.
+    - Abo and Gray's order with XMC gated by CK: CBOT dipped 0.34 V below ground and G took 14 ns
+      to 90 % at ss_cold (a scratch one-cell transient). Not taken.
+    - A scratch one-cell transient (one booster on gain_ab's V-line drive, its far side at VCM +
+      10 mV) read the gate up to 0.1 V away from gain_ab's circuit at ss_cold (higher for the
+      variants with the P capacitor and XMB on CK, lower for Abo and Gray's order): every choice
+      above was checked on gain_ab and sw_ron, not taken from that transient.
 
 ## Layout of gain2 (layout/gain2_core.py, signoff/argent_delta_core.toml, extracted)
 
@@ -402,6 +625,60 @@ extracted or model.
   met at the three corners, so its pending row left. Likely cause (not isolated by a run): the output
   buses' load and their coupling to the bottoms' switch wiring, which the narrower rows cut by about
   100 fF an output; the gain at ss_cold is still 0.11 % above 2, against 0.018 % on the schematic.
+- **The same row missed again at ss_cold with gain2 alone at the contract's 28 ns R slot (1.193 %
+  with design review R9's sw_boot): the drawn reset switches' narrow fingers (met after attempt
+  3).** Measured (2026-12-27; scratch copies of signoff's own gain_ab deck at ss_cold on the
+  extracted gain2, cut to the first 10 cycles with every node saved, and the same deck with the
+  schematic gain2; schematic/extracted as said): in the R slot each capacitor is emptied through
+  one series path, its bottom to VCM through its sw_boot, its top to its ground through its T
+  switch (gain2_ns24), the ground to VICM through RE (gain2_ns48); the pair flipped in the
+  previous phase 2 has its bottoms 0.24-0.31 V from VCM. On the extraction that path settled with
+  a time constant of about 3.7 ns against 2.3 ns on the schematic (the falling bottom 59 / 18 /
+  5.3 mV from VCM at 12 / 16 / 20 ns into the slot, against 5.8 / 1.1 / 0.2 mV), so at RE's fall
+  1-2 mV of the bottoms' step was still moving, and the tops, floating from then on, carried it
+  into the grounds: 0.96 mV before RE's fall, 3.2 mV 1.5 ns after it (schematic 0.02 / 0.14 mV;
+  2.9-3.4 against 0.24-0.27 mV at the fall's 50 % point, where the bench reads gnd_diff_re_mv).
+  Each switch's resistance read as its drop over the capacitor's current, 16-20 ns into the slot:
+  sw_boot 316-343 ohm (falling bottom) / 209 ohm (rising), T switch 150-170, RE 83-145 (shared by
+  two tops), against 202-205 / 111-125, 98-109 and 66-103 on the schematic: every NMOS of the path
+  1.3-1.6 times the schematic's, at the same gate levels (the booster's G - A 0.727 V on both).
+  Cause: the drawing's fingers. gain2.sp has each of these as one wide device (XT* one 24u finger,
+  XRE_* one 48u, sw_boot's XMS one 18u) and the drawing had them as fingers of 6u, 6u and 4.5u;
+  LVS adds the fingers' widths and matched, but the kit's model gives a narrow finger less
+  conductance per um. Ron times W at 10 mV, Vgs 0.71 V (scratch .op; fingers of 3 / 4.5 / 6 / 9 /
+  12 / 18 / 24 / 48u): 4809 / 4350 / 4044 / 3645 / 3397 / 3091 / 2899 / 2531 ohm um at ss, -40 C;
+  1874 / 1767 / 1694 / 1596 / 1532 / 1452 / 1400 / 1294 at tt, 27 C; 1246 / 1201 / 1170 / 1128 /
+  1101 / 1067 / 1044 / 997 at ff, 85 C. Confirmed on the netlist: the same extraction with those
+  fingers merged into the schematic's single devices (scratch) read 0.32-0.35 mV at RE's fall (the
+  extraction as drawn 2.9-3.4). Not the cause: the booster's gate level (equal), the wiring's
+  resistance (the extraction is capacitance only), the clock lines, the outputs' reset (the
+  outputs end the slot about 60 mV apart on both). A smaller second cause, in the booster: the
+  drawn sw_boot closes 2.5 ns later than the schematic's (G at 90 % 4.8 ns after R's 50 % point,
+  against 2.3 ns), because P's wiring (about 10 fF besides its coupling to CKB) divides XCP's 22
+  fF so that P falls only to 0.45 V (0.17-0.29 V on the schematic) and XMT passes about 9.5 uA
+  instead of about 80 uA while G rises (scratch .op of one 3u PMOS at P = 0.45 and 0.25 V); the
+  merged-finger netlist keeps this and reads 0.33 against the schematic's 0.25 mV.
+  Attempt 2 (taken over by attempt 3): the NMOS switch leaves drawn with fingers of 24u (gain2_ns24
+  one finger, gain2_ns48 two with the ground on their shared strip) and sw_boot's XMS as two fingers
+  of 9u (the tallest the bottoms' rows take with the device standing in the row): 0.451 % at ss_cold
+  (gain_a 2.0091, gain_b 2.0090, the grounds' differential at RE's fall 1.56 mV; `signoff sim
+  signoff/argent_delta_core.toml gain_ab --corner ss_cold`, extracted). The T and RE switches then
+  read as the schematic's (109-117 and 57-111 ohm), but the booster got slower: the 9u fingers
+  raised the row, and with it the strips and tracks of P and G (P 15.3 fF, G 13.9 fF of wiring, were
+  13.3 and 11.7), G at 90 % 5.9 ns after R; XMS read 266-293 / 183-186 ohm.
+  Attempt 3 (taken): XMS as the netlist's single 18u finger, lying turned under the leaf's gate
+  channel (its strips along the row, A running on past its end, both dropping to tracks under it and
+  climbing on Metal3), so that the row's other devices set the row's height (2 um) and P's and G's
+  strips and climbs are shorter than in any earlier drawing: P 12.6 fF, G 10.2 fF of wiring in
+  gain2's extraction. sw_boot 51.43 x 17.86 um (was 53.17 x 17.25), gain2 610.65 x 486.80 um (was
+  612.39 x 468.80: the tops' row is as tall as gain2_ns24's 24u finger), 776 extracted MOS (was
+  820). DRC, LVS and PEX pass on all 13 cells. Results (extracted; docs/results.md, The drawn gain
+  stage): gain_err 0.0670 % at ss_cold (gain_a 2.00135, gain_b 2.00133, the grounds' differential at
+  RE's fall 0.343 mV), 0.0665 % at tt (0.0658 before), 0.0694 % at ff_hot (0.0699 before); the
+  schematic gain2 is not changed.
+  Left: the booster's P node (XCP sized against an estimate of P's capacitance without wiring) and
+  the schematic's single wide fingers, which the model rates above any narrower drawing: a switch
+  that the floorplan cannot draw as one finger is weaker when drawn than the path rule counted.
 
 ## Gain stage: gain error with mismatch after the 4.5 pF ota_g2 (open)
 
@@ -414,4 +691,145 @@ extracted or model.
   10.2 ns); the extracted wiring makes it worse (Layout, above). Not yet confirmed by a residue
   measurement. Fixes to try next: more time for phase 1 (the R slot timed from a replica switch, N10), or a
   faster ota_g2 at the same noise (more input gm for the same Miller capacitor).
+
+## Gain stage alone at the clock contract (gain_ab; design review R2, R3; 2026-12-25)
+
+- **A gain read on the clock edge (gain_ab and gain_ab_full, schematic).** The first calibration of
+  the gain-alone deck against the full-context one read 0.0953 against 0.0271 % at tt (a difference
+  of 0.068 %, the architecture asks 0.01). Cause: both decks read VID at G1E's fall and U at Q2E's
+  fall at the lines' 50 % points, where the opening switch's kick (0.1-0.2 mV) is already in the
+  node, caught at different points of its swing by the two decks (an internal clkgen gate's
+  crossing, a bench source's 50 %); scratch runs of both decks read the same U and VID to 0.01 mV
+  2 ns before the edges. Fix: both decks read 0.5 ns before the line starts to fall, where int1's
+  and the stage's tops still hold what they sample. The difference then read -0.0006 % (the
+  previous clkgen's widths, tt, nominal), and gain_err at tt reads 0.056 % where the edge reading
+  gave 0.027 %: CI's earlier gain figures were edge readings. The gain-alone deck no longer moves
+  with edge speed, gap or lead (0.0565 % with 0.6 ns edges, 7 ns gaps and 2 ns leads).
+- **The drawn stage is not reset in the contract's 28 ns at ss_cold (extracted gain2, open).** With
+  gain2 alone at the contract's minimum widths the extracted gain2 reads 0.065 / 0.069 % at tt /
+  ff_hot but 38.1 % at ss_cold (gain 2.77; the grounds' differential at RE's fall 23.8 mV): 9.7 % with
+  a 40 ns R slot and 0.38 % with 61 ns (signoff sim of the drawn core's configuration). The
+  schematic gain2 at 28 ns reads 0.029-0.046 % at ss_cold with mismatch. Cause, not isolated: the
+  drawn reset path (RE's NMOS at VICM, the R TGs and ota_g2's RS with their wiring) is several
+  times slower at ss_cold than sw_ron's 2.3 ns schematic figure. This clkgen gives 47.1 ns at
+  ss_cold; the contract's 28 ns is what the gain bench holds the drawing to. Next: the reset path
+  on the extraction (the redraw issue). Later (2026-12-27): with R9's sw_boot 1.193 %, and the cause
+  measured: the drawn switches' narrow fingers, fixed in the layout (Layout of gain2, attempts 2-3).
+
+## Noise referred as built (noise_in; noise bench, 85 C, schematic, `signoff sim`, 2026-12-25)
+
+- **noise_in missed once ota_g2's terms follow the stage as built.** Cause: the bench referred
+  ota_g2's phase-1 term with the published stage's c1/c1' (grounds held) and its 1/f with
+  (2 + c1/c1')/2. With the grounds' common mode free, as gain2 is built, the charge equations give
+  U = 2 VID - 2 d1 - (1 + c2/c1) d2 (model/stage.py, ground_factors; tests/test_stage.py: 2 and 2):
+  phase 1's term enters twice, a slow offset four times. Fix: the bench takes every term to U with
+  its factor and prints it; vn_uv then read 13.53 / 13.10 / 14.04 uV at tt / ss_cold / ff_hot (commit
+  dce3ea9), against 13. gain2's kT/C was then split the same way (phase 1's sampling 2kT/C at VIN,
+  the grounds' reset charge, which reaches U as dQ/c1, about kT/C, phase 2's paths at most kT/C):
+  about 4kT/C at VIN, as the bench had it (a first split without the reset's charge read 3kT/C and
+  was wrong).
+- **Attempt 1: room in the other terms only.** ota_i1 with four times the area in its pair, sinks
+  and PMOS units (W/L kept): 12.60 / 12.13 / 13.14 uV, still missed at ff_hot; ota_i1's unity gain
+  halved (10.5 -> 5.0 MHz at tt) and its common-mode loop gain at 10 Hz fell to -4.4 dB at ff_hot
+  (stab_i1). With 1 pF more on int1's outputs: 13.08 at ff_hot. ota_g2's Rz 8u -> 6u alone (less
+  resistor noise): 13.18 / 12.85 / 13.58. Set aside.
+- **Attempt 2: ota_g2's stage 1 and Cc 1.5 times.** Tail 150 uA (sinks, cascodes, PMOS loads in
+  step; pair 46 units), Cc 6.75 pF: with Rz 5.33u (Rz Cc held) 12.41 / 12.14 / 12.75 uV but pm_ota
+  66.3-68.6 deg, since what sets the zero is Cc (Rz - 1/gm of the drivers), not Rz Cc; with Rz 6.2u
+  pm 71.8-74.4 deg but 12.92 uV at ff_hot, and the larger pair's gate slowed phase 1: stab_g2 fd1
+  11.56 MHz at ss_cold against 12.08 for the 4.5 pF cut. CMC on 3 of the VN branch's 10 units gave
+  pm_cmfb 62.4-66.6 deg with the sinks at three times the diode; 2 of 10 gave 67.0-71.2.
+- **Attempt 3: stage 1 at 1.5 times, Cc 6.14 pF, Rz 6.6u, CMC 2 of 10** (with attempt 4's ota_i1):
+  noise_in met, 12.06 / 11.70 / 12.49 uV; stab_g2 pm 71.7-74.2 / 67.0-71.2 deg, fd1 16.54 / 12.75 /
+  21.04 MHz (faster than the 4.5 pF cut); iota_ua 569.6 at tt (+97 uA); gain2 redrawn, DRC, LVS, PEX
+  clean after ties were added for LU.a in the wider rows. But gain_ab at ss_cold (8 fixed-seed
+  samples, schematic) read 0.574, 0.523, 0.504, 0.926, 0.566, 0.218, 0.691 % (samples 1-4, 6-8;
+  sample 5 stopped at 9.20 us at node vcm), gain_a and gain_b alike (2.0115 and 2.0115 in sample 1),
+  against 0.024-0.236 % for the 4.5 pF cut: the listed gain_err miss grew, so the attempt was left
+  out. The 1.64 pF cut read 0.009-0.026 % with the same seeds: at ss_cold the error grows with Cc at
+  a held small-signal GBW, so the cause is large-signal (not isolated; the output stage's fixed
+  110 uA into Cc and its load is the likeliest). overload_stress also stopped in ngspice at 1.03 us
+  of its -40 C run ("timestep too small" at node vcm) with this ota_g2.
+- **Attempt 4 (taken, noise_in still missed): gain2 unchanged, ota_i1's pair at 480 um2 a side and
+  its tail at 35 uA** (sinks 12 units). Doubling the pair alone cut int1's unity gain to 9.71 / 11.10
+  / 8.51 MHz (its gate lowers int1's feedback factor) and doubled sw_ron's int1 integrating-path
+  residue at ff_hot; the tail brings it back: ugf 10.58 / 12.10 / 9.25 MHz (10.52 / 11.85 / 9.41
+  before). noise_in: see results.md (missed at ff_hot). ota_g2's Rz at 6-7u would close the row
+  (12.70-12.90 uV at ff_hot with this ota_i1) but slows phase 1 at ss_cold (fd1 11.34-11.65 MHz
+  against 12.08), where sw_path and gain_err miss already; ota_i1's sinks and PMOS units at twice
+  their area too read 13.03 uV and left int1's common-mode loop at -1.3 dB at ff_hot.
+- **sw_ron's typed crossovers were stale.** They were the 1.64 pF ota_g2's (fd1 14.24 MHz at
+  ss_cold), so sw_path read 9.9e-4 at ss_cold for the 4.5 pF cut; with that cut's own crossovers
+  (stab_g2, 2026-12-25) the bench reads more (results.md). Fix (2026-12-26): the crossovers are
+  an OTA loop contract, each a minimum a corner that sw_ron uses and that a project row on the stab
+  bench holds (fc_g2_amp_*, fc_g2_ph1_*, fc_i1_int_*, fc_i1_hold_*, fc_i2_int_*), so a slower OTA
+  fails its own row instead of leaving sw_ron optimistic. The same rerun showed that the worst path
+  is int2's phase-1 path (VR8 TG and top switch, ota_i2's loop) at ss_cold and tt and int1's DAC
+  path at ff_hot, not gain2's phase-1 feedback path, as the pending list and results had said.
+- **What gain2's phase-1 feedback path needs at ss_cold (arithmetic on sw_ron's and stab_g2's figures
+  of 2026-12-26, branch sw-path; nothing changed in gain2 or ota_g2).** The path is 16.79 ns
+  against 13.5: 3.52 ns of switches (feedback TG 0.445 kohm + top 0.088 kohm on 6.6 pF) and ota_g2's
+  phase-1 loop at the contract's 12.0 MHz, 13.26 ns, which alone is nearly the whole tenth of the
+  135 ns slot. With today's switches the loop needs 16.0 MHz at the rule's edge, 16.8 MHz for a
+  residue near 3e-5 (1.4 times); with no switch resistance at all 11.8 MHz would do, so every
+  100 ohm of switch costs about 0.8 MHz. Routes and their price: (1) Cc down 1.4 times: ota_g2's
+  sampled thermal noise goes as kT over Cc, so its 10.27 uV at ff_hot becomes about 12.1 and vn_uv
+  about 14.8 against 13; (2) gm1 up 1.4 times at the same Cc (noise held): in moderate inversion
+  about 1.6 times stage 1's current and the output stage in step to keep the second pole, roughly
+  +150 uA at tt, which with this branch's +79 uA puts idd_active near 860 uA against 800; a larger
+  Cc for noise makes it worse and, by the entry above, slows ss_cold's large-signal settling;
+  (3) fewer ohms and less capacitance in the path: a feedback switch of about 0.17 kohm (the
+  bootstrapped VCM switch's figure) leaves 1.70 ns of switches and asks 13.5-14.1 MHz, and sheds
+  part of the 0.6 pF of TG junctions on each output (design review R4), which speeds the loop
+  itself; but that switch sits on U, which reaches the rails at a 1.2 FS overload, where a booster
+  from that terminal exceeds the kit's ratings unless its discharge path is stacked (cells/int1.sp,
+  sampling switches). Route (3), then (2) within what the integrators leave of the 800 uA, is the
+  order that keeps noise_in where it is. The same loop at 12.2 MHz in the amplify phase (10.6 now)
+  closes gain2's flip path (1.0e-4) and int1's sampling path (9.1e-5) with today's switches.
+
+- **stab_i1 and stab_i2 read their OTAs at 10 uA at every corner (open on main).** bias gives 5.2-6.9
+  uA at ss_cold and 13.8-15.9 uA at ff_hot (rows ib_*), so at ss_cold the stab benches' crossovers,
+  and the OTA loop contract's minimums taken from them, were 1.5-1.8 times what the circuit gives
+  (ota_i2 6.11 against 10.99 MHz, ota_i1 7.90 against 12.10 integrating; scratch, branch sw-path,
+  2026-12-26). Fix (branch sw-path, not yet through adc_dc): both benches take IB at the band's low
+  end for the corner, as gain_ab and stab_g2 do, with ota_i1, ota_i2 and the integrators' switches
+  widened to meet the path rule.
+
+## The ideal model (model_ideal; numpy, 2026-12-26)
+
+- **One record's SQNR slope is decided by the tone bin.** The first cut took the slope from a
+  single 65536-point record. Over every odd tone bin from 3 to 127 (-6 dBFS, Hann) it read 14.48 to
+  15.64 dB/octave (mean 15.08, 25 of the 63 bins under the row's 15.0). Cause: at OSR 256 the band
+  holds 128 bins, so the in-band noise of one record scatters by about 0.3 dB an octave in the
+  slope, while a second-order NTF gives 50 log10 2 = 15.05. Fix: the bench averages the in-band
+  noise power over one record on each of those 63 bins (no bin chosen) and prints the single
+  records' extremes beside it: 15.052 dB/octave, a margin of 0.05 that is the loop's own.
+
+## The model with block-run parameters (bench model; 2026-12-26)
+
+- **The bench did not complete at ss_cold (fixed with R9).** model/blocks.py runs
+  benches/gain_ab.sp nominal at the corner, and at ss_cold that run stopped at 10.61 us with
+  "timestep too small" at node vcm: design review R9's stop, so the bench exited 1 and row sndr was
+  not measured there. The same deck with VICM's resistor and capacitor written as numbers completed
+  (scratch, gain 2.00069; the model then read 80.02 dB), but the bench runs the decks as they are.
+  Fix: R9's, in sw_boot (Simulation, above); the bench now completes at ss_cold: sndr_db 79.57
+  (`signoff sim signoff/argent_delta.toml model --corner ss_cold`, 2026-12-26, schematic block
+  runs; docs/results.md).
+- **The stretch (80 dB at tt) is missed on noise.** tt reads 78.50 dB with vn 11.84 uV at 27 C (78.73 with the noise as one sequence);
+  the same record without noise reads 84.3 dB, so the input noise is the larger term. For 80 dB
+  on this record the in-band total at VIN must stay under 10.6 uV, which leaves about 8.4 uV for
+  vn beside the record's 6.4 uV of quantisation noise. The finite OTA gains cost nothing visible
+  (85.8 dB with ff_hot's gains and leaks, no noise).
+- **The clip deck's first cuts (benches/clip.sp, scratch runs through model/blocks.py's rewrite,
+  2026-12-27, schematic).** (1) With the stab decks' DC paths (1e12 H to the grounds, 1e15 H to
+  CMC) the transient stopped at its first point ("timestep too small; initial timepoint", node
+  ib1p, tt); 1e9 ohm in their place ran, but would leak up to a sixth of int2's 3.5-3.8 nA ramp
+  current at its edge.
+  Fix: the differential paths are switches that open at 1 ns (roff 1e15 ohm). (2) With CMC and the
+  grounds left to the frozen phase-1 network over the 100 us ramp, ff_hot read int2's edge at
+  271 mV per side against 566 mV at tt: the outputs' common mode fell 0.3 V in the first 20 us.
+  CMC, floating on C1 with no refresh, ran down at about 17 mV/us, some 10 nA on its 0.65 pF
+  (leakage of the devices on it at 85 C, not separated further); the clocked CMFB refreshes it
+  every cycle. Fix: CMC held at the switched-capacitor CMFB's steady state through
+  100 kohm and the grounds' mean at VICM with equal currents into both; ff_hot then read 592 mV.
 
