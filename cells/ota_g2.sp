@@ -4,20 +4,20 @@
 * (left-half-plane zero). Output common mode VDD/2 through CMC by cmfb_g2.
 * Two stages, not a gain-boosted folded cascode: the swing row asks 0.24 V from each rail at the
 * outputs (+-0.3 V a side at 1.08 V, -40 C), room for one device a side: gain 78.6 dB at +-0.27 V a
-* side against 79.8 dB at the common mode (swing, ss_cold, 2026-12-24, schematic).
+* side against 79.8 dB at the common mode (swing at ss_cold, schematic; docs/results.md).
 * CMC drives three of the ten units of the VN branch (the sinks' gate), not the output loads, so
 * stage 2 stays class A with known currents: CMC up -> VN down -> sinks pull less -> stage-1 outputs
 * up -> outputs down; the common-mode loop crosses at 3.8-5.5 MHz, under VN's pole, pm 69.4-73.0 deg
-* (stab_g2, three corners, 2026-12-24, schematic).
+* (stab_g2 at the three corners, schematic).
 * All currents are copies of the 10 uA IB diode in 8u/2u units (5 uA), set by m only (the kit's PSP
 * model gave one 16u/2u NMOS 36 % more current than two 8u/2u at the same bias, scratch .op, tt):
 * tail 100 uA, NMOS sinks 100 uA a side, stage-1 branches 50 uA a side, VN/VNC branch 50 uA, VPC
 * branch 5 uA, output loads 110 uA a side: 472.6 uA with the bias block's IB at tt, 282.8 at ss_cold,
-* 711.0 at ff_hot (stab_g2 iota_ua, 2026-12-24, schematic), over the architecture's 350 uA for this
+* 711.0 at ff_hot (stab_g2 iota_ua, schematic), over the architecture's 350 uA for this
 * OTA for the noise (below).
 * Noise: Cc, not the load, sets a Miller pair's noise bandwidth, so the sampled thermal noise goes as
 * kT/Cc at a given GBW: Cc 4.5 pF with the input pair's gm to match. noise_in is met at tt and
-* ss_cold and missed at ff_hot (13.44 uV against 13 at 85 C; noise, 2026-12-25, schematic; pending).
+* ss_cold and missed at ff_hot at 85 C (signoff/pending has the figures).
 * CMC = V(IB) gives the nominal currents (XMBC is three IB units beside seven fixed ones).
 * PD high: IB, CMC and VPC clamped to VDD, VNC and stage 1's outputs AN/AP to VSS (VN then falls
 * through its diode); nothing conducts.
@@ -37,7 +37,7 @@ XMIB IB IB VDD VDD sg13_lv_pmos w=8u l=2u m=2 as=2.72p ad=2.72p ps=16.68u pd=16.
 * cascode off
 XMT TAIL IB VDD VDD sg13_lv_pmos w=8u l=2u m=20 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * input pair 240u/0.5u a side (30 units), deep in weak inversion: gm 1.126 mS at 48.6 uA (gm/Id
-* 23.2; scratch .op of stab_g2's amplify copy, tt, 2026-12-24, schematic) sets GBW = gm1/Cc with the
+* 23.2; an .op of stab_g2's amplify copy at tt, schematic) sets GBW = gm1/Cc with the
 * 4.5 pF Cc; body on the common source
 XM1 FN INP TAIL TAIL sg13_lv_pmos w=8u l=0.5u m=30 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM2 FP INN TAIL TAIL sg13_lv_pmos w=8u l=0.5u m=30 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -60,7 +60,7 @@ XMPT2 PP IB VDD VDD sg13_lv_pmos w=8u l=2u m=10 as=2.72p ad=2.72p ps=16.68u pd=1
 * units as the cascodes (XMNCD, 10 x 8u/1u at 50 uA, the cascodes' density) and the sinks (XMND):
 * VN = VGS(sink), VNC = VN + VGS(cascode), so the sinks sit at Vds = VGS like their diode (exact
 * ratio) at every corner. CMC's share, 3 of 10: the common-mode loop at 41.0 dB and 4.63 MHz, pm
-* 71.6 deg (stab_g2 t0_cmfb_db, fc_cmfb_mhz, tt, 2026-12-24, schematic), and the swing bench keeps
+* 71.6 deg (stab_g2 t0_cmfb_db, fc_cmfb_mhz at tt, schematic), and the swing bench keeps
 * its operating point (docs/design-notes.md has the other shares)
 XMBF VNC IB VDD VDD sg13_lv_pmos w=8u l=2u m=7 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMBC VNC CMC VDD VDD sg13_lv_pmos w=8u l=2u m=3 as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -79,7 +79,7 @@ XML1 OUTP IB VDD VDD sg13_lv_pmos w=8u l=2u m=22 as=2.72p ad=2.72p ps=16.68u pd=
 XML2 OUTN IB VDD VDD sg13_lv_pmos w=8u l=2u m=22 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * Miller capacitors 4.5 pF (54.8 um square) with rppd 1u x 8u (about 2.1 kohm) in series: Cc, not the
 * 5 pF load, sets the noise bandwidth (see Noise above); with the pair's gm, ugf_mhz 27.7, loop
-* crossover 14.5 MHz, pm 76.1 deg (stab_g2, tt, 2026-12-24, schematic). Rz puts the zero above the
+* crossover 14.5 MHz, pm 76.1 deg (stab_g2 at tt, schematic). Rz puts the zero above the
 * crossover, where the closed-loop step settles fastest (docs/design-notes.md has the sweep)
 XCC1 OUTP ZP cap_cmim w=54.8u l=54.8u
 XCC2 OUTN ZN cap_cmim w=54.8u l=54.8u
@@ -96,7 +96,7 @@ XMKN VNC PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 XMKAN AN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMKAP AP PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * No wire-load stand-ins: the cell is drawn (layout/gain2_core.py; DRC clean and LVS matched, signoff
-* run signoff/argent_delta_core.toml --only drc,lvs,pex, 2026-12-24), and its wiring comes from the
-* extraction: AN/AP 45.2/44.7 fF, FN/FP 63.1/64.0 fF at tt (2026-12-24). The schematic runs of the
+* run signoff/argent_delta_core.toml --only drc,lvs,pex), and its wiring comes from the
+* extraction: AN/AP 45.2/44.7 fF, FN/FP 63.1/64.0 fF (docs/results.md). The schematic runs of the
 * main configuration therefore carry none of it.
 .ends ota_g2
