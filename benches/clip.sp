@@ -5,7 +5,9 @@ clip: where each integrator's output stops following its charge (int1, int2 in p
 * Cs between the DAC level and the virtual ground (the loop's lowest feedback factor).
 * Sweep: a differential current into the virtual grounds (a bench instrument) sends charge at a
 * constant rate, so an ideal integrator's output would ramp at 2 I/Cf per side, here to 0.1 V past
-* either rail in tsw = 100 us. That is slow against the loops (crossovers above 10 MHz) and keeps
+* either rail in tsw = 100 us, and the transient runs on to 1.5 tsw at the same rate, so an output
+* that lags its charge (an OTA of lower gain follows at g well under 1) still reaches its edge inside
+* the run. That is slow against the loops (crossovers above 10 MHz) and keeps
 * the current through each output at 3 % of its branch's or less (int1: 0.20-0.24 uA against
 * 6.9-15.8 uA), so every level is the static one. Two copies an integrator, one ramping each sign.
 * Incremental gain g = d(Vod)/dt over its value where Vod/2 passes 25 mV (as near the common mode as
@@ -44,7 +46,8 @@ clip: where each integrator's output stops following its charge (int1, int2 in p
 * IBI1 / IBI2); the corner is told by {vdd} as gain_ab does
 .param ib1={vdd < 1.14 ? 6.9u : (vdd > 1.26 ? 15.8u : 10.9u)}
 .param ib2={vdd < 1.14 ? 6.9u : (vdd > 1.26 ? 15.9u : 10.9u)}
-* the sweep: xend per side in tsw (the transient below runs tsw); I = Cf xend/tsw with the drawn Cf
+* the sweep: xend per side in tsw (the transient below runs on to 1.5 tsw); I = Cf xend/tsw with
+* the drawn Cf
 * (1.5 fF/um2)
 .param tsw=100u xend={vdd/2 + 0.1}
 .param cf1={146*146*1.5f} cf2={18.25*18.25*1.5f}
@@ -154,7 +157,8 @@ XI2N dcon vdd 0 vcm vicm vr8p vr8n ib2n x2np x2nn hi lo clip_i2 i={-cf2*xend/tsw
 
 .control
 set num_threads=1
-tran 100n 100u
+* 1.5 tsw (header)
+tran 100n 150u
 * each copy's outward level per side, x = Vod/2 (positive in both copies), and g
 let x1p = (v(x1pp) - v(x1pn))/2
 let x1n = -(v(x1np) - v(x1nn))/2

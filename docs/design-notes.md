@@ -833,3 +833,13 @@ extracted or model.
   every cycle. Fix: CMC held at the switched-capacitor CMFB's steady state through
   100 kohm and the grounds' mean at VICM with equal currents into both; ff_hot then read 592 mV.
 
+- **The planted ota_i1 stopped the clip deck at ss_cold (fault_circuit_model; CI's run of 77405b6,
+  2026-12-27).** With the input pair at one finger a side, int1's output at ss_cold still followed
+  its charge at the sweep's end: 0.489 V per side at 100 us with g at 0.51 of its value near the
+  common mode, so g never fell to one half, the deck's measure found no edge, bench model exited 1,
+  and the fault was caught as an error instead of by sndr (scratch copy of the fault's deck, one
+  ngspice run, 2026-12-27). Cause: an OTA of lower gain lags its charge, and the sweep ended where
+  an ideal integrator's output is 0.1 V past the rail. Fix: the transient runs on to 1.5 tsw at the
+  same rate; the same copy then read int1's edge at 492 mV (found at 101.3 us). A clean design's
+  edges are reached before 100 us, so its figures stay as they were; a level not reached still
+  fails the deck.
