@@ -74,7 +74,8 @@ IB and VICM at bias's band: on the extracted gain2 it reads 0.067 / 0.067 / 0.06
 ss_cold / ff_hot, with the R slot's reset switches drawn as the netlist's single wide fingers.
 Four planted faults (tests/faults/): a circuit slip caught by stab_g2, a drawing slip by caps_ratio,
 a logic slip (the sequencer one cycle early) by seq_sim, and a circuit slip that moves the model's
-SNDR (ota_i1's pair without its multiplier: 74.46 dB at tt) by bench model. The whole-circuit run
+SNDR (ota_i1's pair without its multiplier: 73.79 / 75.39 / 72.28 dB at tt / ss_cold / ff_hot,
+`signoff sim` of bench model on a patched copy, 2026-12-27) by bench model. The whole-circuit run
 completes at all three corners (dc_all, wake, idd_active, agree) but takes 95-160 min a corner on
 one core, depending on the machine's day, and it sets CI's time (docs/results.md, Run time;
 docs/design-notes.md, Simulation): no circuit change tried shortens it by more than 7 %, so it stays
