@@ -843,3 +843,17 @@ extracted or model.
   same rate; the same copy then read int1's edge at 492 mV (found at 101.3 us). A clean design's
   edges are reached before 100 us, so its figures stay as they were; a level not reached still
   fails the deck.
+- **stab_g2 reads ota_g2 at bias's nominal current (open; scratch, 2026-12-27, schematic).** gain_ab,
+  stab_i1 and stab_i2 take IB at bias's band low end, but stab_g2 still takes IBG2 and VICM from
+  bias blocks in the deck, at nominal matching (5.90 uA at ss_cold against the band's 5.2). The OTA
+  loop contract's ota_g2 rows (fc_g2_*) were rounded down from those readings, so sw_ron's paths
+  through ota_g2 assume a loop 7-12 % faster than the band's low end gives: fd2 13.49 / 9.51 /
+  17.60 MHz at tt / ss_cold / ff_hot against 14.5 / 10.6 / 18.4 (a copy of the deck with each
+  copy's IB from a bench sink at the band's low end and VICM at its high end through 2 kohm and
+  20 pF, as gain_ab). Its margins stay met (pm_ota_deg 74.63 / 71.64 / 73.18, lowest at the low
+  end). Not taken yet: with sinks in place of the bias blocks the deck's operating point is not
+  defined everywhere (ss_cold at the band's high end settled with ota_g2 at 100 uA instead of about
+  250, and tt's open-loop copy 3 did not converge at the low end). Next: a defined start for the
+  sinks' nodes (as the bias block's own start-up gives), then the contract rows and sw_ron from the
+  band's low end; with no bias in the deck, the drawn core's pm rows stop depending on an undrawn
+  block.
