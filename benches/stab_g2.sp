@@ -20,7 +20,13 @@ stab_g2: ota_g2 and cmfb_g2 loop gains in the gain stage's phase-2 and phase-1 n
 * Copy 3 is the OTA alone as in benches/swing.sp (inputs at VICM, differential output held by a DC
 * servo, output common mode at VCM): its small-signal gain at 1 kHz with the outputs at +0.27 and
 * -0.27 V per side (Vod = +-0.54 V) gives a0_027_db, the lesser of the two; a0_db is the gain at the
-* common mode in the amplify network. Copy 3 takes IBI2 from the bias block.
+* common mode in the amplify network.
+* IB and VICM come from bench sources at bias's band (the clock and bias contract, as gain_ab): each
+* copy's IB a sink at the band's low end (rows ib_g2_* on bias_start), VICM at its band's high end
+* (rows vicm_level_*) through the contract's 2 kohm and 20 pF. The low end gives the slowest loops
+* and the least margins (a scratch run at the high end read higher margins at all three corners,
+* docs/design-notes.md), so the contract's minimums (rows fc_g2_*) are read here. No bias block is
+* in the deck, so the drawn core's configuration runs it on drawn leaves alone.
 * Each loop is cut by Tian's double injection: a 0 V series source and a 0 A shunt source at the OTA
 * inputs (differential) and at CMC (common mode), so the cut keeps every DC path and both sides'
 * loading. T = (Tv*Ti - 1)/(Tv + Ti + 2), Tv = -v(return)/v(forward), Ti = i(probe)/(1 - i(probe)).
@@ -171,8 +177,6 @@ LSV SV CY 1e6
 .ends stab_g2_net
 
 VDD VDD 0 {vdd}
-VEN ENS 0 {vdd}
-REN ENS EN 1k
 VPD PDS 0 0
 RPD PDS PD 1k
 VVCM VCMS 0 {vdd/2}
@@ -190,18 +194,30 @@ RINN VCM VINN 500
 CINP VINP 0 0.5p
 CINN VINN 0 0.5p
 
-* bias blocks: each OTA takes one 10 uA output (an IB net shared by two OTAs halves their currents).
-* XB: IBG2 feeds cycle A's amplify copy, IBI1 cycle A's phase-1 copy, IBI2 the open-loop copy 3, and
-* VICM every virtual ground. XBB (a second bias block, its VICM output unused) feeds cycle B's copies.
-XB VDD 0 EN IBG2 IBI1 IBI2 VICM bias
-XBB VDD 0 EN IBG2B IBI1B IBI2B VICMB bias
-* IBI2B is loaded by a PMOS diode as an OTA's IB input would be (as gain_ab)
-XMIB2 IBI2B IBI2B VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* bias's band at the corner, told by {vdd} as gain_ab does (rows ib_g2_* min, vicm_level_* max):
+* tt 9.0 uA / 0.40 V, ss_cold 5.2 uA / 0.37 V, ff_hot 13.8 uA / 0.43 V
+.param ibg2={vdd < 1.14 ? 5.2u : (vdd > 1.26 ? 13.8u : 9.0u)}
+.param vicml={vdd < 1.14 ? 0.37 : (vdd > 1.26 ? 0.43 : 0.40)}
+VICMS vicmsrc 0 {vicml}
+RICM vicmsrc VICM 2k
+CICM VICM 0 20p
+* one sink an OTA: the four loop copies and copy 3
+IA2 IBA2 0 {ibg2}
+IB2 IBB2 0 {ibg2}
+IA1 IBA1 0 {ibg2}
+IB1 IBB1 0 {ibg2}
+IC3 IBC3 0 {ibg2}
+* Every OTA's outputs start at mid-rail: with ideal sinks the operating point also has a solution
+* with the outputs at the rail (ss_cold at the band's high end, scratch), and copy 3's servo did not
+* converge at tt on the schematic and at ss_cold on the extracted leaves without a start
+.nodeset v(xa2.op)={vdd/2} v(xa2.on)={vdd/2} v(xb2.op)={vdd/2} v(xb2.on)={vdd/2}
+.nodeset v(xa1.op)={vdd/2} v(xa1.on)={vdd/2} v(xb1.op)={vdd/2} v(xb1.on)={vdd/2}
+.nodeset v(op3)={vdd/2} v(on3)={vdd/2}
 
-XA2 VDD 0 VCM VICM VINP VINN VREFP VREFN IBG2 PD stab_g2_net lf1=1 lv2=1 lt2=1 lp2=1
-XB2 VDD 0 VCM VICM VINP VINN VREFP VREFN IBG2B PD stab_g2_net lf2=1 lv1=1 lt1=1 lp2=1
-XA1 VDD 0 VCM VICM VINP VINN VREFP VREFN IBI1 PD stab_g2_net ls1=1 lt1=1 lt2=1 lp1=1 ldp=1
-XB1 VDD 0 VCM VICM VINP VINN VREFP VREFN IBI1B PD stab_g2_net ls2=1 lt1=1 lt2=1 lp1=1 ldp=1
+XA2 VDD 0 VCM VICM VINP VINN VREFP VREFN IBA2 PD stab_g2_net lf1=1 lv2=1 lt2=1 lp2=1
+XB2 VDD 0 VCM VICM VINP VINN VREFP VREFN IBB2 PD stab_g2_net lf2=1 lv1=1 lt1=1 lp2=1
+XA1 VDD 0 VCM VICM VINP VINN VREFP VREFN IBA1 PD stab_g2_net ls1=1 lt1=1 lt2=1 lp1=1 ldp=1
+XB1 VDD 0 VCM VICM VINP VINN VREFP VREFN IBB1 PD stab_g2_net ls2=1 lt1=1 lt2=1 lp1=1 ldp=1
 
 * ---- copy 3: open loop, outputs held at +-0.27 V per side by a DC servo (as in benches/swing.sp) ----
 * Servos (bench instruments, open above 1 Hz): Vid = 10 (Vt - Vod) through 1e12 H, the AC drive
@@ -209,7 +225,7 @@ XB1 VDD 0 VCM VICM VINP VINN VREFP VREFN IBI1B PD stab_g2_net ls2=1 lt1=1 lt2=1 
 * the stage's networks in this deck, the operating point at Vt = +-0.54 V ended on the clip (zero slope
 * there) at ss_cold and a0_027_db read -100; unclipped it converges (scratch, ss_cold, 2026-12-24).
 VT3 VTN3 0 dc 0
-XA3 VDD 0 XP3 XN3 OP3 ON3 CX3 IBI2 PD 0 ota_g2
+XA3 VDD 0 XP3 XN3 OP3 ON3 CX3 IBC3 PD 0 ota_g2
 ESV3 SV3 0 vol='10*(V(VTN3) - (V(OP3) - V(ON3)))'
 EIP3 IP3 0 vol='V(VICM) + V(SV3)/2'
 EIN3 IN3 0 vol='V(VICM) - V(SV3)/2'
@@ -219,7 +235,7 @@ CIP3 XP3 ACP3 1
 CIN3 XN3 ACN3 1
 VACP3 ACP3 0 dc 0 ac 0
 VACN3 ACN3 0 dc 0 ac 0
-ECM3 CS3 0 vol='min(max(V(IBI2) + 10*((V(OP3) + V(ON3))/2 - V(VCM)), 0), V(VDD))'
+ECM3 CS3 0 vol='min(max(V(IBC3) + 10*((V(OP3) + V(ON3))/2 - V(VCM)), 0), V(VDD))'
 LCM3 CS3 CX3 1e12
 
 .control
@@ -228,7 +244,7 @@ op
 let vicm_v = v(vicm)
 let vocm2 = (v(xa2.op)+v(xa2.on))/2
 let vocm1 = (v(xa1.op)+v(xa1.on))/2
-let ib_v = v(ibg2)
+let ib_v = v(iba2)
 let iota_ua = v.xa2.vma#branch*1e6
 let vgboot_v = v(xa2.xs2a_cm.g) - v(vcm)
 echo "vicm_v = $&vicm_v"

@@ -36,8 +36,8 @@ model_ideal's and model's (source "model"). Limits are the specification's (sign
 | idd_active (<= 800 uA, tt) | adc_dc.idd_ua | 627.0 (met; 378.5 at ss_cold, 944.7 at ff_hot); about 706 estimated with branch sw-path's faster ota_i1 and ota_i2 (their own currents +79 uA at tt, scratch .op), adc_dc not run | adc_dc, tt, CI's run of a0ed584 | schematic |
 | idd_pd (<= 5 uA, ff_hot) | pd_current.ipd_ua | 3.10 (met) | pd_current, ff_hot, 2026-12-26 (branch sw-path) | schematic |
 | gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct (gain2 alone, contract clocks, bias band) | ff_hot 0.064-0.065 (met; tt 0.058, ss_cold 0.020-0.033 with phase 1 unsettled); 24 of 24 samples complete | gain_ab, `signoff sim`, 3 corners, 2026-12-26, after design review R9's fix in sw_boot, and again on branch sw-path with int1's wider DAC devices in its load (the same to three digits; docs/results.md) | schematic |
-| pm_ota_g2 / pm_cmfb_g2 (>= 60 / 55 deg) | stab_g2 (gain2's switches in every network) | 72.4 / 69.4 (met) | stab_g2, 3 corners, 2026-12-24 | schematic |
-| pm_ota_g2 / pm_cmfb_g2, drawn leaves | stab_g2 | 75.1 / 70.8 (met on the leaves; open in signoff while bias is not drawn) | stab_g2 in argent_delta_core, 3 corners, `signoff sim`, 2026-12-24 (the wider-finger switches) | extracted leaves |
+| pm_ota_g2 / pm_cmfb_g2 (>= 60 / 55 deg) | stab_g2 (gain2's switches in every network; IB at bias's band low end, VICM at its high end, from bench sources) | 71.6 at ss_cold / 69.0 at ff_hot (met; 74.6 / 70.9 at tt) | stab_g2, 3 corners, `signoff sim`, 2026-12-27 | schematic |
+| pm_ota_g2 / pm_cmfb_g2, drawn leaves | stab_g2 (the same deck; no undrawn block in it) | 72.1 at ss_cold / 70.4 at ff_hot (met; 75.4 / 72.2 at tt) | stab_g2 in argent_delta_core, 3 corners, `signoff sim`, 2026-12-27 | extracted leaves |
 | gain_err on the drawn gain2 (<= 0.2 %, nominal) | gain_ab.gain_err_pct (gain2 alone) | ss_cold 0.0670 (met; tt 0.0665, ff_hot 0.0694), the R slot's reset switches drawn as the netlist's wide fingers (1.19 at ss_cold with 6u and 4.5u fingers) | gain_ab in argent_delta_core, 3 corners, `signoff sim`, 2026-12-27 (branch core-reset, merged); `signoff run signoff/argent_delta_core.toml` on its ef05208: SIGNOFF OPEN, only the pm rows | extracted gain2 |
 | cap_ratio (project, <= 0.5 %) | caps_ratio.ratio_err_pct | 0.0086 (met) | caps_ratio, tt, 2026-12-24 | extracted |
 | DRC, LVS of gain2 and its 12 leaves | signoff drc, lvs | clean, matched | `signoff run signoff/argent_delta_core.toml`, 2026-12-24 | drawn |

@@ -69,7 +69,7 @@ At +0.25 FS DC input unless noted. "tt / ss_cold / ff_hot" give the value at eac
 | SNDR | -6 dBFS tone, 65536-point coherent record, the corner's block parameters | 78.92 / 79.28 / 77.73 dB | >= 76 dB (stretch 80 dB at tt) | model; bench model, 2026-12-27 (the integrators of branch sw-path, states clipped) |
 | SQNR of the ideal loop | -6 dBFS, OSR 128 | 84.9 dB | - | model; model_ideal, 2026-12-26 |
 | SQNR slope against OSR | OSR 32-256 | 15.05 dB per octave | >= 15 | model; model_ideal, 2026-12-26 |
-| OTA phase margins (amplify phase) | ota_g2 / cmfb_g2 | 72.4 / 69.4 deg worst | >= 60 / 55 | schematic; stab_g2, 2026-12-24 |
+| OTA phase margins (amplify phase) | ota_g2 / cmfb_g2 | 71.6 / 69.0 deg worst (72.1 / 70.4 on the drawn leaves) | >= 60 / 55 | schematic and extracted leaves; stab_g2 with IB at bias's band low end, 2026-12-27 |
 | | ota_i1 / cmfb_i1 | 77.4 / 89.5 deg worst | >= 60 / 55 | schematic; stab_i1, 2026-12-25 |
 | | ota_i2 / cmfb_i2 | 74.5 / 93.7 deg worst | >= 60 / 55 | schematic; stab_i2, 2026-12-24 |
 | bias start-up | EN step, bias from zero | 0.272 us worst | <= 2 us | schematic; bias_start |
@@ -111,7 +111,8 @@ The drawn gain-of-2 stage (layout/gain2.png, from layout/gain2_core.py's GDS by 
 
 - Input-referred noise at ff_hot (13.33 uV against 13; schematic, noise bench, 2026-12-26).
 - The stage's charge-path settling rule at ss_cold (a project row, sw_path).
-- The drawn stage's phase margins in sign-off while the bias is not drawn.
+- ota_g2's loop crossovers at bias's band low end against the loop contract's minimums (rows
+  fc_g2_*: 7-12 % short; schematic, stab_g2, 2026-12-27), which sw_path takes.
 - The whole-circuit run's time (95-170 min a corner against the architecture's 50).
 - The crossings' rerun after the latest block changes, the full-scale make targets, and the
   reference source impedance in two benches.

@@ -787,13 +787,30 @@ extracted or model.
   order that keeps noise_in where it is. The same loop at 12.2 MHz in the amplify phase (10.6 now)
   closes gain2's flip path (1.0e-4) and int1's sampling path (9.1e-5) with today's switches.
 
-- **stab_i1 and stab_i2 read their OTAs at 10 uA at every corner (open on main).** bias gives 5.2-6.9
+- **stab_i1 and stab_i2 read their OTAs at 10 uA at every corner (fixed, branch sw-path, merged).** bias gives 5.2-6.9
   uA at ss_cold and 13.8-15.9 uA at ff_hot (rows ib_*), so at ss_cold the stab benches' crossovers,
   and the OTA loop contract's minimums taken from them, were 1.5-1.8 times what the circuit gives
   (ota_i2 6.11 against 10.99 MHz, ota_i1 7.90 against 12.10 integrating; scratch, branch sw-path,
-  2026-12-26). Fix (branch sw-path, not yet through adc_dc): both benches take IB at the band's low
-  end for the corner, as gain_ab and stab_g2 do, with ota_i1, ota_i2 and the integrators' switches
+  2026-12-26). Fix (branch sw-path): both benches take IB at the band's low
+  end for the corner, as gain_ab does, with ota_i1, ota_i2 and the integrators' switches
   widened to meet the path rule.
+
+- **stab_g2 read ota_g2 at bias's nominal current (fixed in the bench 2026-12-27; the contract rows
+  it exposed are open).** gain_ab, stab_i1 and stab_i2 took IB at bias's band low end, but stab_g2
+  took IBG2 and VICM from bias blocks in the deck, at nominal matching (5.90 uA at ss_cold against
+  the band's 5.2). The OTA loop contract's ota_g2 rows (fc_g2_*) had been rounded down from those
+  readings, so sw_ron's paths through ota_g2 assumed a loop 7-12 % faster than the band's low end
+  gives. Fix: each copy's IB from a bench sink at the band's low end and VICM at its high end
+  through 2 kohm and 20 pF, as gain_ab. With sinks in place of the bias blocks the operating point
+  also has a solution with the outputs at the rail (ss_cold at the band's high end, scratch: ota_g2
+  at 100 uA instead of about 330), and tt's open-loop copy 3 did not converge at the low end; a
+  nodeset at mid-rail on the loop copies' outputs gives the right one in both. Figures (schematic,
+  `signoff sim`, 2026-12-27): fd2 13.49 / 9.51 / 17.60 MHz at tt / ss_cold / ff_hot against the
+  rows' 14.5 / 10.6 / 18.4, fd1 14.57 / 10.63 / 19.14 against 15.7 / 12.0 / 20.1 (missed, pending);
+  pm_ota_deg 74.63 / 71.64 / 73.18 and pm_cmfb_deg 70.94 / 71.84 / 69.05 (met; 76.27 / 73.93 /
+  74.25 and 71.56 / 72.91 / 69.40 at the nominal current in CI's run of a506a93). At the band's high
+  end the margins read higher (pm_ota_deg 78.76 / 77.30 / 75.88, scratch), so the low end is the
+  one read. The drawn core's configuration no longer needs the undrawn bias block.
 
 ## The ideal model (model_ideal; numpy, 2026-12-26)
 
@@ -843,17 +860,3 @@ extracted or model.
   same rate; the same copy then read int1's edge at 492 mV (found at 101.3 us). A clean design's
   edges are reached before 100 us, so its figures stay as they were; a level not reached still
   fails the deck.
-- **stab_g2 reads ota_g2 at bias's nominal current (open; scratch, 2026-12-27, schematic).** gain_ab,
-  stab_i1 and stab_i2 take IB at bias's band low end, but stab_g2 still takes IBG2 and VICM from
-  bias blocks in the deck, at nominal matching (5.90 uA at ss_cold against the band's 5.2). The OTA
-  loop contract's ota_g2 rows (fc_g2_*) were rounded down from those readings, so sw_ron's paths
-  through ota_g2 assume a loop 7-12 % faster than the band's low end gives: fd2 13.49 / 9.51 /
-  17.60 MHz at tt / ss_cold / ff_hot against 14.5 / 10.6 / 18.4 (a copy of the deck with each
-  copy's IB from a bench sink at the band's low end and VICM at its high end through 2 kohm and
-  20 pF, as gain_ab). Its margins stay met (pm_ota_deg 74.63 / 71.64 / 73.18, lowest at the low
-  end). Not taken yet: with sinks in place of the bias blocks the deck's operating point is not
-  defined everywhere (ss_cold at the band's high end settled with ota_g2 at 100 uA instead of about
-  250, and tt's open-loop copy 3 did not converge at the low end). Next: a defined start for the
-  sinks' nodes (as the bias block's own start-up gives), then the contract rows and sw_ron from the
-  band's low end; with no bias in the deck, the drawn core's pm rows stop depending on an undrawn
-  block.

@@ -716,6 +716,26 @@ Not run on this branch: adc_dc (idd_active: 627 uA at tt before, about 706 uA es
 OTAs' own currents), bias_start (bias unchanged; its IB loads are the OTAs' unchanged IB diodes),
 overload_stress (gain2 unchanged).
 
+### stab_g2 at bias's band low end (2026-12-27, schematic)
+
+`ROOT=$PWD signoff sim signoff/argent_delta.toml stab_g2 --corner tt,ss_cold,ff_hot` on commit
+a506a93's cells with the new deck (IB a bench sink at the band's low end, VICM at its band's high end
+through 2 kohm and 20 pF; docs/design-notes.md, Integrator amplifiers). Against it, the same bench
+with bias blocks in the deck at nominal matching, from CI's run of a506a93:
+
+| figure | tt | ss_cold | ff_hot | bias blocks, nominal (tt / ss_cold / ff_hot) | row |
+|---|---|---|---|---|---|
+| IB; VICM | 9.0 uA; 0.400 V | 5.2 uA; 0.370 V | 13.8 uA; 0.430 V | 9.75 / 5.90 / 14.58 uA (bias_start, nominal); 0.360 / 0.329 / 0.386 V | - |
+| pm_ota_deg / pm_cmfb_deg | 74.63 / 70.94 | 71.64 / 71.84 | 73.18 / 69.05 | 76.27 / 71.56, 73.93 / 72.91, 74.25 / 69.40 | pm_ota_g2, pm_cmfb_g2: met |
+| pm_ota_ph1_deg / pm_cmfb_ph1_deg | 80.53 / 71.41 | 85.31 / 69.14 | 78.46 / 69.27 | 82.26 / 72.17, 88.71 / 70.51, 79.54 / 69.75 | printed |
+| fd2 (amplify), fd1 (phase 1), MHz | 13.49, 14.57 | 9.51, 10.63 | 17.60, 19.14 | 14.52, 15.74; 10.63, 12.08; 18.48, 20.16 | fc_g2_*: missed at every corner (pending) |
+| a0_db; a0_027_db | 77.81; 77.04 | 79.98; 79.34 | 76.24; 75.32 | 77.77; 76.95, 79.93; 79.24, 76.23; 75.26 | - |
+| iota_ua; ugf_mhz | 436.2; 25.20 | 249.0; 17.45 | 673.0; 33.10 | 472.6; 27.65, 282.8; 20.07, 711.0; 35.22 | - |
+
+A scratch copy at the band's high end (10.9 / 6.9 / 15.8 uA, with the same nodeset) read pm_ota_deg
+78.76 / 77.30 / 75.88 and pm_cmfb_deg 72.53 / 74.24 / 70.00: higher margins than the low end at all
+three corners.
+
 ## The ideal model (model_ideal; from the model, not from transistors)
 
 `ROOT=$PWD signoff sim signoff/argent_delta.toml model_ideal --corner tt` (the bench is
