@@ -1050,7 +1050,7 @@ Each is a patch that signoff applies to a copy (tests/faults/), aimed at a short
 
 | fault | slip | configuration, bench | caught by | figure |
 |---|---|---|---|---|
-| fault_circuit | ota_g2's zero-nulling resistors XRZ1/XRZ2 taken to the wrong stage-1 output (AP and AN swapped) | argent_delta, stab_g2 | spec:pm_ota_g2 | pm_ota_deg -5.6 deg at tt (scratch, schematic); -10.5 deg at ss_cold in signoff's fault run (197 s on one core) |
+| fault_circuit | ota_g2's zero-nulling resistors XRZ1/XRZ2 taken to the wrong stage-1 outputs (AP and AN swapped) | argent_delta, stab_g2 | spec:pm_ota_g2 | pm_ota_deg 19.66 at tt and 16.91 at ss_cold with stab_g2's IB at bias's band low end (`signoff sim ... stab_g2 --corner tt,ss_cold` on a patched copy, 2026-12-27, schematic); -5.6 at tt and -10.5 at ss_cold with the bias blocks in the deck before |
 | fault_logic | the sequencer's count enabled from the synchroniser's first flip-flop (sync1 for sync2), so RST and VALID come one cycle early | argent_delta, seq_sim (build: make seq) | spec:seq_failures | failures 60 (30 RTL, 30 gate level) at tt: caught in `signoff run --only faults -j 1` on a scratch copy whose configuration held only seq_sim and this fault (4 s); in the full configuration the fault's own run read the same 60, while the clean baseline run that `--only faults` starts (the whole spec, adc_dc included) was stopped by hand after 198 s (exit 143: adc_dc alone takes about 100 min), so that run reported both faults as errors |
 | fault_circuit_model | ota_i1's input pair without its multiplier (one 8u/2u finger a side instead of 30) | argent_delta, model (the block decks at the corner, then the model) | spec:sndr | sndr_db 73.79 / 75.39 / 72.28 at tt / ss_cold / ff_hot against 78.92 / 79.28 / 77.73 clean (vn_uv 22.77 / 18.11 / 28.14, a0_i1_db 55.3 / 57.4 / 51.6; int1's clip edge 531 / 492 / 561 mV): `ROOT=$PWD signoff sim signoff/argent_delta.toml model --corner tt,ss_cold,ff_hot` on a copy with the patch applied, 2026-12-27, with the clip deck's sweep run on to 1.5 tsw (model, schematic block runs; the clean copy read its figures unchanged, the clip edges to the digit). Before that sweep the copy stopped in benches/clip.sp at ss_cold (CI's run of 77405b6: caught as an error, not by sndr; docs/design-notes.md). signoff's own fault run on this revision: not yet (the next CI) |
 | fault_layout | unit (2,2) of C1a loses its TopVia2, so it drops out of the common centroid | argent_delta_core, caps_ratio (after `make layout`) | spec:cap_ratio | C1a 4.517 pF, ratio error 25.0 % at tt (extracted) |
