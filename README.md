@@ -30,10 +30,10 @@ model_ideal's and model's (source "model"). Limits are the specification's (sign
 
 | row (limit) | figure | worst over the corners run | run | source |
 |---|---|---|---|---|
-| dc_typ (<= 1 % FS, tt) | adc_dc.dc_err_pct | 0.024 (met) | adc_dc, tt, CI's run of a0ed584 | schematic |
-| dc_all (<= 1 % FS, every corner) | adc_dc.dc_err_pct | 0.036 at ss_cold (met; tt 0.024, ff_hot 0.024) | adc_dc, 3 corners, CI's run of a0ed584 | schematic |
-| wake (<= 10 us) | adc_dc.t_valid_us | 6.733 (met, every corner) | adc_dc, 3 corners, CI's run of a0ed584 | schematic |
-| idd_active (<= 800 uA, tt) | adc_dc.idd_ua | 627.0 (met; 378.5 at ss_cold, 944.7 at ff_hot); about 706 estimated with branch sw-path's faster ota_i1 and ota_i2 (their own currents +79 uA at tt, scratch .op), adc_dc not run | adc_dc, tt, CI's run of a0ed584 | schematic |
+| dc_typ (<= 1 % FS, tt) | adc_dc.dc_err_pct | 0.024 (met) | adc_dc, tt, CI's run of a506a93, 2026-12-27 | schematic |
+| dc_all (<= 1 % FS, every corner) | adc_dc.dc_err_pct | 0.061 at ss_cold (met; tt 0.024, ff_hot 0.024) | adc_dc, 3 corners, CI's run of a506a93, 2026-12-27 | schematic |
+| wake (<= 10 us) | adc_dc.t_valid_us | 6.733 (met, every corner) | adc_dc, 3 corners, CI's run of a506a93, 2026-12-27 | schematic |
+| idd_active (<= 800 uA, tt) | adc_dc.idd_ua | 706.1 (met; 423.1 at ss_cold, 1068.0 at ff_hot) | adc_dc, tt, CI's run of a506a93, 2026-12-27 | schematic |
 | idd_pd (<= 5 uA, ff_hot) | pd_current.ipd_ua | 3.10 (met) | pd_current, ff_hot, 2026-12-26 (branch sw-path) | schematic |
 | gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct (gain2 alone, contract clocks, bias band) | ff_hot 0.064-0.065 (met; tt 0.058, ss_cold 0.020-0.033 with phase 1 unsettled); 24 of 24 samples complete | gain_ab, `signoff sim`, 3 corners, 2026-12-26, after design review R9's fix in sw_boot, and again on branch sw-path with int1's wider DAC devices in its load (the same to three digits; docs/results.md) | schematic |
 | pm_ota_g2 / pm_cmfb_g2 (>= 60 / 55 deg) | stab_g2 (gain2's switches in every network; IB at bias's band low end, VICM at its high end, from bench sources) | 71.6 at ss_cold / 69.0 at ff_hot (met; 74.6 / 70.9 at tt) | stab_g2, 3 corners, `signoff sim`, 2026-12-27 | schematic |
@@ -48,7 +48,7 @@ model_ideal's and model's (source "model"). Limits are the specification's (sign
 | noise_in (<= 13 uV, 85 C) | noise.vn_uv | 13.33 at ff_hot (missed, pending; 12.79 tt, 12.32 ss_cold met; 13.44 before branch sw-path's ota_i1); estimate from .noise plus kT/C, ota_g2's terms referred through the stage's charge equations as built (phase 1's ground differential 2 at U, a slow offset 4); unmet after four recorded attempts (docs/design-notes.md) | noise, 3 corners at 85 C, `signoff sim`, 2026-12-26 (branch sw-path) | schematic |
 | sqnr_slope (>= 15 dB/octave), quad_pos / quad_neg (3.6-4.4), flip_linear (1.8-2.2) | model_ideal.sqnr_slope_db, quad_ratio_pos / _neg, flip_ratio | 15.052 (SQNR 84.90 dB at OSR 128, -6 dBFS), 4.034 / 3.967, 2.016 (met; errors at s = 1 %: -8.2e-7, -8.0e-7, 1.08e-2) | `ROOT=$PWD signoff sim signoff/argent_delta.toml model_ideal --corner tt` (runs `python3 -m model.ideal`; no corners), 2026-12-26 | model (ideal loop and stages, numpy) |
 | sndr (>= 76 dB, every corner; stretch 80 at tt) | model.sndr_db | 77.73 at ff_hot (met; tt 78.92, stretch missed; ss_cold 79.28; branch sw-path, 2026-12-26) | `ROOT=$PWD signoff sim signoff/argent_delta.toml model --corner C` (runs `python3 -m model.bench`: the block decks at the corner, then the model), tt, ss_cold and ff_hot, 2026-12-26, after design review R9's fix in sw_boot and the model's noise split and stage offsets (commit after the r9-boot merge) | model (parameters from schematic block runs) |
-| agree (<= 0.5 % FS) | adc_dc.dc_agree_pct (adc_dc, a command bench: the whole circuit and, beside it, the model's block decks and DC mean) | 0.0121 at tt and ff_hot (met); not measured at ss_cold, where the model's gain_ab run stops (design review R9), pending | adc_dc, 3 corners, CI's run of 005fec6, 2026-12-26 | model against schematic |
+| agree (<= 0.5 % FS) | adc_dc.dc_agree_pct (adc_dc, a command bench: the whole circuit and, beside it, the model's block decks and DC mean) | 0.061 at ss_cold (met; tt 0.012, ff_hot 0) | adc_dc, 3 corners, CI's run of a506a93, 2026-12-27 | model against schematic |
 | seq_failures, seq_unknown (<= 0 each) | seq_sim.failures, seq_sim.unknown_outputs (summed over the RTL and the gate netlist) | 0, 0 (met; 1234 checks a view) | `make seq && ROOT=$PWD signoff sim signoff/argent_delta.toml seq_sim --corner tt` (runs `python3 scripts/seq_sim.py`; no corners), 2026-12-26 | RTL and gate-level, Icarus |
 | seq_route (0 violations), seq_setup_slow / seq_hold_slow / seq_setup_fast / seq_hold_fast (>= 0 ns, 5 % derate) | seq_flow.drc_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns | 0; 194.118 / 0.2917 / 194.775 / 0.1231 ns (met) | `ROOT=$PWD signoff sim signoff/argent_delta.toml seq_flow --corner tt` (runs `sh scripts/seq_flow.sh`: ORFS, then OpenROAD timing at the kit's slow 1.08 V 125 C and fast 1.32 V -40 C views; no corners), 2026-12-26 | routed layout, OpenRCX SPEF |
 | clk_gap, clk_gap_tg (project, >= 3 ns) | clk_order.min_gap_ns, min_gap_tg_ns | 3.93, 3.88 (ff_hot) | clk_order, 3 corners, 2026-12-26 (branch sw-path: DP/DN through inv_8/inv_4 for the wider DAC switches) | schematic |
@@ -77,7 +77,7 @@ a logic slip (the sequencer one cycle early) by seq_sim, and a circuit slip that
 SNDR (ota_i1's pair without its multiplier: 73.79 / 75.39 / 72.28 dB at tt / ss_cold / ff_hot,
 `signoff sim` of bench model on a patched copy, 2026-12-27) by bench model. The whole-circuit run
 completes at all three corners (dc_all, wake, idd_active, agree) but takes 95-160 min a corner on
-one core, depending on the machine's day, and it sets CI's time (docs/results.md, Run time;
+one core, depending on the machine's day (129-134 min in CI's run of a506a93), and it sets CI's time (docs/results.md, Run time;
 docs/design-notes.md, Simulation): no circuit change tried shortens it by more than 7 %, so it stays
 pending (whole_circuit_time). The behavioural model (model/) meets the ideal loop's and stages' rows
 and the SNDR row at every corner from the block runs at the corner; the sequencer meets its Icarus

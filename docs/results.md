@@ -298,6 +298,34 @@ three whole runs and two helpers' runs (schematic):
   CI's own group for part of the next 40 min, so CI's runs had 39 min of CPU after 51 min). And the virtual cores share their physical cores, so even at 100 %
   of a core each run is slower while the other cores are busy.
 
+### CI's run of commit a506a93 (2026-12-27, fourth session; the recovered work)
+
+`.ci/run` on a clean clone beside ../shared with an empty HOME, started at 08:41:17 and ended at
+11:01:23 (140.1 min), exit 2. No helper ran. This session's own scratch runs (`signoff sim` at nice
+19, up to about six ngspice at once on the cores the whole runs left free) ran from 08:43 to about
+10:15, and the next CI (a383700) started at 10:49, beside the whole runs' last minutes.
+- The main configuration: every bench but adc_dc had finished by 09:19 (38 min).
+- adc_dc (schematic; the circuit of branch sw-path):
+
+  | corner | dc_err_pct (dc_mean) | t_valid_us | idd_ua | dc_mean_model; dc_agree_pct | wall time | data rows |
+  |---|---|---|---|---|---|---|
+  | tt | 0.0242 (0.249758) | 6.7326 | 706.1 | 0.249879; 0.0121 | 130.8 min | 528,262 |
+  | ss_cold | 0.0606 (0.249394) | 6.7327 | 423.1 | 0.25000; 0.0606 | 133.9 min | 532,301 |
+  | ff_hot | 0.0242 (0.249758) | 6.7325 | 1068.0 | 0.249758; 0 | 129.3 min | 513,062 |
+
+  dc_typ, dc_all, wake, idd_active and agree are met; agree is measured at all three corners for
+  the first time. Against the circuit of 7e4a397 (500,469 / 504,849 / 492,745 data rows) the runs
+  take 5.6 / 5.4 / 4.1 % more points; the 6 us cuts (above) agreed within 1.3 %, so the extra points
+  are in the converting cycles, where branch sw-path's integrators run at more current. A point
+  took 14.9 ms at tt against 12.2 ms in 7e4a397's CI.
+- signoff's spec item: 70 of 72 in 8,039 s; noise_in and sw_path open as pending.
+- Faults: 2 of 3 in 348 s after the spec. fault_circuit_model's copy stopped in clip.sp at
+  ss_cold, as in 77405b6's CI. Its pending key had no colon, so signoff read it as the project's own
+  key, and the verdict was SIGNOFF FAIL. Mended in b413a20 (the clip deck's sweep runs on to 1.5 tsw;
+  docs/design-notes.md).
+- The drawn core's configuration: SIGNOFF OPEN. DRC, LVS and PEX 13 of 13 (1,412-1,415 s), spec 5 of
+  7 in 2,168 s (pm_ota_g2 and pm_cmfb_g2 open: bias not drawn), faults 1 of 1.
+
 ### CI's run of commit 77405b6 (2026-12-27; branches sw-path and model-clip merged)
 
 `.ci/run` on a clean clone beside ../shared with an empty HOME, started at 02:32:07 (a start at
