@@ -111,7 +111,12 @@ sequencer's synthesis) and run from the project's root.
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`); it is not
 part of this repository. `signoff run signoff/argent_delta.toml` runs every bench at the corners of
 the locked limits and compares the project's lock copy itself. Only its last line SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that every failure is on the pending list, which this revision's is.
+signed off; SIGNOFF OPEN means that every failure is on the pending list. In CI's run of a383700
+(2026-12-27) the drawn core's configuration read SIGNOFF PASS: DRC, LVS and extraction of gain2 and
+its 12 leaves, cap_ratio, gain_err on the extracted gain2 at nominal matching, and the phase
+margins on the extracted leaves. It does not hold the stage's gain error with mismatch on the
+extracted layout, nor the loops on gain2's whole extraction (design review R7); both stand in
+signoff/pending (layout). The main configuration is open (signoff/pending).
 signoff/argent_delta.toml is the whole circuit on the schematic; signoff/argent_delta_core.toml
 (kind analog) is gain2's drawn core: DRC, LVS, extraction and its benches on the extracted netlist.
 
