@@ -298,6 +298,20 @@ three whole runs and two helpers' runs (schematic):
   CI's own group for part of the next 40 min, so CI's runs had 39 min of CPU after 51 min). And the virtual cores share their physical cores, so even at 100 %
   of a core each run is slower while the other cores are busy.
 
+### CI's run of commit a383700 (2026-12-27, fourth session)
+
+`.ci/run` on a clean clone beside ../shared with an empty HOME, started at 10:49:10 beside the last
+minutes of a506a93's whole runs. It passed in 8,136 s (135.6 min), exit 0; nothing else ran beside
+it after 11:01.
+- The main configuration: SIGNOFF OPEN. spec 64 of 72 in 7,885 s: noise_in, sw_path and the six
+  fc_g2_* rows are open as pending (stab_g2 at bias's band low end: above); every other row is met.
+  faults 3 of 3 in 235 s: fault_circuit_model is caught by sndr at last.
+- adc_dc: the same figures as a506a93's CI to every printed digit, and the same data rows (528,262 /
+  532,301 / 513,062). Wall time 129.9 / 131.4 / 128.0 min at tt / ss_cold / ff_hot.
+- The drawn core's configuration: SIGNOFF PASS. DRC, LVS and PEX 13 of 13; spec 5 of 5 (cap_ratio,
+  gain_err at nominal matching 0.0665-0.0694 %, pm_ota_g2 72.07 deg at ss_cold, pm_cmfb_g2 70.39
+  deg at ff_hot, corners); faults 1 of 1.
+
 ### CI's run of commit a506a93 (2026-12-27, fourth session; the recovered work)
 
 `.ci/run` on a clean clone beside ../shared with an empty HOME, started at 08:41:17 and ended at
