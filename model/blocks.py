@@ -43,8 +43,8 @@ class Figure:
 # Shortest decks first, so a broken corner fails early. gain_ab takes 2-3 min a corner, clip about
 # 10 s, the others about a minute each (one thread); gain_ab runs beside them (LONG_DECK).
 FIGURES = (
-    # each integrator's output edge per side; the sweep reads g from 25 mV and ends 0.1 V past the
-    # rails (0.76 V at 1.32 V)
+    # each integrator's output edge per side; the sweep reads g from 25 mV, and an output cannot
+    # pass its rail (VDD/2 per side, 0.66 V at 1.32 V), so 760 mV bounds any real edge
     Figure("i1_clip_mv", "clip", "i1_clip_mv", 25.0, 760.0, "outside the deck's sweep"),
     Figure("i2_clip_mv", "clip", "i2_clip_mv", 25.0, 760.0, "outside the deck's sweep"),
     # comp_offset leaves a missed switching level at 1 V, so a miss reads hundreds of mV; its ramp
