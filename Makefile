@@ -2,6 +2,7 @@
 #   make adc_dc   the main job: the whole modulator in transistors at the typical corner
 #   make crossings  the blocks' benches at the crossings (outside CI)
 #   make gain_cal  the gain-alone bench against the full-context one at tt (outside CI)
+#   make fullscale the whole modulator at +-0.9 FS DC and from a 1.2 FS overload, at tt (outside CI)
 #   make layout   gain2's drawn core (layout/gain2_core.py, the kit's KLayout PCells) into build/layout/
 #   make test     everything CI runs: set-up, the build, `signoff run` on each configuration, pytest
 
@@ -9,7 +10,7 @@ PYTHON ?= python3
 CONFIG := signoff/argent_delta.toml
 export TMPDIR ?= /tmp
 
-.PHONY: all setup seq layout adc_dc test pytest signoff crossings gain_cal datasheet clean
+.PHONY: all setup seq layout adc_dc test pytest signoff crossings gain_cal fullscale datasheet clean
 
 all: seq
 
@@ -55,6 +56,12 @@ crossings: setup seq
 # clk_order (scripts/gain_cal.sh; about 20 min, three ngspice runs). Results in docs/results.md.
 gain_cal: setup seq
 	sh scripts/gain_cal.sh tt
+
+# Outside CI: the whole modulator (benches/adc_fs.sp) at DC inputs of +0.9 and -0.9 FS and from a
+# 1.2 FS overload back to +0.25 FS (scripts/fullscale.sh; three whole-circuit runs at once, about
+# two hours at tt). Results in docs/results.md.
+fullscale: setup seq
+	sh scripts/fullscale.sh tt
 
 # The datasheet's model curves (docs/ds_*.png, committed), outside CI: matplotlib from
 # requirements-docs.txt.

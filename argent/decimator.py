@@ -11,14 +11,20 @@ names) and prints the bench's figures as "name = number":
 
 The bit of each cycle is DOUT at CLK's rise: the comparator decides at phase 2's rise (after CLK's
 fall) and its SR latch holds the decision through the next CLK-high half, so DOUT is settled at
-CLK's rise. The window starts at the first CLK rise after VALID's rise and takes 256 cycles; the
+CLK's rise. The window starts at the first CLK rise after VALID's rise (or after a later instant
+given as --after, for a run that steps its input) and takes 256 cycles; the
 triangular window w_k = min(k + 1, N - k) is the convolution of two 128-cycle boxcars (a sinc^2
 decimator matched to a second-order modulator).
+
+Run as a command: `python3 -m argent.decimator [TABLE] [--after SECONDS] [--target MEAN]`; TABLE
+defaults to adc_dc.data in $SIGNOFF_DIR, the target to +0.25 (bench adc_dc's input), and the supply
+comes from $SIGNOFF_VDD.
 
 Every failure (missing file, unreadable line, a missing vector, VALID that never rises, fewer than
 256 cycles after it) raises DecimatorError and exits non-zero: no figure is printed from a bad run.
 """
 
+import argparse
 import math
 import os
 import sys
@@ -114,8 +120,9 @@ def triangular_mean(bits):
     return sum(wk * b for wk, b in zip(w, bits)) / sum(w)
 
 
-def decimate(cols, vdd, n_bits=N_BITS, target=DC_TARGET):
-    """The bench's figures from the waveform columns."""
+def decimate(cols, vdd, n_bits=N_BITS, target=DC_TARGET, after=0.0):
+    """The bench's figures from the waveform columns; the window starts at the first CLK rise after
+    both VALID's rise and `after` (seconds)."""
     t = cols["time"]
     en = column(cols, "v(en)", "en")
     clk = column(cols, "v(clk)", "clk")
@@ -130,9 +137,9 @@ def decimate(cols, vdd, n_bits=N_BITS, target=DC_TARGET):
     if not valid_rise:
         raise DecimatorError("VALID never rises after EN")
     t_valid = valid_rise[0]
-    clk_rise = [x for x in rising_crossings(t, clk, half) if x > t_valid]
+    clk_rise = [x for x in rising_crossings(t, clk, half) if x > max(t_valid, after)]
     if len(clk_rise) < n_bits + 1:
-        raise DecimatorError(f"only {len(clk_rise)} clock rises after VALID, {n_bits + 1} needed")
+        raise DecimatorError(f"only {len(clk_rise)} clock rises after the window's start, {n_bits + 1} needed")
     edges = clk_rise[: n_bits + 1]
     bits = [1 if value_at(t, dout, x) > half else -1 for x in edges[:n_bits]]
     mean = triangular_mean(bits)
@@ -148,13 +155,18 @@ def decimate(cols, vdd, n_bits=N_BITS, target=DC_TARGET):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    parser = argparse.ArgumentParser(prog="python3 -m argent.decimator")
+    parser.add_argument("table", nargs="?", help="the run's waveform table (default: $SIGNOFF_DIR/adc_dc.data)")
+    parser.add_argument("--after", type=float, default=0.0,
+                        help="the window starts at the first CLK rise after VALID and after this instant (s)")
+    parser.add_argument("--target", type=float, default=DC_TARGET, help="the ideal mean (default 0.25)")
+    args = parser.parse_args(sys.argv[1:] if argv is None else argv)
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
-    path = argv[0] if argv else os.path.join(run_dir, "adc_dc.data")
+    path = args.table or os.path.join(run_dir, "adc_dc.data")
     vdd_text = os.environ.get("SIGNOFF_VDD")
     if vdd_text is None:
         raise DecimatorError("SIGNOFF_VDD is not set: the supply sets the logic threshold")
-    figures = decimate(read_table(path), float(vdd_text))
+    figures = decimate(read_table(path), float(vdd_text), target=args.target, after=args.after)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -172,3 +172,30 @@ def test_command_line_exit_codes(tmp_path):
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     assert "dc_err_pct = " in r.stdout and "t_valid_us = " in r.stdout
+
+
+def test_window_after_an_instant(tmp_path):
+    # Ten cycles of -1 after VALID, then +1: a window from VALID reads them, one that starts after
+    # the tenth of those cycles (--after, as for a run that steps its input) reads +1 alone.
+    text = table([-1] * 18, [-1] * 10 + [1] * 256)
+    p = tmp_path / "adc_dc.data"
+    p.write_text(text)
+    cols = dec.read_table(str(p))
+    assert dec.decimate(cols, VDD)["dc_mean"] < 0.995   # 1 - 2 * 55 / 16512: weights 1-10 at -1
+    after = 0.5e-6 + 29.5 * T
+    figures = dec.decimate(cols, VDD, target=1.0, after=after)
+    assert figures["dc_mean"] == pytest.approx(1.0)
+    assert figures["dc_err_pct"] == pytest.approx(0.0)
+    with pytest.raises(dec.DecimatorError):
+        dec.decimate(cols, VDD, after=after + 3 * T)   # fewer than 256 cycles left
+
+
+def test_command_line_after_and_target(tmp_path):
+    env = dict(os.environ, SIGNOFF_VDD="1.2", PYTHONPATH=ROOT)
+    path = tmp_path / "fs.data"
+    path.write_text(table([-1] * 18, [-1] * 10 + [1, 1, 1, -1] * 64))
+    r = subprocess.run([sys.executable, "-m", "argent.decimator", str(path), "--after",
+                        str(0.5e-6 + 29.5 * T), "--target", "0.5"], cwd=ROOT, env=env,
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert "dc_mean = 0.5\n" in r.stdout and "dc_err_pct = 0\n" in r.stdout

@@ -99,7 +99,10 @@ sequencer's synthesis) and run from the project's root.
     make layout    # gain2's core drawn into build/layout/ (GDS, never committed); layout/png.py
                    # draws layout/gain2.png from it
     make crossings # outside CI: each block's shortest bench at the crossings (slow-hot and
-                   # fast-hot at 1.08 V, passives against transistors); results to docs/results.md
+                   # fast-hot at 1.08 V, passives against transistors), the band's benches with
+                   # each crossing's own bias band (bias_start's samples there); results to docs/results.md
+    make fullscale # outside CI: the whole modulator (benches/adc_fs.sp) at +-0.9 FS DC and from a
+                   # 1.2 FS overload back to +0.25 FS, at tt (three whole runs at once, about 2 h)
     sh scripts/seq_flow.sh  # the sequencer through ORFS (bench seq_flow, in CI): build/seq_flow/;
                    # prints drc_violations and the slow and fast setup and hold slacks (about 2 min)
     make gain_cal  # outside CI: the gain-alone bench (benches/gain_ab.sp) with clkgen's widths
@@ -133,7 +136,7 @@ the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy and pytest.
 | layout/ | gain2_core.py: gain2's core drawn with the kit's KLayout PCells, placement and every wire written out in the script, no router (`make layout`); png.py and gain2.png, its picture |
 | rtl/ | the wake-up sequencer (SystemVerilog) and its Yosys script |
 | flow/seq/ | the sequencer's ORFS design: config.mk (ihp-sg13g2, CORNERS slow fast on the kit's Liberty, 12 % utilisation, CTS cluster 8, tracks on the cells' grid: make_tracks.tcl, fastroute.tcl) and constraint.sdc (390.625 ns on CLK, EN a false path, outputs within half a period, 5 % derate) |
-| scripts/ | gain_cal.sh: make gain_cal's runs (signoff/cal/gain_cal.toml); crossings.sh: the crossings runs (crossings/crossings.toml adds the two corners where passives move against the transistors); yosys2spice.py: the synthesised sequencer as a SPICE subcircuit of kit cells (build/seq/seq.sp, used by pd_current); icarus_cells.py: the kit's cell Verilog without specify blocks, for the gate-level view that runs in d_cosim (build/seq/seq.vvp, used by adc_dc); seq_flow.sh: bench seq_flow (ORFS on flow/seq/ into build/seq_flow/, then seq_sta.tcl times the routed design at the slow and the fast corner, one a session, and seq_flow_figures.py prints the figures); seq_sim.py: bench seq_sim, benches/seq_tb.sv built and run in Icarus on the RTL and on the gate netlist |
+| scripts/ | gain_cal.sh: make gain_cal's runs (signoff/cal/gain_cal.toml); fullscale.sh: make fullscale's runs (signoff/cal/fullscale.toml) and their decimation; crossings.sh: the crossings runs (crossings/crossings.toml adds the two corners where passives move against the transistors; bias_start's samples at each crossing give the band's benches their band); yosys2spice.py: the synthesised sequencer as a SPICE subcircuit of kit cells (build/seq/seq.sp, used by pd_current); icarus_cells.py: the kit's cell Verilog without specify blocks, for the gate-level view that runs in d_cosim (build/seq/seq.vvp, used by adc_dc); seq_flow.sh: bench seq_flow (ORFS on flow/seq/ into build/seq_flow/, then seq_sta.tcl times the routed design at the slow and the fast corner, one a session, and seq_flow_figures.py prints the figures); seq_sim.py: bench seq_sim, benches/seq_tb.sv built and run in Icarus on the RTL and on the gate netlist |
 | benches/ | plain ngspice decks, one a bench; seq_tb.sv, the sequencer's self-checking bench and reset test in Icarus (bench seq_sim) |
 | argent/ | product measurement code: the bitstream decimator behind adc_dc |
 | model/ | the behavioural model (numpy): stage.py, the stage's charge equations with the grounds' parasitics and the plain flip-around stage; loop.py, the second-order loop (ideal by default; integrator pole and gain, comparator threshold and the states' limits as arguments) and a coherent record's SNDR; ideal.py, bench model_ideal (`python3 -m model.ideal`: sqnr_slope_db 15.052, quad_ratio_pos/neg 4.034 / 3.967, flip_ratio 2.016); blocks.py, the block decks (clip, comp_offset, stab_i1, stab_i2, stab_g2, noise, gain_ab) run at signoff's corner and their figures read; adc.py, the modulator with those parameters (the stage's gain per cycle A/B from gain_ab plus capacitor mismatch through the charge equations with ota_g2's finite gain, chopped stage offset, integrator leak from finite OTA gain, comparator offset, kT/C and OTA noise as two seeded sequences, each integrator's state clipped where clip finds its output stops following its charge) and its triangular-window DC mean for the agreement; bench.py, bench model (`python3 -m model.bench`: sndr_db 78.92 / 79.28 / 77.73 at tt / ss_cold / ff_hot, schematic block runs, 2026-12-27; docs/results.md) |

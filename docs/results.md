@@ -377,6 +377,33 @@ LVS and PEX 13 of 13, faults 1 of 1, gain_err 0.0665 / 0.0670 / 0.0694 % and cap
 pm_ota_g2 and pm_cmfb_g2 open (bias not drawn; 74.33 and 70.75 deg at their worst corners on the
 extracted leaves). The main configuration does not read the layout.
 
+### Run time: this circuit against 7e4a397's, through the converting cycles (2026-12-27, fifth session)
+
+Scratch copies of the adc_dc deck that signoff wrote at tt in CI's run of a506a93 (the circuit of
+HEAD), cut to 16 us (the bias's start, the reset, VALID at 7.2 us and about 22 converting cycles),
+one thread each, `rusage all`, the five side by side on an otherwise idle machine (schematic). The
+deck of commit 7e4a397 (its own cells and sequencer view, the last revision the project's CI took
+in, 105.1 min here then) ran beside them; the three others are this circuit with one group of
+7e4a397's cells put back:
+
+| cells | accepted / rejected points | iterations | analysis time |
+|---|---|---|---|
+| this circuit (a506a93's) | 76,066 / 26,127 | 313,364 | 909.7 s |
+| 7e4a397's | 72,126 / 24,536 | 309,578 | 957.6 s |
+| this circuit, 7e4a397's clkgen | 74,225 / 25,134 | 316,071 | 969.8 s |
+| this circuit, 7e4a397's int1, int2 and their OTAs and CMFBs | 75,852 / 26,036 | 312,983 | 920.6 s |
+| this circuit, 7e4a397's gain2, ota_g2, cmfb_g2 and sw_boot | 75,331 / 25,967 | 311,356 | 909.1 s |
+
+- This circuit takes 5.5 % more accepted points a cycle after VALID than 7e4a397's (1,902 against
+  1,804; 1,802 against 1,708 before VALID), as CI's data rows showed (5.6 % at tt), but 1 % more
+  iterations and 5 % less time over the cut. No block put back makes it faster.
+- So the circuit's cost a cycle is that of 7e4a397, whose CI took 105.1 min here; CI's 135.6-140.1
+  min for this revision here come from the machine's pace. The pace moves within minutes: eight
+  copies of a 6 us cut of the same deck at once took 296-304 s each (ending at 15:36), and three of
+  them at once 342-358 s (ending at 15:47; one thread each, nothing else running).
+- What the run costs is the circuit's points and devices (the sections below); this session found
+  no change to either that takes a sixth off (whole_circuit_time, signoff/pending).
+
 ### Run time: what sets the points a cycle (2026-12-26, second session)
 
 Scratch copies of signoff's decks, `signoff sim ... --corner tt` in scratch folders, one ngspice
