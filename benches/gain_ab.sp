@@ -95,11 +95,12 @@ gain_ab: gain2 alone at the clock contract's minimum widths and bias's low IB, l
 .param ag={ar + wr + sep}
 .param af={ag + wg1 + sep}
 * Corner values from bias, held by the project rows on bias_start (ib_g2_*, vicm_*; their bands are
-* the range of 8 fixed-seed mismatch samples, rounded outward: `signoff sim signoff/argent_delta.toml
-* bias_start --corner tt,ss_cold,ff_hot --samples 8`, 2026-12-25, schematic): IBG2 at its band's low
+* the range of the nominal run and 8 fixed-seed mismatch samples, rounded outward: `signoff sim
+* signoff/argent_delta.toml bias_start --corner tt,ss_cold,ff_hot --samples 8`, IBG2's 2026-12-27,
+* VICM's 2026-12-25, schematic): IBG2 at its band's low
 * end (the OTA's slowest), VICM at its band's high end (the least overdrive on the NMOS switches at
 * VICM and the least headroom under ota_g2's PMOS pair's tail).
-.param ibg2={vdd < 1.14 ? 5.2u : (vdd > 1.26 ? 13.8u : 9.0u)}
+.param ibg2={vdd < 1.14 ? 6.0u : (vdd > 1.26 ? 15.5u : 10.2u)}
 .param vicml={vdd < 1.14 ? 0.37 : (vdd > 1.26 ? 0.43 : 0.40)}
 .param tn1={t0 + 22*tclk + ar} tp2={t0 + 40*tclk + ar} tn2={t0 + 46*tclk + ar}
 .param trst={t0 + 2*tclk + ar}

@@ -195,8 +195,8 @@ CINP VINP 0 0.5p
 CINN VINN 0 0.5p
 
 * bias's band at the corner, told by {vdd} as gain_ab does (rows ib_g2_* min, vicm_level_* max):
-* tt 9.0 uA / 0.40 V, ss_cold 5.2 uA / 0.37 V, ff_hot 13.8 uA / 0.43 V
-.param ibg2={vdd < 1.14 ? 5.2u : (vdd > 1.26 ? 13.8u : 9.0u)}
+* tt 10.2 uA / 0.40 V, ss_cold 6.0 uA / 0.37 V, ff_hot 15.5 uA / 0.43 V
+.param ibg2={vdd < 1.14 ? 6.0u : (vdd > 1.26 ? 15.5u : 10.2u)}
 .param vicml={vdd < 1.14 ? 0.37 : (vdd > 1.26 ? 0.43 : 0.40)}
 VICMS vicmsrc 0 {vicml}
 RICM vicmsrc VICM 2k

@@ -1,5 +1,6 @@
 * bias: constant-gm current reference (rppd) with start-up and power-down, and the VICM buffer
-* Outputs: IBG2, IBI1, IBI2 sink 10 uA each out of an OTA's IB diode (NMOS, 4 x the core device);
+* Outputs: IBG2 sinks about 11 uA, IBI1 and IBI2 10 uA each, out of an OTA's IB diode (NMOS
+* copies of the core device);
 * VICM (about 0.33-0.38 V) for every virtual ground, from a buffer (design review N3).
 * Unit: one core device's current, 2.5 uA nominal (2.4 uA at tt, 1.5 uA at ss_cold, 3.7 uA at ff_hot:
 * bias_start iout_ua / 4). Own supply current about 11 units (core 2, VICM reference 2, buffer 8 nominal):
@@ -19,8 +20,12 @@ XM2 VBP VBN RSN VSS sg13_lv_nmos w=2u l=2u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.6
 XRS RSN VSS VSS rppd w=0.5u l=95u
 XMP1 VBN VBP VDD VDD sg13_lv_pmos w=2u l=2u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP2 VBP VBP VDD VDD sg13_lv_pmos w=2u l=2u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* outputs: 4 x M1, 10 uA each into an OTA's IB diode (drain at VDD - 0.55 V)
-XMO1 IBG2 VBN VSS VSS sg13_lv_nmos w=2u l=2u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* outputs into an OTA's IB diode (drain at VDD - 0.55 V). IBG2: 4 x M1 at 1.1 times its width
+* (about 1.11 times its current, the narrow device's width loss counted): ota_g2's loops at the
+* band's low end reach the OTA loop contract's crossovers (fc_g2_*), which 10 uA left 7-12 % short
+* (stab_g2); 1.2 times would put idd_active over 800 uA at tt
+XMO1 IBG2 VBN VSS VSS sg13_lv_nmos w=2.2u l=2u m=4 as=0.748p ad=0.748p ps=5.08u pd=5.08u
+* IBI1, IBI2: 4 x M1, 10 uA each
 XMO2 IBI1 VBN VSS VSS sg13_lv_nmos w=2u l=2u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMO3 IBI2 VBN VSS VSS sg13_lv_nmos w=2u l=2u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * VICM reference VR = VDD - I*RV - VSG(MR): MR replicates the OTAs' input device (8u/0.5u at

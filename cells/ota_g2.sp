@@ -9,12 +9,12 @@
 * stage 2 stays class A with known currents: CMC up -> VN down -> sinks pull less -> stage-1 outputs
 * up -> outputs down; the common-mode loop crosses at 3.8-5.5 MHz, under VN's pole, pm 69.4-73.0 deg
 * (stab_g2 at the three corners, schematic).
-* All currents are copies of the 10 uA IB diode in 8u/2u units (5 uA), set by m only (the kit's PSP
-* model gave one 16u/2u NMOS 36 % more current than two 8u/2u at the same bias, scratch .op, tt):
-* tail 100 uA, NMOS sinks 100 uA a side, stage-1 branches 50 uA a side, VN/VNC branch 50 uA, VPC
-* branch 5 uA, output loads 110 uA a side: 472.6 uA with the bias block's IB at tt, 282.8 at ss_cold,
-* 711.0 at ff_hot (stab_g2 iota_ua, schematic), over the architecture's 350 uA for this
-* OTA for the noise (below).
+* All currents are copies of the IB diode in 8u/2u units (half of IB each), set by m only (the kit's
+* PSP model gave one 16u/2u NMOS 36 % more current than two 8u/2u at the same bias, scratch .op, tt).
+* At 10 uA of IB: tail 100 uA, NMOS sinks 100 uA a side, stage-1 branches 50 uA a side, VN/VNC branch
+* 50 uA, VPC branch 5 uA, output loads 110 uA a side. bias gives about 11 uA (10.2-11.9 uA at tt):
+* 494.0 / 287.2 / 755.2 uA at tt / ss_cold / ff_hot at the band's low end (stab_g2 iota_ua,
+* schematic), over the architecture's 350 uA for this OTA for the noise (below).
 * Noise: Cc, not the load, sets a Miller pair's noise bandwidth, so the sampled thermal noise goes as
 * kT/Cc at a given GBW: Cc 4.5 pF with the input pair's gm to match. noise_in is met at tt and
 * ss_cold and missed at ff_hot at 85 C (signoff/pending has the figures).

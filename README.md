@@ -35,9 +35,10 @@ model_ideal's and model's (source "model"). Limits are the specification's (sign
 | wake (<= 10 us) | adc_dc.t_valid_us | 6.733 (met, every corner) | adc_dc, 3 corners, CI's run of a506a93, 2026-12-27 | schematic |
 | idd_active (<= 800 uA, tt) | adc_dc.idd_ua | 706.1 (met; 423.1 at ss_cold, 1068.0 at ff_hot) | adc_dc, tt, CI's run of a506a93, 2026-12-27 | schematic |
 | idd_pd (<= 5 uA, ff_hot) | pd_current.ipd_ua | 3.10 (met) | pd_current, ff_hot, 2026-12-26 (branch sw-path) | schematic |
-| gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct (gain2 alone, contract clocks, bias band) | ff_hot 0.064-0.065 (met; tt 0.058, ss_cold 0.020-0.033 with phase 1 unsettled); 24 of 24 samples complete | gain_ab, `signoff sim`, 3 corners, 2026-12-26, after design review R9's fix in sw_boot, and again on branch sw-path with int1's wider DAC devices in its load (the same to three digits; docs/results.md) | schematic |
-| pm_ota_g2 / pm_cmfb_g2 (>= 60 / 55 deg) | stab_g2 (gain2's switches in every network; IB at bias's band low end, VICM at its high end, from bench sources) | 71.6 at ss_cold / 69.0 at ff_hot (met; 74.6 / 70.9 at tt) | stab_g2, 3 corners, `signoff sim`, 2026-12-27 | schematic |
-| pm_ota_g2 / pm_cmfb_g2, drawn leaves | stab_g2 (the same deck; no undrawn block in it) | 72.1 at ss_cold / 70.4 at ff_hot (met; 75.4 / 72.2 at tt) | stab_g2 in argent_delta_core, 3 corners, `signoff sim`, 2026-12-27 | extracted leaves |
+| gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct (gain2 alone, contract clocks, bias band) | ff_hot 0.063-0.064 (met; tt 0.057, ss_cold 0.014-0.020); 24 of 24 samples complete | gain_ab, `signoff sim ... --samples 8`, 3 corners, 2026-12-27, IBG2's band after bias's wider IBG2 copies (docs/results.md) | schematic |
+| pm_ota_g2 / pm_cmfb_g2 (>= 60 / 55 deg) | stab_g2 (gain2's switches in every network; IB at bias's band low end, VICM at its high end, from bench sources) | 74.4 at ss_cold / 69.9 at ff_hot (met; 77.3 / 72.0 at tt) | stab_g2, 3 corners, `signoff sim`, 2026-12-27, IBG2's band after bias's wider IBG2 copies | schematic |
+| fc_g2_amp_*, fc_g2_ph1_* (project: the OTA loop contract that sw_ron takes) | stab_g2.fd2, fd1 | fd2 15.15 / 10.76 / 19.59 MHz against 14.5 / 10.6 / 18.4, fd1 16.48 / 12.28 / 21.47 against 15.7 / 12.0 / 20.1 at tt / ss_cold / ff_hot (met; 7-12 % short with IBG2 at 10 uA) | stab_g2, 3 corners, `signoff sim`, 2026-12-27 | schematic |
+| pm_ota_g2 / pm_cmfb_g2, drawn leaves | stab_g2 (the same deck; no undrawn block in it) | 72.1 at ss_cold / 70.4 at ff_hot (met; 75.4 / 72.2 at tt), at IBG2's band before bias's wider IBG2 copies | stab_g2 in argent_delta_core, 3 corners, `signoff sim`, 2026-12-27 | extracted leaves |
 | gain_err on the drawn gain2 (<= 0.2 %, nominal) | gain_ab.gain_err_pct (gain2 alone) | ss_cold 0.0670 (met; tt 0.0665, ff_hot 0.0694), the R slot's reset switches drawn as the netlist's wide fingers (1.19 at ss_cold with 6u and 4.5u fingers) | gain_ab in argent_delta_core, 3 corners, `signoff sim`, 2026-12-27 (branch core-reset, merged); `signoff run signoff/argent_delta_core.toml` on its ef05208: SIGNOFF OPEN, only the pm rows | extracted gain2 |
 | cap_ratio (project, <= 0.5 %) | caps_ratio.ratio_err_pct | 0.0086 (met) | caps_ratio, tt, 2026-12-24 | extracted |
 | DRC, LVS of gain2 and its 12 leaves | signoff drc, lvs | clean, matched | `signoff run signoff/argent_delta_core.toml`, 2026-12-24 | drawn |
@@ -45,7 +46,7 @@ model_ideal's and model's (source "model"). Limits are the specification's (sign
 | pm_ota_i2 / pm_cmfb_i2 | stab_i2 (two-stage ota_i2, IB at bias's band low end) | 78.2 / 105.8 (tail 22 uA) | stab_i2, 3 corners, 2026-12-26 (branch sw-path) | schematic |
 | bias_start (<= 2 us) | bias_start.t_settle_us | 0.272 | bias_start, 3 corners | schematic |
 | swing_g2 / i1 / i2 (>= 0 mV, ss_cold) | swing.*_margin_mv | +75.4 / +49.3 / +100.3 (met; +141.9 for i2 before its tail went to 22 uA; at the four crossings on ec7eb64, least +2.8 mV: swing_i1 at ss_cold 85 C, not rerun) | swing, ss_cold, 2026-12-26 (branch sw-path); make crossings on commit ec7eb64, 2026-12-26 | schematic |
-| noise_in (<= 13 uV, 85 C) | noise.vn_uv | 13.33 at ff_hot (missed, pending; 12.79 tt, 12.32 ss_cold met; 13.44 before branch sw-path's ota_i1); estimate from .noise plus kT/C, ota_g2's terms referred through the stage's charge equations as built (phase 1's ground differential 2 at U, a slow offset 4); unmet after four recorded attempts (docs/design-notes.md) | noise, 3 corners at 85 C, `signoff sim`, 2026-12-26 (branch sw-path) | schematic |
+| noise_in (<= 13 uV, 85 C) | noise.vn_uv | 13.50 at ff_hot (missed, pending; 12.93 tt, 12.43 ss_cold met; 13.33 before bias's wider IBG2 copies, the best figure, 13.44 before branch sw-path's ota_i1); estimate from .noise plus kT/C, ota_g2's terms referred through the stage's charge equations as built (phase 1's ground differential 2 at U, a slow offset 4); unmet after four recorded attempts (docs/design-notes.md) | noise, 3 corners at 85 C, `signoff sim`, 2026-12-27 | schematic |
 | sqnr_slope (>= 15 dB/octave), quad_pos / quad_neg (3.6-4.4), flip_linear (1.8-2.2) | model_ideal.sqnr_slope_db, quad_ratio_pos / _neg, flip_ratio | 15.052 (SQNR 84.90 dB at OSR 128, -6 dBFS), 4.034 / 3.967, 2.016 (met; errors at s = 1 %: -8.2e-7, -8.0e-7, 1.08e-2) | `ROOT=$PWD signoff sim signoff/argent_delta.toml model_ideal --corner tt` (runs `python3 -m model.ideal`; no corners), 2026-12-26 | model (ideal loop and stages, numpy) |
 | sndr (>= 76 dB, every corner; stretch 80 at tt) | model.sndr_db | 77.73 at ff_hot (met; tt 78.92, stretch missed; ss_cold 79.28; branch sw-path, 2026-12-26) | `ROOT=$PWD signoff sim signoff/argent_delta.toml model --corner C` (runs `python3 -m model.bench`: the block decks at the corner, then the model), tt, ss_cold and ff_hot, 2026-12-26, after design review R9's fix in sw_boot and the model's noise split and stage offsets (commit after the r9-boot merge) | model (parameters from schematic block runs) |
 | agree (<= 0.5 % FS) | adc_dc.dc_agree_pct (adc_dc, a command bench: the whole circuit and, beside it, the model's block decks and DC mean) | 0.061 at ss_cold (met; tt 0.012, ff_hot 0) | adc_dc, 3 corners, CI's run of a506a93, 2026-12-27 | model against schematic |
@@ -62,8 +63,8 @@ model_ideal's and model's (source "model"). Limits are the specification's (sign
 
 This revision rebuilt the blocks for the corners (docs/results.md): every block's rows hold at the
 three corners except the charge-path rule (sw_path) and the noise: referred through the stage's
-charge equations as built, noise_in is missed at ff_hot (13.33 uV against 13, met at tt and
-ss_cold; 13.44 before the faster ota_i1 of branch sw-path); the larger Miller capacitance that would meet it grows the gain error at ss_cold, so it
+charge equations as built, noise_in is missed at ff_hot (13.50 uV against 13, met at tt and
+ss_cold; 13.33, its best figure, before bias's IBG2 copies were widened for ota_g2's loop contract); the larger Miller capacitance that would meet it grows the gain error at ss_cold, so it
 stays unmet after four attempts (docs/design-notes.md). ota_i2, now two-stage, holds its swing and
 gain at 85 C and 1.08 V too. The bootstrapped VCM switch (sw_boot) follows Abo and Gray's switch-on
 order with its P node moved by a capacitor, which removed the simulation stops of design review R9:

@@ -63,13 +63,13 @@ At +0.25 FS DC input unless noted. "tt / ss_cold / ff_hot" give the value at eac
 | wake-up time | EN rise to VALID rise, bias from zero | 6.733 us at every corner | <= 10 us | schematic; the same run |
 | supply current, active | mean over the same 256 cycles | 627.0 / 378.5 / 944.7 uA | <= 800 uA at tt | schematic; the same run |
 | supply current, power-down | EN low, clock held | 2.97 uA at ff_hot | <= 5 uA at ff_hot | schematic; pd_current, 2026-12-25 (commit b8c940e) |
-| stage gain error, A/B average, with mismatch | 8 fixed-seed samples a corner, +-0.9 FS chords | 0.056-0.057 / 0.029-0.046 / 0.061-0.062 % | <= 0.2 % (stretch 0.05 %) | schematic; gain_ab (gain2 alone at the clock contract), 2026-12-25 |
+| stage gain error, A/B average, with mismatch | 8 fixed-seed samples a corner, +-0.9 FS chords | 0.057 / 0.014-0.020 / 0.063-0.064 % | <= 0.2 % (stretch 0.05 %) | schematic; gain_ab (gain2 alone at the clock contract and bias's band), 2026-12-27 |
 | stage gain error, drawn and extracted gain2 | nominal matching | 0.0665 / 0.0670 / 0.0694 % | <= 0.2 % | extracted; gain_ab in the drawn core's configuration, 2026-12-27 (branch core-reset, the reset switches drawn as the netlist's wide fingers; 1.193 % at ss_cold before) |
-| input-referred noise, 20 Hz-10 kHz | 85 C; an estimate from .noise plus kT/C | 12.79 / 12.32 / 13.33 uV rms | <= 13 uV rms | schematic; noise, 2026-12-26 (branch sw-path, merged): pending at ff_hot |
-| SNDR | -6 dBFS tone, 65536-point coherent record, the corner's block parameters | 78.92 / 79.28 / 77.73 dB | >= 76 dB (stretch 80 dB at tt) | model; bench model, 2026-12-27 (the integrators of branch sw-path, states clipped) |
+| input-referred noise, 20 Hz-10 kHz | 85 C; an estimate from .noise plus kT/C | 12.93 / 12.43 / 13.50 uV rms | <= 13 uV rms | schematic; noise, 2026-12-27: pending at ff_hot |
+| SNDR | -6 dBFS tone, 65536-point coherent record, the corner's block parameters | 78.54 / 79.53 / 77.37 dB | >= 76 dB (stretch 80 dB at tt) | model; bench model, 2026-12-27 (bias's wider IBG2 copies) |
 | SQNR of the ideal loop | -6 dBFS, OSR 128 | 84.9 dB | - | model; model_ideal, 2026-12-26 |
 | SQNR slope against OSR | OSR 32-256 | 15.05 dB per octave | >= 15 | model; model_ideal, 2026-12-26 |
-| OTA phase margins (amplify phase) | ota_g2 / cmfb_g2 | 71.6 / 69.0 deg worst (72.1 / 70.4 on the drawn leaves) | >= 60 / 55 | schematic and extracted leaves; stab_g2 with IB at bias's band low end, 2026-12-27 |
+| OTA phase margins (amplify phase) | ota_g2 / cmfb_g2 | 74.4 / 69.9 deg worst | >= 60 / 55 | schematic; stab_g2 with IB at bias's band low end, 2026-12-27 (bias's wider IBG2 copies) |
 | | ota_i1 / cmfb_i1 | 77.4 / 89.5 deg worst | >= 60 / 55 | schematic; stab_i1, 2026-12-25 |
 | | ota_i2 / cmfb_i2 | 74.5 / 93.7 deg worst | >= 60 / 55 | schematic; stab_i2, 2026-12-24 |
 | bias start-up | EN step, bias from zero | 0.272 us worst | <= 2 us | schematic; bias_start |
@@ -109,10 +109,8 @@ The drawn gain-of-2 stage (layout/gain2.png, from layout/gain2_core.py's GDS by 
 
 ## Not yet met or not built (from signoff/pending)
 
-- Input-referred noise at ff_hot (13.33 uV against 13; schematic, noise bench, 2026-12-26).
+- Input-referred noise at ff_hot (13.50 uV against 13; schematic, noise bench, 2026-12-27).
 - The stage's charge-path settling rule at ss_cold (a project row, sw_path).
-- ota_g2's loop crossovers at bias's band low end against the loop contract's minimums (rows
-  fc_g2_*: 7-12 % short; schematic, stab_g2, 2026-12-27), which sw_path takes.
 - The whole-circuit run's time (95-170 min a corner against the architecture's 50).
 - The crossings' rerun after the latest block changes, the full-scale make targets, and the
   reference source impedance in two benches.

@@ -811,6 +811,20 @@ extracted or model.
   74.25 and 71.56 / 72.91 / 69.40 at the nominal current in CI's run of a506a93). At the band's high
   end the margins read higher (pm_ota_deg 78.76 / 77.30 / 75.88, scratch), so the low end is the
   one read. The drawn core's configuration no longer needs the undrawn bias block.
+- **ota_g2's loops short of the loop contract at the band's low end (fixed 2026-12-27 in bias).**
+  With IBG2 at 10 uA (4 core devices), ota_g2 crossed over 7-12 % under the contract's minimums at
+  the band's low end (fd2 13.49 / 9.51 / 17.60 MHz against 14.5 / 10.6 / 18.4). Cause: the
+  minimums were set from the nominal current, and the band's low end is up to 12 % under it.
+  ota_g2 is drawn, so its own ratios stay; fix in bias: IBG2's four copies at 1.1 times the core
+  device's width. A 1.175 times wider copy gave 1.20 times the current (the 2u device loses about
+  0.25u of width), which would put idd_active at about 800 uA; 1.1 times gives 1.11 to 1.14 times.
+  Figures (schematic, `signoff sim`, 2026-12-27): the band 10.2-11.9 / 6.0-7.6 / 15.5-17.3 uA at tt
+  / ss_cold / ff_hot (bias_start, nominal and 8 samples); at its low end fd2 15.15 / 10.76 / 19.59
+  MHz, fd1 16.48 / 12.28 / 21.47 (met), pm_ota_deg 77.30 / 74.39 / 75.50, pm_cmfb_deg 71.97 / 73.03
+  / 69.87; gain_err 0.0566 / 0.0135-0.0203 / 0.0630-0.0643 % over the 8 samples (0.0577 / 0.0202-
+  0.0334 / 0.0635-0.0647 before). Cost: noise_in 12.93 / 12.43 / 13.50 uV at 85 C (12.79 / 12.32 /
+  13.33 before; still missed at ff_hot) and about 50 uA more at tt (iota_ua 494.0 at the band's low
+  end against 436.2 at the old one).
 
 ## The ideal model (model_ideal; numpy, 2026-12-26)
 

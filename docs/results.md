@@ -805,6 +805,29 @@ A scratch copy at the band's high end (10.9 / 6.9 / 15.8 uA, with the same nodes
 78.76 / 77.30 / 75.88 and pm_cmfb_deg 72.53 / 74.24 / 70.00: higher margins than the low end at all
 three corners.
 
+### IBG2 at 1.1 times the core device's width: ota_g2 on the loop contract (2026-12-27, fifth session)
+
+bias's IBG2 copies at 1.1 times the core device's width (cells/bias.sp; docs/design-notes.md, Bias
+and gain-stage amplifier). `ROOT=$PWD signoff sim signoff/argent_delta.toml BENCH --corner
+tt,ss_cold,ff_hot` in the working tree, schematic, one thread a run:
+
+| figure | tt | ss_cold | ff_hot | row |
+|---|---|---|---|---|
+| bias_start ib_g2_ua, nominal and 8 samples (uA) | 10.25-11.85 | 6.08-7.56 | 15.50-17.21 | ib_g2_*: band 10.2-11.9 / 6.0-7.6 / 15.5-17.3 (was 9.0-10.9 / 5.2-6.9 / 13.8-15.8) |
+| stab_g2 at the band's low end: fd2, fd1 (MHz) | 15.15, 16.48 | 10.76, 12.28 | 19.59, 21.47 | fc_g2_amp_*, fc_g2_ph1_*: met (14.5 / 10.6 / 18.4; 15.7 / 12.0 / 20.1) |
+| pm_ota_deg / pm_cmfb_deg | 77.30 / 71.97 | 74.39 / 73.03 | 75.50 / 69.87 | pm_ota_g2, pm_cmfb_g2: met |
+| pm_ota_ph1_deg / pm_cmfb_ph1_deg | 83.30 / 72.56 | 89.15 / 70.58 | 80.78 / 70.23 | printed |
+| iota_ua | 494.0 | 287.2 | 755.2 | - |
+| gain_ab gain_err_pct, samples 1-8 | 0.0566-0.0568 | 0.0135-0.0203 | 0.0630-0.0643 | gain_err: met, 24 of 24 complete; stretch (0.05) missed at tt and ff_hot |
+| noise vn_uv at 85 C | 12.93 | 12.43 | 13.50 | noise_in: missed at ff_hot (13.33 before) |
+| model sndr_db | 78.54 | 79.53 | 77.37 | sndr: met (78.92 / 79.28 / 77.73 before); stretch missed |
+
+With 1.175 times the width a first cut read ib_g2_ua 11.04-12.76 / 6.61-8.20 / 16.61-18.44 (about
+1.20 times the current), which would have put idd_active at about 800 uA at tt. Not run here:
+adc_dc (idd_active: about 706 + 52 = 758 uA at tt estimated from iota_ua at bias's nominal IBG2),
+the drawn core's configuration, sw_ron (unchanged: it takes the contract's minimums), swing (its
+own 10 uA sink), clk_order, comp.
+
 ## The ideal model (model_ideal; from the model, not from transistors)
 
 `ROOT=$PWD signoff sim signoff/argent_delta.toml model_ideal --corner tt` (the bench is
