@@ -46,7 +46,7 @@ State as of this revision's runs (2026-12-23 and 2026-12-24, schematic unless sa
 | finding | guard | state |
 |---|---|---|
 | R1 noise referred as the published stage | `noise` takes each term to U by the charge equations as built and prints its factor; tests/test_stage.py's known answers (2 and 2) | guarded; noise_in missed at ff_hot (N7) |
-| R2 the stage does not settle at ss_cold | `gain_ab` (gain2 alone at the clock contract's minimum widths) prints settle_ph1_u/_g and settle_ph2_u/_g, the change over the last 5 ns of each phase relative to its step | printed; 6.6e-4 (phase 1) and 2.2e-4 (phase 2) at ss_cold against 1e-4, met at tt and ff_hot (docs/results.md); no row holds it yet. sw_ron takes each OTA's loop at the OTA loop contract's minimum, held by rows fc_* on the stab benches, all read at bias's band low end; ota_g2's (fc_g2_*) are missed there by 7-12 % (pending) |
+| R2 the stage does not settle at ss_cold | `gain_ab` (gain2 alone at the clock contract's minimum widths) prints settle_ph1_u/_g and settle_ph2_u/_g, the change over the last 5 ns of each phase relative to its step | printed; 6.6e-4 (phase 1) and 2.2e-4 (phase 2) at ss_cold against 1e-4, met at tt and ff_hot (docs/results.md); no row holds it yet. sw_ron takes each OTA's loop at the OTA loop contract's minimum, held by rows fc_* on the stab benches, all read at bias's band low end; ota_g2's (fc_g2_*) are met there since bias's IBG2 copies were widened (1.5 % margin at ss_cold, stab_g2, 2026-12-27) |
 | R3 the drawn stage's row holds blocks that are not drawn | `gain_ab` holds gain2 alone: clocks at the contract's minimum widths and IB and VICM at bias's band (project rows ib_*_CORNER, vicm_level_CORNER on bias_start) from bench sources, int1's sampling network in the deck; `make gain_cal` compares it with the full-context deck (benches/gain_ab_full.sp) at tt with clkgen's widths | guarded; agreement -0.0006 % at tt (0.01 asked); the drawn core's gain_err met (0.067-0.069 %); stab_g2 also takes IB and VICM from bench sources at the band, so the drawn core's configuration holds no undrawn block |
 | R9 samples stop at node vcm | every gain_ab sample is run and counted; a stress set (scratch copies of the nominal deck at reltol 1e-3 with RCM perturbed, docs/design-notes.md) counts stops | fixed in sw_boot (Abo and Gray's order, P moved by a capacitor to CKB, G taken down over CKB's edge; branch r9-boot, 2026-12-26, schematic): the nominal gain_ab runs complete at tt, ss_cold and ff_hot, 24 of 24 samples complete, the stress set stops 0 of 6 at ss_cold and 0 of 6 at tt (the cell as it was: 1 of 6 at each), bench model completes at ss_cold (docs/results.md) |
-| R8 the whole-circuit run's time | clkgen cut to the clock contract with fewer devices and gates (159 MOS, was 195); the gain rows on gain2 alone (gain_ab: 144 MOS against 494, about 90 s a sample); docs/results.md records adc_dc's wall time and points a corner and CI's time | open: the clkgen cut did not shorten adc_dc (12 us cuts at tt: 1.7 % less time, the same points a cycle); the 5 ns step cap ran through 12 us at three corners (9 % fewer points) and is not in the deck without a whole run; CI's time in docs/results.md |
+| R8 the whole-circuit run's time | clkgen cut to the clock contract with fewer devices and gates (159 MOS, was 195); the gain rows on gain2 alone (gain_ab: 144 MOS against 494, about 90 s a sample); docs/results.md records adc_dc's wall time and points a corner and CI's time | open: the clkgen cut did not shorten adc_dc (12 us cuts at tt: 1.7 % less time, the same points a cycle); the 5 ns step cap ran through 12 us at three corners (9 % fewer points) but stopped a whole run at ff_hot; the circuit costs what 7e4a397's did (16 us cuts side by side, 2026-12-27), so CI's 105.1 min then and 135.6 min now here differ by the machine's pace; CI's time in docs/results.md |
