@@ -78,7 +78,8 @@ xargs -P "$JOBS" -I{} sh -c '{}' < "$OUT/jobs.txt"
   cat "$OUT/band.txt"
   for f in "$OUT"/*.log; do
     echo "== $(basename "$f" .log)"
-    grep -E "^row |^exit |Error|error:|not run" "$f" || echo "(no row printed: the run gave no figure)"
+    # gain_ab runs nominal (--samples 0), so its sampled row prints no "row" line: its figures' line
+    grep -E "^row |^exit |Error|error:|not run|gain_err_pct=" "$f" || echo "(no row printed: the run gave no figure)"
   done
 } > "$OUT/summary.txt"
 cat "$OUT/summary.txt"

@@ -1178,7 +1178,40 @@ stress_margin_mv 56.57 mV (-40 C; 65.76 mV at 85 C), 128 MOS read: met.
 
 ## Crossings (make crossings, outside CI; schematic)
 
-### This revision (make crossings on commit ec7eb64, 2026-12-26)
+### make crossings on commit e27275c (2026-12-27, fifth session; each crossing's own band)
+
+`nice -n 19 sh scripts/crossings.sh 2` in the working tree at commit e27275c (bias's wider IBG2
+copies), 17:12-17:28 beside CI's three adc_dc runs and make fullscale, one thread a run, schematic.
+The script now runs bias_start with the lock's 8 samples at each crossing first and gives gain_ab
+and stab_g2 that crossing's IBG2 low end and VICM high end, stab_i1 and stab_i2 their IB low ends
+(rounded down to 0.1 uA, VICM up to 0.01 V):
+
+| | ss_cold, 85 C | ff_hot, 1.08 V | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|
+| band: IBG2 / IBI1 / IBI2 low ends (uA), VICM high end (V) | 9.8 / 8.8 / 8.8, 0.28 | 13.7 / 12.4 / 12.4, 0.28 | 7.7 / 6.8 / 6.8, 0.35 | 12.3 / 11.1 / 11.1, 0.45 |
+| bias_start (us, <= 2) / vicm_settle (us, <= 6) / vicm_recover (mV, <= 1) | 0.136 / 4.01 / 0.523 | 0.133 / 3.62 / 0.148 | 0.222 / 1.27 / 0.109 | 0.183 / 1.66 / 0.081 |
+| clk_gap / clk_gap_tg (ns) | 6.34 / 6.37 | 4.16 / 4.16 | 4.99 / 4.94 | 5.43 / 5.29 |
+| clk_r_slot / clk_phase1 / clk_phase2 / clk_edge (ns) | 46.5 / 140.6 / 180.5 / 1.18 | 30.6 / 159.6 / 186.1 / 0.72 | 32.5 / 155.7 / 183.5 / 0.96 | 45.4 / 144.5 / 183.6 / 0.66 |
+| comp_resolve (ns) | 0.97 | 0.58 | 1.11 | 0.42 |
+| stab_g2 pm_ota_g2 / pm_cmfb_g2 (deg); fd2, fd1 (MHz) | 75.4 / 71.1; 11.12, 12.01 | 72.6 / 68.7; 17.09, 18.53 | 69.2 / 70.1; 14.99, 17.38 | 81.5 / 73.6; 14.54, 16.05 |
+| stab_i1 pm_ota_i1 / pm_cmfb_i1 (deg) | 75.2 / 92.0 | 73.0 / 92.4 | 73.4 / 92.3 | 74.8 / 90.5 |
+| stab_i2 pm_ota_i2 / pm_cmfb_i2 (deg) | 78.4 / 106.1 | 78.0 / 109.6 | 76.1 / 107.3 | 83.2 / 108.0 |
+| sw_ron: sw_ron_vcm (kohm) / boot_stress (mV) / boot_junction (V) | 0.153 / 51.2 / 1.35 | 0.136 / 48.6 / 1.27 | 0.892 / 56.6 / 1.32 | 0.076 / 48.6 / 1.572 |
+| sw_ron: sw_path (<= 4.5e-5) | 7.97e-5 missed | 5.52e-5 missed | 3.22e-4 missed | 1.07e-7 |
+| swing_g2 / swing_i1 / swing_i2 margin (mV) | +25.1 / +4.0 / +35.6 | +27.4 / +41.6 / +29.9 | +75.4 / +86.2 / +100.3 | +138.8 / +97.3 / +143.9 |
+| gain_ab gain_err_pct (nominal); gain_a, gain_b | 0.0887; 1.9982, 1.9982 | 0.0869; 1.9982, 1.9983 | 0.0300; 1.9994, 1.9994 | 0.0623; 1.9988, 1.9988 |
+
+- Every block row is met at the four crossings but sw_path (its pending row), which is missed at
+  three of them as at ss_cold.
+- With its own band, gain_ab at ss_cold 85 C and ff_hot 1.08 V reads 0.089 % and 0.087 %, against
+  0.108 % and 0.264 % with the band keyed on the supply alone (commit ec7eb64, below).
+- Rows that belong to one corner (the band rows ib_*_CORNER and vicm_level_CORNER, and the loop
+  contract's fc_*_CORNER) print as missed at the crossings against the other corners' limits; they
+  hold no limit for a crossing. The contract has no minimums at the crossings: ota_g2's loop there
+  is at least 11.1 MHz in its amplify phase (ss_cold, 85 C) against 10.6 at ss_cold.
+- Not run at the crossings: model, noise, pd_current, adc_dc, overload_stress.
+
+### Commit ec7eb64 (make crossings, 2026-12-26)
 
 `make crossings` (scripts/crossings.sh 4: `signoff sim crossings/crossings.toml BENCH --corner ...`,
 one thread each, four at a time beside CI's three adc_dc runs) in the working tree at commit ec7eb64
