@@ -45,7 +45,7 @@ model_ideal's and model's (source "model"). Limits are the specification's (sign
 | pm_ota_i1 / pm_cmfb_i1 | stab_i1 (IB at bias's band low end) | 72.7 / 90.9 (ota_i1's tail 70 uA) | stab_i1, 3 corners, 2026-12-26 (branch sw-path) | schematic |
 | pm_ota_i2 / pm_cmfb_i2 | stab_i2 (two-stage ota_i2, IB at bias's band low end) | 78.2 / 105.8 (tail 22 uA) | stab_i2, 3 corners, 2026-12-26 (branch sw-path) | schematic |
 | bias_start (<= 2 us) | bias_start.t_settle_us | 0.272 | bias_start, 3 corners | schematic |
-| swing_g2 / i1 / i2 (>= 0 mV, ss_cold) | swing.*_margin_mv | +75.4 / +49.3 / +100.3 (met; +141.9 for i2 before its tail went to 22 uA; at the four crossings on ec7eb64, least +2.8 mV: swing_i1 at ss_cold 85 C, not rerun) | swing, ss_cold, 2026-12-26 (branch sw-path); make crossings on commit ec7eb64, 2026-12-26 | schematic |
+| swing_g2 / i1 / i2 (>= 0 mV, ss_cold) | swing.*_margin_mv | +75.4 / +49.3 / +100.3 (met; +141.9 for i2 before its tail went to 22 uA; at the four crossings, least +4.0 mV: swing_i1 at ss_cold 85 C) | swing, ss_cold, 2026-12-26 (branch sw-path); make crossings on commit e27275c, 2026-12-27 | schematic |
 | noise_in (<= 13 uV, 85 C) | noise.vn_uv | 13.50 at ff_hot (missed, pending; 12.93 tt, 12.43 ss_cold met; 13.33 before bias's wider IBG2 copies, the best figure, 13.44 before branch sw-path's ota_i1); estimate from .noise plus kT/C, ota_g2's terms referred through the stage's charge equations as built (phase 1's ground differential 2 at U, a slow offset 4); unmet after four recorded attempts (docs/design-notes.md) | noise, 3 corners at 85 C, `signoff sim`, 2026-12-27 | schematic |
 | sqnr_slope (>= 15 dB/octave), quad_pos / quad_neg (3.6-4.4), flip_linear (1.8-2.2) | model_ideal.sqnr_slope_db, quad_ratio_pos / _neg, flip_ratio | 15.052 (SQNR 84.90 dB at OSR 128, -6 dBFS), 4.034 / 3.967, 2.016 (met; errors at s = 1 %: -8.2e-7, -8.0e-7, 1.08e-2) | `ROOT=$PWD signoff sim signoff/argent_delta.toml model_ideal --corner tt` (runs `python3 -m model.ideal`; no corners), 2026-12-26 | model (ideal loop and stages, numpy) |
 | sndr (>= 76 dB, every corner; stretch 80 at tt) | model.sndr_db | 77.73 at ff_hot (met; tt 78.92, stretch missed; ss_cold 79.28; branch sw-path, 2026-12-26) | `ROOT=$PWD signoff sim signoff/argent_delta.toml model --corner C` (runs `python3 -m model.bench`: the block decks at the corner, then the model), tt, ss_cold and ff_hot, 2026-12-26, after design review R9's fix in sw_boot and the model's noise split and stage offsets (commit after the r9-boot merge) | model (parameters from schematic block runs) |
@@ -53,7 +53,7 @@ model_ideal's and model's (source "model"). Limits are the specification's (sign
 | seq_failures, seq_unknown (<= 0 each) | seq_sim.failures, seq_sim.unknown_outputs (summed over the RTL and the gate netlist) | 0, 0 (met; 1234 checks a view) | `make seq && ROOT=$PWD signoff sim signoff/argent_delta.toml seq_sim --corner tt` (runs `python3 scripts/seq_sim.py`; no corners), 2026-12-26 | RTL and gate-level, Icarus |
 | seq_route (0 violations), seq_setup_slow / seq_hold_slow / seq_setup_fast / seq_hold_fast (>= 0 ns, 5 % derate) | seq_flow.drc_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns | 0; 194.118 / 0.2917 / 194.775 / 0.1231 ns (met) | `ROOT=$PWD signoff sim signoff/argent_delta.toml seq_flow --corner tt` (runs `sh scripts/seq_flow.sh`: ORFS, then OpenROAD timing at the kit's slow 1.08 V 125 C and fast 1.32 V -40 C views; no corners), 2026-12-26 | routed layout, OpenRCX SPEF |
 | clk_gap, clk_gap_tg (project, >= 3 ns) | clk_order.min_gap_ns, min_gap_tg_ns | 3.93, 3.88 (ff_hot) | clk_order, 3 corners, 2026-12-26 (branch sw-path: DP/DN through inv_8/inv_4 for the wider DAC switches) | schematic |
-| clock contract: clk_r_slot (>= 28 ns), clk_phase1 (>= 135 ns), clk_phase2 (>= 175 ns), clk_edge (<= 1.5 ns) (project) | clk_order.r_width_ns, s1_width_ns, f1_width_ns, edge_max_ns | 30.9 (ff_hot), 139.4 (ss_cold), 179.8 (ss_cold), 1.09 (ss_cold): met | clk_order, 3 corners, 2026-12-26 (branch sw-path); the four crossings on commit b8c940e, 2026-12-25, not rerun | schematic |
+| clock contract: clk_r_slot (>= 28 ns), clk_phase1 (>= 135 ns), clk_phase2 (>= 175 ns), clk_edge (<= 1.5 ns) (project) | clk_order.r_width_ns, s1_width_ns, f1_width_ns, edge_max_ns | 30.9 (ff_hot), 139.4 (ss_cold), 179.8 (ss_cold), 1.09 (ss_cold): met | clk_order, 3 corners, 2026-12-26 (branch sw-path); the four crossings on commit e27275c, 2026-12-27 (met at each) | schematic |
 | sw_ron_vcm (project, <= 1 kohm) | sw_ron.ron_fb_vcm_kohm | 0.892 at ss_cold (met) | sw_ron, 3 corners | schematic |
 | sw_path (project, <= 4.5e-5) | sw_ron.path_max_res | 3.22e-4 at ss_cold (missed: gain2's phase-1 feedback path; gain2's flip path 1.0e-4 and int1's sampling path, driven by ota_g2, 9.1e-5 also missed), met at tt (3.07e-6) and ff_hot (1.07e-7); int1's and int2's own paths meet the rule at every corner; each OTA's loop at the OTA loop contract's minimum (project rows fc_* on the stab benches, ota_i1's and ota_i2's read at bias's band low end) | sw_ron, 3 corners, `signoff sim`, 2026-12-26 (branch sw-path) | schematic |
 | boot_stress, boot_junction (project) | sw_ron | 41.6 mV of margin at ff_hot (53.9 tt, 61.2 ss_cold); 1.523 V at ff_hot (1.548 at 1.32 V, -40 C) | sw_ron, 3 corners, 2026-12-26 (sw_boot after design review R9) | schematic |
