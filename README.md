@@ -38,8 +38,8 @@ model_ideal's and model's (source "model"). Limits are the specification's (sign
 | gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct (gain2 alone, contract clocks, bias band) | ff_hot 0.063-0.064 (met; tt 0.057, ss_cold 0.014-0.020); 24 of 24 samples complete | gain_ab, `signoff sim ... --samples 8`, 3 corners, 2026-12-27, IBG2's band after bias's wider IBG2 copies (docs/results.md) | schematic |
 | pm_ota_g2 / pm_cmfb_g2 (>= 60 / 55 deg) | stab_g2 (gain2's switches in every network; IB at bias's band low end, VICM at its high end, from bench sources) | 74.4 at ss_cold / 69.9 at ff_hot (met; 77.3 / 72.0 at tt) | stab_g2, 3 corners, `signoff sim`, 2026-12-27, IBG2's band after bias's wider IBG2 copies | schematic |
 | fc_g2_amp_*, fc_g2_ph1_* (project: the OTA loop contract that sw_ron takes) | stab_g2.fd2, fd1 | fd2 15.15 / 10.76 / 19.59 MHz against 14.5 / 10.6 / 18.4, fd1 16.48 / 12.28 / 21.47 against 15.7 / 12.0 / 20.1 at tt / ss_cold / ff_hot (met; 7-12 % short with IBG2 at 10 uA) | stab_g2, 3 corners, `signoff sim`, 2026-12-27 | schematic |
-| pm_ota_g2 / pm_cmfb_g2, drawn leaves | stab_g2 (the same deck; no undrawn block in it) | 72.1 at ss_cold / 70.4 at ff_hot (met; 75.4 / 72.2 at tt), at IBG2's band before bias's wider IBG2 copies | stab_g2 in argent_delta_core, 3 corners, `signoff sim`, 2026-12-27 | extracted leaves |
-| gain_err on the drawn gain2 (<= 0.2 %, nominal) | gain_ab.gain_err_pct (gain2 alone) | ss_cold 0.0670 (met; tt 0.0665, ff_hot 0.0694), the R slot's reset switches drawn as the netlist's wide fingers (1.19 at ss_cold with 6u and 4.5u fingers) | gain_ab in argent_delta_core, 3 corners, `signoff sim`, 2026-12-27 (branch core-reset, merged); `signoff run signoff/argent_delta_core.toml` on its ef05208: SIGNOFF OPEN, only the pm rows | extracted gain2 |
+| pm_ota_g2 / pm_cmfb_g2, drawn leaves | stab_g2 (the same deck; no undrawn block in it) | 74.8 at ss_cold / 71.2 at ff_hot (met; 78.1 / 73.3 at tt); fd2 10.54 MHz at ss_cold, under the loop contract's 10.6, which holds the schematic | stab_g2 in argent_delta_core, 3 corners, CI's run of e27275c, 2026-12-27 | extracted leaves |
+| gain_err on the drawn gain2 (<= 0.2 %, nominal) | gain_ab.gain_err_pct (gain2 alone) | ff_hot 0.0690 (met; tt 0.0655, ss_cold 0.0271), the R slot's reset switches drawn as the netlist's wide fingers (1.19 at ss_cold with 6u and 4.5u fingers) | gain_ab in argent_delta_core, 3 corners, CI's run of e27275c, 2026-12-27: the configuration SIGNOFF PASS | extracted gain2 |
 | cap_ratio (project, <= 0.5 %) | caps_ratio.ratio_err_pct | 0.0086 (met) | caps_ratio, tt, 2026-12-24 | extracted |
 | DRC, LVS of gain2 and its 12 leaves | signoff drc, lvs | clean, matched | `signoff run signoff/argent_delta_core.toml`, 2026-12-24 | drawn |
 | pm_ota_i1 / pm_cmfb_i1 | stab_i1 (IB at bias's band low end) | 72.7 / 90.9 (ota_i1's tail 70 uA) | stab_i1, 3 corners, 2026-12-26 (branch sw-path) | schematic |
