@@ -825,6 +825,9 @@ extracted or model.
   0.0334 / 0.0635-0.0647 before). Cost: noise_in 12.93 / 12.43 / 13.50 uV at 85 C (12.79 / 12.32 /
   13.33 before; still missed at ff_hot) and about 50 uA more at tt (iota_ua 494.0 at the band's low
   end against 436.2 at the old one).
+  Left open: on the drawn leaves (the core configuration's stab_g2, CI's run of e27275c) the amplify
+  loop at ss_cold crosses at 10.54 MHz, under the contract's 10.6; the contract's rows hold the
+  schematic, which reads 10.76.
 
 ## The ideal model (model_ideal; numpy, 2026-12-26)
 
