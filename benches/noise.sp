@@ -219,6 +219,11 @@ LS1 SV1 CM1 1e15
 XI1 VDD 0 VCM VICM VREFP VREFN UP UN IBI1 HI LO HI LO HI LO HI LO LO HI LO HI SMP1 noise_i1_net
 XI2 VDD 0 VCM VICM VR8P VR8N UP UN IBI2 HI LO HI LO HI LO HI LO LO HI LO HI SMP2 noise_i2_net
 
+* The operating point starts from every OTA's outputs at mid-rail, as stab_g2's does: from zero, with
+* ota_i1's pair at one finger a side (the planted fault fault_circuit_model) gmin and source stepping
+* failed at ss_cold, and the clean circuit converges to the same point either way.
+.nodeset v(OP1)={vdd/2} v(ON1)={vdd/2} v(OP2)={vdd/2} v(ON2)={vdd/2}
+.nodeset v(xi1.xp)={vdd/2} v(xi1.xn)={vdd/2} v(xi2.xp)={vdd/2} v(xi2.xn)={vdd/2}
 .control
 set num_threads=1
 op
