@@ -30,10 +30,10 @@ model_ideal's and model's (source "model"). Limits are the specification's (sign
 
 | row (limit) | figure | worst over the corners run | run | source |
 |---|---|---|---|---|
-| dc_typ (<= 1 % FS, tt) | adc_dc.dc_err_pct | 0.024 (met) | adc_dc, tt, CI's run of a506a93, 2026-12-27 | schematic |
-| dc_all (<= 1 % FS, every corner) | adc_dc.dc_err_pct | 0.061 at ss_cold (met; tt 0.024, ff_hot 0.024) | adc_dc, 3 corners, CI's run of a506a93, 2026-12-27 | schematic |
-| wake (<= 10 us) | adc_dc.t_valid_us | 6.733 (met, every corner) | adc_dc, 3 corners, CI's run of a506a93, 2026-12-27 | schematic |
-| idd_active (<= 800 uA, tt) | adc_dc.idd_ua | 706.1 (met; 423.1 at ss_cold, 1068.0 at ff_hot) | adc_dc, tt, CI's run of a506a93, 2026-12-27 | schematic |
+| dc_typ (<= 1 % FS, tt) | adc_dc.dc_err_pct | 0.012 (met) | adc_dc, tt, CI's run of e27275c, 2026-12-27 | schematic |
+| dc_all (<= 1 % FS, every corner) | adc_dc.dc_err_pct | 0.048 at ss_cold (met; tt 0.012, ff_hot 0.012) | adc_dc, 3 corners, CI's run of e27275c, 2026-12-27 | schematic |
+| wake (<= 10 us) | adc_dc.t_valid_us | 6.733 (met, every corner) | adc_dc, 3 corners, CI's run of e27275c, 2026-12-27 | schematic |
+| idd_active (<= 800 uA, tt) | adc_dc.idd_ua | 758.8 (met; 458.8 at ss_cold, 1141.4 at ff_hot; 706.1 before bias's wider IBG2 copies) | adc_dc, tt, CI's run of e27275c, 2026-12-27 | schematic |
 | idd_pd (<= 5 uA, ff_hot) | pd_current.ipd_ua | 3.10 (met) | pd_current, ff_hot, 2026-12-26 (branch sw-path) | schematic |
 | gain_err (<= 0.2 %, 8 samples) | gain_ab.gain_err_pct (gain2 alone, contract clocks, bias band) | ff_hot 0.063-0.064 (met; tt 0.057, ss_cold 0.014-0.020); 24 of 24 samples complete | gain_ab, `signoff sim ... --samples 8`, 3 corners, 2026-12-27, IBG2's band after bias's wider IBG2 copies (docs/results.md) | schematic |
 | pm_ota_g2 / pm_cmfb_g2 (>= 60 / 55 deg) | stab_g2 (gain2's switches in every network; IB at bias's band low end, VICM at its high end, from bench sources) | 74.4 at ss_cold / 69.9 at ff_hot (met; 77.3 / 72.0 at tt) | stab_g2, 3 corners, `signoff sim`, 2026-12-27, IBG2's band after bias's wider IBG2 copies | schematic |
@@ -49,7 +49,7 @@ model_ideal's and model's (source "model"). Limits are the specification's (sign
 | noise_in (<= 13 uV, 85 C) | noise.vn_uv | 13.50 at ff_hot (missed, pending; 12.93 tt, 12.43 ss_cold met; 13.33 before bias's wider IBG2 copies, the best figure, 13.44 before branch sw-path's ota_i1); estimate from .noise plus kT/C, ota_g2's terms referred through the stage's charge equations as built (phase 1's ground differential 2 at U, a slow offset 4); unmet after four recorded attempts (docs/design-notes.md) | noise, 3 corners at 85 C, `signoff sim`, 2026-12-27 | schematic |
 | sqnr_slope (>= 15 dB/octave), quad_pos / quad_neg (3.6-4.4), flip_linear (1.8-2.2) | model_ideal.sqnr_slope_db, quad_ratio_pos / _neg, flip_ratio | 15.052 (SQNR 84.90 dB at OSR 128, -6 dBFS), 4.034 / 3.967, 2.016 (met; errors at s = 1 %: -8.2e-7, -8.0e-7, 1.08e-2) | `ROOT=$PWD signoff sim signoff/argent_delta.toml model_ideal --corner tt` (runs `python3 -m model.ideal`; no corners), 2026-12-26 | model (ideal loop and stages, numpy) |
 | sndr (>= 76 dB, every corner; stretch 80 at tt) | model.sndr_db | 77.73 at ff_hot (met; tt 78.92, stretch missed; ss_cold 79.28; branch sw-path, 2026-12-26) | `ROOT=$PWD signoff sim signoff/argent_delta.toml model --corner C` (runs `python3 -m model.bench`: the block decks at the corner, then the model), tt, ss_cold and ff_hot, 2026-12-26, after design review R9's fix in sw_boot and the model's noise split and stage offsets (commit after the r9-boot merge) | model (parameters from schematic block runs) |
-| agree (<= 0.5 % FS) | adc_dc.dc_agree_pct (adc_dc, a command bench: the whole circuit and, beside it, the model's block decks and DC mean) | 0.061 at ss_cold (met; tt 0.012, ff_hot 0) | adc_dc, 3 corners, CI's run of a506a93, 2026-12-27 | model against schematic |
+| agree (<= 0.5 % FS) | adc_dc.dc_agree_pct (adc_dc, a command bench: the whole circuit and, beside it, the model's block decks and DC mean) | 0.048 at ss_cold (met; tt 0, ff_hot 0.012) | adc_dc, 3 corners, CI's run of e27275c, 2026-12-27 | model against schematic |
 | seq_failures, seq_unknown (<= 0 each) | seq_sim.failures, seq_sim.unknown_outputs (summed over the RTL and the gate netlist) | 0, 0 (met; 1234 checks a view) | `make seq && ROOT=$PWD signoff sim signoff/argent_delta.toml seq_sim --corner tt` (runs `python3 scripts/seq_sim.py`; no corners), 2026-12-26 | RTL and gate-level, Icarus |
 | seq_route (0 violations), seq_setup_slow / seq_hold_slow / seq_setup_fast / seq_hold_fast (>= 0 ns, 5 % derate) | seq_flow.drc_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns | 0; 194.118 / 0.2917 / 194.775 / 0.1231 ns (met) | `ROOT=$PWD signoff sim signoff/argent_delta.toml seq_flow --corner tt` (runs `sh scripts/seq_flow.sh`: ORFS, then OpenROAD timing at the kit's slow 1.08 V 125 C and fast 1.32 V -40 C views; no corners), 2026-12-26 | routed layout, OpenRCX SPEF |
 | clk_gap, clk_gap_tg (project, >= 3 ns) | clk_order.min_gap_ns, min_gap_tg_ns | 3.93, 3.88 (ff_hot) | clk_order, 3 corners, 2026-12-26 (branch sw-path: DP/DN through inv_8/inv_4 for the wider DAC switches) | schematic |
@@ -75,15 +75,16 @@ IB and VICM at bias's band: on the extracted gain2 it reads 0.067 / 0.067 / 0.06
 ss_cold / ff_hot, with the R slot's reset switches drawn as the netlist's single wide fingers.
 Four planted faults (tests/faults/): a circuit slip caught by stab_g2, a drawing slip by caps_ratio,
 a logic slip (the sequencer one cycle early) by seq_sim, and a circuit slip that moves the model's
-SNDR (ota_i1's pair without its multiplier: 73.79 / 75.39 / 72.28 dB at tt / ss_cold / ff_hot,
-`signoff sim` of bench model on a patched copy, 2026-12-27) by bench model. The whole-circuit run
+SNDR (ota_i1's pair without its multiplier: 73.53 / 75.50 / 71.92 dB at tt / ss_cold / ff_hot,
+`signoff sim` of bench model on a patched copy, 2026-12-27, after the noise deck's operating-point
+start) by bench model. The whole-circuit run
 completes at all three corners (dc_all, wake, idd_active, agree) but takes 95-160 min a corner on
-one core, depending on the machine's day (129-134 min in CI's run of a506a93), and it sets CI's time (docs/results.md, Run time;
+one core, depending on the machine's day (129-134 min in CI's run of a506a93, 114.6-118.5 min in that of e27275c for the same points), and it sets CI's time (docs/results.md, Run time;
 docs/design-notes.md, Simulation): no circuit change tried shortens it by more than 7 %, so it stays
 pending (whole_circuit_time). The behavioural model (model/) meets the ideal loop's and stages' rows
 and the SNDR row at every corner from the block runs at the corner; the sequencer meets its Icarus
 bench, reset test and OpenROAD flow; the datasheet is docs/datasheet.md. The stage's gain error
-with mismatch is met in all 24 samples of the gain-alone bench (0.020-0.065 %). Every row that is
+with mismatch is met in all 24 samples of the gain-alone bench (0.014-0.064 %). Every row that is
 not met, and every part not built yet,
 stands in `signoff/pending` with its reason; CI prints that list. docs/results.md has the run times and the figures at each corner.
 
@@ -115,12 +116,14 @@ sequencer's synthesis) and run from the project's root.
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`); it is not
 part of this repository. `signoff run signoff/argent_delta.toml` runs every bench at the corners of
 the locked limits and compares the project's lock copy itself. Only its last line SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that every failure is on the pending list. In CI's run of a383700
-(2026-12-27) the drawn core's configuration read SIGNOFF PASS: DRC, LVS and extraction of gain2 and
+signed off; SIGNOFF OPEN means that every failure is on the pending list. In CI's runs of a383700
+and e27275c (2026-12-27) the drawn core's configuration read SIGNOFF PASS: DRC, LVS and extraction of gain2 and
 its 12 leaves, cap_ratio, gain_err on the extracted gain2 at nominal matching, and the phase
 margins on the extracted leaves. It does not hold the stage's gain error with mismatch on the
 extracted layout, nor the loops on gain2's whole extraction (design review R7); both stand in
-signoff/pending (layout). The main configuration is open (signoff/pending).
+signoff/pending (layout). The main configuration is open (signoff/pending); in CI's run of
+e27275c it read SIGNOFF FAIL on one planted fault that stopped in a block deck instead of moving
+sndr, mended in the next commit (docs/results.md).
 signoff/argent_delta.toml is the whole circuit on the schematic; signoff/argent_delta_core.toml
 (kind analog) is gain2's drawn core: DRC, LVS, extraction and its benches on the extracted netlist.
 

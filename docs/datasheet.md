@@ -59,9 +59,9 @@ At +0.25 FS DC input unless noted. "tt / ss_cold / ff_hot" give the value at eac
 
 | parameter | conditions | value | limit | source, run |
 |---|---|---|---|---|
-| DC error of the bitstream mean | triangular window over 256 cycles from VALID, nominal matching | 0.024 / 0.036 / 0.024 % FS | <= 1 % FS | schematic; adc_dc, CI's run of commit a0ed584 (2026-12-25) |
+| DC error of the bitstream mean | triangular window over 256 cycles from VALID, nominal matching | 0.012 / 0.048 / 0.012 % FS | <= 1 % FS | schematic; adc_dc, CI's run of commit e27275c (2026-12-27) |
 | wake-up time | EN rise to VALID rise, bias from zero | 6.733 us at every corner | <= 10 us | schematic; the same run |
-| supply current, active | mean over the same 256 cycles | 627.0 / 378.5 / 944.7 uA | <= 800 uA at tt | schematic; the same run |
+| supply current, active | mean over the same 256 cycles | 758.8 / 458.8 / 1141.4 uA | <= 800 uA at tt | schematic; the same run |
 | supply current, power-down | EN low, clock held | 2.97 uA at ff_hot | <= 5 uA at ff_hot | schematic; pd_current, 2026-12-25 (commit b8c940e) |
 | stage gain error, A/B average, with mismatch | 8 fixed-seed samples a corner, +-0.9 FS chords | 0.057 / 0.014-0.020 / 0.063-0.064 % | <= 0.2 % (stretch 0.05 %) | schematic; gain_ab (gain2 alone at the clock contract and bias's band), 2026-12-27 |
 | stage gain error, drawn and extracted gain2 | nominal matching | 0.0665 / 0.0670 / 0.0694 % | <= 0.2 % | extracted; gain_ab in the drawn core's configuration, 2026-12-27 (branch core-reset, the reset switches drawn as the netlist's wide fingers; 1.193 % at ss_cold before) |
@@ -111,6 +111,6 @@ The drawn gain-of-2 stage (layout/gain2.png, from layout/gain2_core.py's GDS by 
 
 - Input-referred noise at ff_hot (13.50 uV against 13; schematic, noise bench, 2026-12-27).
 - The stage's charge-path settling rule at ss_cold (a project row, sw_path).
-- The whole-circuit run's time (95-170 min a corner against the architecture's 50).
-- The crossings' rerun after the latest block changes, the full-scale make targets, and the
-  reference source impedance in two benches.
+- The whole-circuit run's time (95-170 min a corner on one core, depending on the machine's pace, against the architecture's 50).
+- The model, noise, pd_current and adc_dc benches at the crossings, and the reference source
+  impedance in two benches.

@@ -298,6 +298,41 @@ three whole runs and two helpers' runs (schematic):
   CI's own group for part of the next 40 min, so CI's runs had 39 min of CPU after 51 min). And the virtual cores share their physical cores, so even at 100 %
   of a core each run is slower while the other cores are busy.
 
+### CI's run of commit e27275c (2026-12-27, fifth session; bias's wider IBG2 copies)
+
+`.ci/run` on a clean clone beside ../shared with an empty HOME, 16:34:39 to 18:39:30 (124.9 min,
+7,491 s), exit 2. make fullscale's three whole runs (nice 19, from 16:34) and make crossings (nice
+19, 17:12-17:28) ran beside it.
+- The main configuration: SIGNOFF FAIL.
+  - spec 70 of 72 in 7,111 s: noise_in and sw_path open as pending; every other row met, the six
+    fc_g2_* rows among them.
+  - faults 2 of 3 in 367 s. fault_circuit_model's copy stopped at ss_cold in the model's noise
+    deck ("Transient op failed": gmin and source stepping failed from zero with the planted
+    ota_i1). sndr then had no value there, and signoff reads that as an error, not as the row
+    going from pass to fail. It was caught by sndr at tt and ff_hot. Mended in 65f8047 (noise.sp
+    starts its operating point from the OTAs' outputs at mid-rail, as stab_g2 does; the clean
+    noise figures are identical to every printed digit at the three corners). The same copy with
+    that start read vn_uv 18.18 uV at ss_cold.
+- adc_dc (schematic):
+
+  | corner | dc_err_pct (dc_mean) | t_valid_us | idd_ua | dc_mean_model; dc_agree_pct | wall time | data rows |
+  |---|---|---|---|---|---|---|
+  | tt | 0.0121 (0.249879) | 6.7326 | 758.8 | 0.249879; 0 | 117.3 min | 528,270 |
+  | ss_cold | 0.0484 (0.249516) | 6.7327 | 458.8 | 0.25000; 0.0484 | 118.5 min | 532,366 |
+  | ff_hot | 0.0121 (0.249879) | 6.7325 | 1141.4 | 0.249758; 0.0121 | 114.6 min | 513,901 |
+
+  idd_active 758.8 uA at tt against 800 (706.1 before IBG2's change; 758.5 estimated from
+  iota_ua). The same points as a506a93's runs within 0.2 %, 10-12 % less wall time: the machine's
+  pace (Run time, below). About 1,900 accepted points a cycle at tt (528,270 rows over 279 cycles).
+  Devices, counted in the flattened deck on 2026-12-27 (ngspice `listing e`, sg13_lv instances; an
+  m-multiplied device is one): 508 MOS, of them clkgen 162, gain2 128, int1 71, int2 65, comp 35,
+  bias 30, the sequencer's output buffers 8; and 18 rppd.
+- The drawn core's configuration: SIGNOFF PASS. DRC, LVS and PEX 13 of 13; spec 5 of 5 in 1,825 s:
+  gain_err at nominal matching 0.0655 / 0.0271 / 0.0690 % at tt / ss_cold / ff_hot, pm_ota_g2
+  78.08 / 74.77 / 76.38 and pm_cmfb_g2 73.26 / 74.18 / 71.23 deg on the extracted leaves (fd2 14.86
+  / 10.54 / 19.19 MHz there: ss_cold under the contract's 10.6, which holds the schematic); faults
+  1 of 1.
+
 ### CI's run of commit a383700 (2026-12-27, fourth session)
 
 `.ci/run` on a clean clone beside ../shared with an empty HOME, started at 10:49:10 beside the last
@@ -1144,7 +1179,7 @@ Each is a patch that signoff applies to a copy (tests/faults/), aimed at a short
 |---|---|---|---|---|
 | fault_circuit | ota_g2's zero-nulling resistors XRZ1/XRZ2 taken to the wrong stage-1 outputs (AP and AN swapped) | argent_delta, stab_g2 | spec:pm_ota_g2 | pm_ota_deg 19.66 at tt and 16.91 at ss_cold with stab_g2's IB at bias's band low end (`signoff sim ... stab_g2 --corner tt,ss_cold` on a patched copy, 2026-12-27, schematic); -5.6 at tt and -10.5 at ss_cold with the bias blocks in the deck before |
 | fault_logic | the sequencer's count enabled from the synchroniser's first flip-flop (sync1 for sync2), so RST and VALID come one cycle early | argent_delta, seq_sim (build: make seq) | spec:seq_failures | failures 60 (30 RTL, 30 gate level) at tt: caught in `signoff run --only faults -j 1` on a scratch copy whose configuration held only seq_sim and this fault (4 s); in the full configuration the fault's own run read the same 60, while the clean baseline run that `--only faults` starts (the whole spec, adc_dc included) was stopped by hand after 198 s (exit 143: adc_dc alone takes about 100 min), so that run reported both faults as errors |
-| fault_circuit_model | ota_i1's input pair without its multiplier (one 8u/2u finger a side instead of 30) | argent_delta, model (the block decks at the corner, then the model) | spec:sndr | sndr_db 73.79 / 75.39 / 72.28 at tt / ss_cold / ff_hot against 78.92 / 79.28 / 77.73 clean (vn_uv 22.77 / 18.11 / 28.14, a0_i1_db 55.3 / 57.4 / 51.6; int1's clip edge 531 / 492 / 561 mV): `ROOT=$PWD signoff sim signoff/argent_delta.toml model --corner tt,ss_cold,ff_hot` on a copy with the patch applied, 2026-12-27, with the clip deck's sweep run on to 1.5 tsw (model, schematic block runs; the clean copy read its figures unchanged, the clip edges to the digit). Before that sweep the copy stopped in benches/clip.sp at ss_cold (CI's run of 77405b6: caught as an error, not by sndr; docs/design-notes.md). signoff's own fault run on this revision: not yet (the next CI) |
+| fault_circuit_model | ota_i1's input pair without its multiplier (one 8u/2u finger a side instead of 30) | argent_delta, model (the block decks at the corner, then the model) | spec:sndr | sndr_db 73.79 / 75.39 / 72.28 at tt / ss_cold / ff_hot against 78.92 / 79.28 / 77.73 clean (vn_uv 22.77 / 18.11 / 28.14, a0_i1_db 55.3 / 57.4 / 51.6; int1's clip edge 531 / 492 / 561 mV): `ROOT=$PWD signoff sim signoff/argent_delta.toml model --corner tt,ss_cold,ff_hot` on a copy with the patch applied, 2026-12-27, with the clip deck's sweep run on to 1.5 tsw (model, schematic block runs; the clean copy read its figures unchanged, the clip edges to the digit). Before that sweep the copy stopped in benches/clip.sp at ss_cold (CI's run of 77405b6: caught as an error, not by sndr; docs/design-notes.md). Since bias's wider IBG2 copies (commit e27275c) the copy's noise deck did not find its operating point at ss_cold, and CI's run of e27275c read the fault as an error at ss_cold (caught by sndr at tt and ff_hot only); with noise.sp's start at mid-rail (65f8047) the copy reads 73.53 / 75.50 / 71.92 dB against 78.54 / 79.53 / 77.37 clean (vn_uv 18.18 at ss_cold; the same command, 2026-12-27). signoff's own fault run on 65f8047: not run (no CI on it) |
 | fault_layout | unit (2,2) of C1a loses its TopVia2, so it drops out of the common centroid | argent_delta_core, caps_ratio (after `make layout`) | spec:cap_ratio | C1a 4.517 pF, ratio error 25.0 % at tt (extracted) |
 
 ## gain2's device stress at a 1.2 FS overload (overload_stress, design review N11)
