@@ -45,13 +45,10 @@ fig_case() {
 run_case fs_pos 0.27 0.27 1 0 & p1=$!
 run_case fs_neg -0.27 -0.27 1 0 & p2=$!
 run_case overload 0.36 0.075 $t_step $t_rec & p3=$!
-# signoff sim's own status is not used: the deck prints no "name = number" line (signoff says so
-# in the case's log), its figures come from the decimator. A run that stops leaves no full table,
-# and fig_case fails on that.
-wait $p1 || true
-wait $p2 || true
-wait $p3 || true
 rc=0
+wait $p1 || rc=1
+wait $p2 || rc=1
+wait $p3 || rc=1
 fig_case fs_pos 0 0.9 || rc=1
 fig_case fs_neg 0 -0.9 || rc=1
 fig_case overload $t_rec 0.25 || rc=1
