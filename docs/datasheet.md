@@ -65,6 +65,8 @@ At +0.25 FS DC input unless noted. "tt / ss_cold / ff_hot" give the value at eac
 | supply current, power-down | EN low, clock held | 2.97 uA at ff_hot | <= 5 uA at ff_hot | schematic; pd_current, 2026-12-25 (commit b8c940e) |
 | stage gain error, A/B average, with mismatch | 8 fixed-seed samples a corner, +-0.9 FS chords | 0.057 / 0.014-0.020 / 0.063-0.064 % | <= 0.2 % (stretch 0.05 %) | schematic; gain_ab (gain2 alone at the clock contract and bias's band), 2026-12-27 |
 | stage gain error, drawn and extracted gain2 | nominal matching | 0.0665 / 0.0670 / 0.0694 % | <= 0.2 % | extracted; gain_ab in the drawn core's configuration, 2026-12-27 (branch core-reset, the reset switches drawn as the netlist's wide fingers; 1.193 % at ss_cold before) |
+| DC error at full scale | +0.9 FS and -0.9 FS DC, the same window, tt, nominal matching | 0.017 / 0.005 % FS | - (the DC row is at +0.25 FS) | schematic; make fullscale on e27275c, 2026-12-27 |
+| recovery from overload | 1.2 FS from EN low to 16 us, then +0.25 FS; window from eight cycles after the step, tt | 0.097 % FS | - | schematic; the same make fullscale |
 | input-referred noise, 20 Hz-10 kHz | 85 C; an estimate from .noise plus kT/C | 12.93 / 12.43 / 13.50 uV rms | <= 13 uV rms | schematic; noise, 2026-12-27: pending at ff_hot |
 | SNDR | -6 dBFS tone, 65536-point coherent record, the corner's block parameters | 78.54 / 79.53 / 77.37 dB | >= 76 dB (stretch 80 dB at tt) | model; bench model, 2026-12-27 (bias's wider IBG2 copies) |
 | SQNR of the ideal loop | -6 dBFS, OSR 128 | 84.9 dB | - | model; model_ideal, 2026-12-26 |

@@ -1211,6 +1211,28 @@ step cycles 56.47 / 61.61 mV; 128 MOS read. The row holds. With ota_i1's 480 um2
 With clkgen cut to the clock contract (commit b8c940e, `signoff sim`, ff_hot, 2026-12-25, schematic):
 stress_margin_mv 56.57 mV (-40 C; 65.76 mV at 85 C), 128 MOS read: met.
 
+## Full-scale inputs (make fullscale, outside CI; schematic)
+
+`nice -n 19 sh scripts/fullscale.sh tt` (benches/adc_fs.sp through signoff/cal/fullscale.toml: the
+circuit and every bench source of adc_dc, with the input stepped), on commit e27275c's circuit
+(bias's wider IBG2 copies), started at 16:34 beside CI's run of that commit, one thread a run. Each
+table was decimated by argent.decimator (the product's triangular window of 256 cycles):
+
+| case | input | window | dc_mean (target) | dc_err_pct | t_valid_us | idd_ua | wall time |
+|---|---|---|---|---|---|---|---|
+| fs_pos | +0.9 FS DC | from VALID | 0.89983 (0.9) | 0.0170 | 6.7326 | 758.0 | 140.5 min (shared with CI) |
+| fs_neg | -0.9 FS DC | from VALID | -0.89995 (-0.9) | 0.0048 | 6.7326 | 757.9 | 142.6 min (shared with CI) |
+| overload | 1.2 FS from EN low to 16 us, then +0.25 FS | from 19.125 us (eight cycles after the step) | 0.249031 (0.25) | 0.0969 | 6.7326 | 758.6 | 154.4 min (shared with CI) |
+
+- At +-0.9 FS the bitstream mean is within 0.02 % of full scale of ideal (the DC row asks 1 % at
+  +0.25 FS), at tt, nominal matching.
+- The overload: every bit is +1 from VALID to the step (22 cycles), and for 16 cycles after it,
+  while the integrators come back from their clipped states; six -1 bits follow, and then the
+  bitstream follows the input (its bits read from the same table). With the window from eight
+  cycles after the step, so that its low-weight first cycles hold the last +1 run, the mean is
+  within 0.097 % of full scale of +0.25 FS.
+- Not run: the other corners, mismatch, and a recovery window other than eight cycles.
+
 ## Crossings (make crossings, outside CI; schematic)
 
 ### make crossings on commit e27275c (2026-12-27, fifth session; each crossing's own band)

@@ -15,7 +15,7 @@ doc/design_review.rst.
 | L2 R overlapping phase 2 | bench `clk_order`: the least gap between phases that must not overlap (project row clk_gap, >= 3 ns, every corner) and the R slot's width | guarded |
 | L3 comparator latch without reset | comp's EN holds precharge and Q = 0 (bench `comp_res` prints en_low_ok); DAC gating on Q1·D·!DB and Q1·DB·!D in clkgen; `adc_dc` starts from EN low; `pd_current` after EN falls | guarded |
 | L4 power-down leaves lines floating | PD clamps in every OTA and CMFB; bench `pd_current`: after EN falls, clock held high then low, sums VDD and the magnitudes from VCM, the references and the inputs | guarded |
-| L5 near and beyond full scale | `gain_ab` measures the chord over +-0.9 FS; bench `model` clips the integrators' states where `clip` finds their outputs stop following (within 23-68 mV of the rails); the +-0.9 FS DC and 1.2 FS overload make targets are not built | open: pending (fullscale_targets) |
+| L5 near and beyond full scale | `gain_ab` measures the chord over +-0.9 FS; bench `model` clips the integrators' states where `clip` finds their outputs stop following (within 23-68 mV of the rails); make fullscale runs the whole modulator at +-0.9 FS DC and from a 1.2 FS overload back to +0.25 FS | done at tt on e27275c: 0.017 / 0.005 % FS at +-0.9 FS, 0.097 % FS eight cycles after the overload (docs/results.md, Full-scale inputs) |
 | B1 gain-stage OTA's gain | `swing` prints each OTA's gain at its swing edge (g2_edge_gain_db ...); `gain_ab` with 8 mismatch samples at every corner | guarded; the plain folded cascode has 53 dB, the gain-boosted candidate 75 dB at the edge (see docs/design-notes.md) |
 | B2 CI time | docs/results.md records each whole-circuit run's wall time, accepted points and devices per corner; the sequencer runs in d_cosim | guarded; 61-64 min a corner, so the 15-minute aim is missed (see docs/results.md) |
 | B3 OTA noise share | gain2 4 pF per capacitor (16 units of 1 pF), Cs1 2 pF, Cs2 1 pF; `noise` prints every term | guarded |
