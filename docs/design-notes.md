@@ -817,7 +817,8 @@ extracted or model.
   minimums were set from the nominal current, and the band's low end is up to 12 % under it.
   ota_g2 is drawn, so its own ratios stay; fix in bias: IBG2's four copies at 1.1 times the core
   device's width. A 1.175 times wider copy gave 1.20 times the current (the 2u device loses about
-  0.25u of width), which would put idd_active at about 800 uA; 1.1 times gives 1.11 to 1.14 times.
+  0.25u of width), which would put idd_active at about 800 uA; 1.1 times gives 1.10-1.13 times
+  (bias_start nominal runs against IBI1, the unchanged copy).
   Figures (schematic, `signoff sim`, 2026-12-27): the band 10.2-11.9 / 6.0-7.6 / 15.5-17.3 uA at tt
   / ss_cold / ff_hot (bias_start, nominal and 8 samples); at its low end fd2 15.15 / 10.76 / 19.59
   MHz, fd1 16.48 / 12.28 / 21.47 (met), pm_ota_deg 77.30 / 74.39 / 75.50, pm_cmfb_deg 71.97 / 73.03
