@@ -21,9 +21,9 @@ XRS RSN VSS VSS rppd w=0.5u l=95u
 XMP1 VBN VBP VDD VDD sg13_lv_pmos w=2u l=2u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP2 VBP VBP VDD VDD sg13_lv_pmos w=2u l=2u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * outputs into an OTA's IB diode (drain at VDD - 0.55 V). IBG2: 4 x M1 at 1.1 times its width
-* (1.10-1.13 times its current at the three corners, the narrow device's width loss counted): ota_g2's loops at the
-* band's low end reach the OTA loop contract's crossovers (fc_g2_*), which 10 uA left 7-12 % short
-* (stab_g2); 1.2 times would put idd_active over 800 uA at tt
+* (1.10-1.13 times its current at the three corners: the narrow device loses some width), so that
+* ota_g2's loops at the band's low end reach the OTA loop contract's crossovers (fc_g2_*), which
+* 10 uA left 7-12 % short (stab_g2); 1.2 times the current would put idd_active at about 800 uA
 XMO1 IBG2 VBN VSS VSS sg13_lv_nmos w=2.2u l=2u m=4 as=0.748p ad=0.748p ps=5.08u pd=5.08u
 * IBI1, IBI2: 4 x M1, 10 uA each
 XMO2 IBI1 VBN VSS VSS sg13_lv_nmos w=2u l=2u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
