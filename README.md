@@ -123,7 +123,7 @@ margins on the extracted leaves. It does not hold the stage's gain error with mi
 extracted layout, nor the loops on gain2's whole extraction (design review R7); both stand in
 signoff/pending (layout). The main configuration is open (signoff/pending); in CI's run of
 e27275c it read SIGNOFF FAIL on one planted fault that stopped in a block deck instead of moving
-sndr, mended in the next commit (docs/results.md).
+sndr, mended in commit 65f8047 (docs/results.md).
 signoff/argent_delta.toml is the whole circuit on the schematic; signoff/argent_delta_core.toml
 (kind analog) is gain2's drawn core: DRC, LVS, extraction and its benches on the extracted netlist.
 
