@@ -303,13 +303,16 @@ class Row:
         self.up.setdefault(ends[1], []).append((self.x + 0.43 + l + 0.28, w - 0.02))
         self.x += l + 0.86
 
-    def tap(self, kind, net, flip=None):
-        """A 1 um ntap1 / ptap1 at the cursor (Activ 0..1); its Metal1 rises to the net's track.
+    def tap(self, kind, net, flip=None, h=1.0):
+        """An ntap1 / ptap1 1 um wide at the cursor (Activ 0..h); its Metal1 rises to the net's track.
         flip = Y: in the mirrored row, Activ from Y - 1 to Y, its Metal1 down to the bottom track."""
         if flip is None:
-            self.d.pcell(kind, {"w": "1u", "l": "1u"}, self.x, 0.0)
-            self.up.setdefault(net, []).append((self.x + 0.5, 1.0))
-            self.top = max(self.top, 1.0)
+            cell = self.d.pcell(kind, {"w": "1u", "l": f"{h:g}u"}, self.x, 0.0)
+            # the rise starts 0.02 inside the PCell's Metal1 (its top 0.03 under the Activ's at
+            # 1 um, 0.14 under it when taller)
+            m1 = cell.dbbox_per_layer(self.d.ly.layer(*L["Metal1"])).top
+            self.up.setdefault(net, []).append((self.x + 0.5, m1 + 0.03))
+            self.top = max(self.top, h)
         else:
             self.d.pcell(kind, {"w": "1u", "l": "1u"}, self.x, flip - 1.0)
             self.bottom.setdefault(net, []).append((self.x + 0.5, flip - 1.0))
@@ -633,11 +636,13 @@ def ota_g2(ly):
     rows.append(("e2", d, r, mid, up, [], None, {}))
 
     # A: NMOS on the substrate. Outer end to the axis: driver XMD1 (2 x 6u/0.5u), AN's clamp XMKAN,
-    # cascode XMC1 (10 x 8u/1u), sink XMN1 (20 x 9u/1.5u, 37.9 long, ties at both ends); centre: the
+    # cascode XMC1 (10 x 8u/1u), sink XMN1 (20 x 9u/1.5u) as two pieces of 10 fingers, a substrate
+    # tie at the end, between XMC1 and XMN1, between XMN1's pieces and on XMN1's inner side, so that
+    # every part of the N+ Activ lies within LU.b's 20 um of a tie (about 13 at most); centre: the
     # VN and VNC diodes' halves (5 of their 10 units each side), XMB3,
     # the PD inverter's and VNC clamp's NMOS; on the axis the Miller reset XMRS (4u/0.13u), whose
     # AN and AP strips jog 0.35 outwards to vias, so AN and AP share one track, between two ties
-    # (the ends' ties are 23 um away, past LU.b's 20 um, since the sinks and diodes grew).
+    # (the ties on XMN1's inner sides are 23 um away).
     def xmrs(r):
         r.tap("ptap1", "VSS")
         r.gap(1.0)
@@ -648,7 +653,8 @@ def ota_g2(ly):
         r.tap("ptap1", "VSS")
 
     half = [ptap, 1.0, dev(N, 6, 0.5, 2, "OUTP", "AN", "VSS"), 1.0, dev(N, 0.5, 0.13, 1, "AN", "PD", "VSS"), 1.0,
-            dev(N, 8, 1, 10, "AN", "VNC", "FN"), 1.0, dev(N, 9, 1.5, 20, "FN", "VN", "VSS"), 1.0, ptap, 1.0]
+            dev(N, 8, 1, 10, "AN", "VNC", "FN"), 1.0, ptap, 1.0, dev(N, 9, 1.5, 10, "FN", "VN", "VSS"), 1.0, ptap,
+            1.0, dev(N, 9, 1.5, 10, "FN", "VN", "VSS"), 1.0, ptap, 1.0]
     cl = [dev(N, 9, 1.5, 5, "VN", "VN", "VSS"), 1.0, dev(N, 8, 1, 5, "VNC", "VNC", "VN"), 1.0,
           dev(N, 9, 1.5, 1, "VPC", "VN", "VSS"), 1.0]
     cr = [1.0, dev(N, 0.3, 0.13, 1, "PDB", "PD", "VSS"), 1.0, dev(N, 0.5, 0.13, 1, "VNC", "PD", "VSS"), 1.0,
@@ -766,12 +772,15 @@ def gain2_switch(ly, name, wn, wp=0, m=1, nf=None):
     d = Drawer(ly, name)
     r = Row(d)
     ng = (nf or m) if wp else max(1, round(wn / 24))
-    r.tap("ptap1", "VSS")
+    # the NMOS switches' ties as tall as their 24u fingers: a 1 um tie left the fingers' tops 23 um
+    # from it (LU.b: every part of N+ Activ within 20 um of a substrate tie)
+    h = 1.0 if wp else max(1.0, wn / ng)
+    r.tap("ptap1", "VSS", h=h)
     r.gap(1.0)
     # the NMOS switches' B outside (gain2_ns48's VICM), so that A (the ground) takes the shared strip
     r.mos("nmos", wn * m, 0.13, ng, alt("A", "B", ng) if wp else alt("B", "A", ng), "C", contact=ng // 2)
     r.gap(1.0)
-    r.tap("ptap1", "VSS")
+    r.tap("ptap1", "VSS", h=h)
     if wp:
         r.gap(3.0)
         w0 = r.x

@@ -679,6 +679,17 @@ extracted or model.
   Left: the booster's P node (XCP sized against an estimate of P's capacitance without wiring) and
   the schematic's single wide fingers, which the model rates above any narrower drawing: a switch
   that the floorplan cannot draw as one finger is weaker when drawn than the path rule counted.
+- **Substrate ties too far from N+ Activ (LU.b, issue 28).** A check of each part of the N+ Activ
+  outside NWell against the substrate ties (rule LU.b, 20 um) found, on commit a431559: the tops of
+  gain2_ns24's and gain2_ns48's 24u fingers 23 um from their 1 um ties (the ties at the fingers'
+  feet), and in ota_g2's row A the outer part of each sink XMN1 (20 fingers, 37.9 um) and the corner
+  of the cascode XMC1, 21-22 um from the ties at the row's end and on XMN1's inner side. The kit's
+  deck did not flag them: its LU.b takes an N+ Activ shape as met when any part of it is within
+  20 um of a tie. Fix: the NMOS switch leaves' ties as tall as their fingers; in row A, XMN1 as two
+  pieces of 10 fingers, with a tie between XMC1 and XMN1 and one between the pieces (row A 4 um
+  longer a side, nothing else moved). Every part of N+ Activ is now within 14 um of a tie in these
+  cells; the worst in gain2 is 18-19 um (sw_boot's leaf, the bottoms' switch rows), within the
+  rule.
 
 ## Gain stage: gain error with mismatch after the 4.5 pF ota_g2 (open)
 
