@@ -130,7 +130,8 @@ signoff/argent_delta.toml is the whole circuit on the schematic; signoff/argent_
 Other tools used where they lie: ngspice 45 with the kit's PSP models and XSPICE d_cosim, Icarus
 Verilog 13, Yosys (read_slang built in), KLayout's Python module (the layout script),
 OpenROAD-flow-scripts in $FLOW_HOME with OpenROAD 26Q2 (bench seq_flow; its `make lvs` is not used),
-the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy and pytest.
+the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy, pytest and KLayout's module (klayout, for
+tests/test_layout_ties.py).
 
 ## Layout of the repository
 
@@ -147,4 +148,4 @@ the IHP SG13G2 kit under $PDK_ROOT, Python 3 with numpy, scipy and pytest.
 | signoff/ | the configurations (argent_delta: the whole circuit; argent_delta_core: gain2 drawn), the locked limits' copy and the pending list |
 | docs/ | datasheet.md (the preliminary datasheet; its curves ds_*.png made by scripts/datasheet_plots.py), blocks.md (ports and phases), review.md, design-notes.md, results.md |
 | doc/ | design_review.rst: later review cases that held |
-| tests/ | pytest tests; tests/cases/ for the project's own test inputs; tests/faults/: the planted faults, patches that signoff applies to a copy |
+| tests/ | pytest tests (test_layout_ties.py: every part of the drawn cells' N+ Activ within 20 um of a substrate tie, rule LU.b read for each part, which the kit's deck reads for each shape); tests/cases/ for the project's own test inputs (ties_short.patch, a deliberate test bug that test applies to a copy); tests/faults/: the planted faults, patches that signoff applies to a copy |
