@@ -686,10 +686,11 @@ extracted or model.
   of the cascode XMC1, 21-22 um from the ties at the row's end and on XMN1's inner side. The kit's
   deck did not flag them: its LU.b takes an N+ Activ shape as met when any part of it is within
   20 um of a tie. Fix: the NMOS switch leaves' ties as tall as their fingers; in row A, XMN1 as two
-  pieces of 10 fingers, with a tie between XMC1 and XMN1 and one between the pieces (row A 4 um
-  longer a side, nothing else moved). Every part of N+ Activ is now within 14 um of a tie in these
-  cells; the worst in gain2 is 18-19 um (sw_boot's leaf, the bottoms' switch rows), within the
-  rule.
+  pieces of 10 fingers, with a tie between XMC1 and XMN1 and one between the pieces (row A 5.3 um
+  longer a side: ota_g2 186.25 x 158.70 um, was 175.65 x 158.70; nothing else moved). Every part of
+  N+ Activ is now within 14 um of a tie in these cells; the worst in gain2 is 18.5-19 um (sw_boot's
+  leaf, in the bottoms' switch rows), within the rule (tests/test_layout_ties.py; docs/results.md,
+  The drawn gain stage).
 
 ## Gain stage: gain error with mismatch after the 4.5 pF ota_g2 (open)
 

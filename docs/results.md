@@ -1090,6 +1090,26 @@ ota_g2's schematic leaves, 2026-12-24, not committed): pm_ota_deg 73.6 / 70.8 / 
 ss_cold / ff_hot; a0 unchanged; fu 26.5 / 19.6 / 33.4 MHz. The rows hold with the drawn wiring's
 load; the committed benches do not carry it (signoff/pending: layout).
 
+### Substrate ties for every part of N+ Activ (rule LU.b; issue 28, 2026-12-28)
+
+Commit e77917e (layout/gain2_core.py). The measure is tests/test_layout_ties.py's: the N+ Activ
+outside NWell less the substrate ties grown by 20 um (a 64-sided polygon inscribed in the circle),
+on the GDS that `make layout` writes. On a431559's layout it finds the issue's places: gain2 14
+parts (10 NMOS switch leaves' finger tops, 4 in ota_g2's row A), gain2_ns24 1, gain2_ns48 1,
+ota_g2 4; the kit's deck (run_drc.py --table=latchup on each of the 13 cells) found none. On
+e77917e: none in the 13 cells. The same measure at 14 um finds none in ota_g2, gain2_ns24 and
+gain2_ns48; at 18.5 um it finds only parts of sw_boot's leaf (also in gain2's four bottoms' rows),
+none at 19 um.
+
+`ROOT=$PWD signoff run -j 6 signoff/argent_delta_core.toml` on e77917e (2026-12-28, 563 s for the
+benches): DRC, LVS and PEX 13 of 13; SIGNOFF PASS. Extracted, nominal matching, at tt / ss_cold /
+ff_hot: gain_err 0.0655 / 0.0270 / 0.0690 % (CI's run of e27275c: 0.0655 / 0.0271 / 0.0690);
+stab_g2 on the extracted leaves pm_ota 78.04 / 74.74 / 76.34 deg (78.08 / 74.77 / 76.38), pm_cmfb
+73.24 / 74.17 / 71.21 deg (73.26 / 74.18 / 71.23), fd2 14.85 / 10.54 / 19.19 MHz (14.86 / 10.54 /
+19.19; ss_cold stays under the contract's 10.6, signoff/pending: layout); cap_ratio 0.0078-0.0095 %.
+ota_g2 186.25 x 158.70 um (was 175.65 x 158.70), gain2 610.65 x 486.80 um (unchanged), ota_g2's
+wiring 949.2 fF, gain2's 5,436.6 fF.
+
 ### The reset path on the extracted gain2 (2026-12-27, branch core-reset)
 
 Row gain_err on the extracted gain2 at ss_cold, missed at 1.193 % with design review R9's sw_boot
