@@ -298,6 +298,23 @@ three whole runs and two helpers' runs (schematic):
   CI's own group for part of the next 40 min, so CI's runs had 39 min of CPU after 51 min). And the virtual cores share their physical cores, so even at 100 %
   of a core each run is slower while the other cores are busy.
 
+### CI's run of commit f3b02d2 (2026-12-28; the substrate ties of issue 28)
+
+`.ci/run` on a clean clone beside ../shared with an empty HOME, 15:26:30 to 17:43 (8,232 s,
+137.2 min), exit 0; nothing else ran on the machine. pytest 237 passed.
+- The main configuration: SIGNOFF OPEN. spec 70 of 72 in 7,991 s (noise_in and sw_path open as
+  pending: vn_uv 12.93 / 12.43 / 13.50 uV, sw_path 3.07e-6 / 3.22e-4 / 1.07e-7 at tt / ss_cold /
+  ff_hot); faults 3 of 3 in 221 s (fault_circuit_model caught at every corner, the first CI run
+  since 65f8047's mend).
+- adc_dc (schematic; the circuit is e27275c's, the layout change does not enter it): dc_err_pct
+  0.0121 / 0.0484 / 0.0121, t_valid_us 6.7326 / 6.7327 / 6.7325, idd_ua 758.8 / 458.8 / 1141.4,
+  dc_agree_pct 0 / 0.0484 / 0.0121; data rows 528,270 / 532,366 / 513,901, the same as e27275c's
+  to the row; wall time 131.5 / 133.1 / 125.1 min (e27275c's: 117.3 / 118.5 / 114.6). The devices
+  are those counted under e27275c's run below.
+- The drawn core's configuration: SIGNOFF PASS. DRC, LVS and PEX 13 of 13; spec 5 of 5 in 1,964 s:
+  gain_err 0.0655 / 0.0270 / 0.0690 %, pm_ota_g2 78.04 / 74.74 / 76.34, pm_cmfb_g2 73.24 / 74.17 /
+  71.21 deg (extracted, nominal matching); faults 1 of 1.
+
 ### CI's run of commit e27275c (2026-12-27, fifth session; bias's wider IBG2 copies)
 
 `.ci/run` on a clean clone beside ../shared with an empty HOME, 16:34:39 to 18:39:30 (124.9 min,
