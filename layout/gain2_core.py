@@ -308,8 +308,8 @@ class Row:
         flip = Y: in the mirrored row, Activ from Y - 1 to Y, its Metal1 down to the bottom track."""
         if flip is None:
             cell = self.d.pcell(kind, {"w": "1u", "l": f"{h:g}u"}, self.x, 0.0)
-            # the rise starts 0.02 inside the PCell's Metal1 (its top 0.03 under the Activ's at
-            # 1 um, 0.14 under it when taller)
+            # the rise starts 0.02 inside the PCell's Metal1 (its top 0.03 under the Activ's for a
+            # 1 um tie, 0.14 under it for a 24 um one)
             m1 = cell.dbbox_per_layer(self.d.ly.layer(*L["Metal1"])).top
             self.up.setdefault(net, []).append((self.x + 0.5, m1 + 0.03))
             self.top = max(self.top, h)
@@ -638,11 +638,11 @@ def ota_g2(ly):
     # A: NMOS on the substrate. Outer end to the axis: driver XMD1 (2 x 6u/0.5u), AN's clamp XMKAN,
     # cascode XMC1 (10 x 8u/1u), sink XMN1 (20 x 9u/1.5u) as two pieces of 10 fingers, a substrate
     # tie at the end, between XMC1 and XMN1, between XMN1's pieces and on XMN1's inner side, so that
-    # every part of the N+ Activ lies within LU.b's 20 um of a tie (about 13 at most); centre: the
+    # every part of the N+ Activ lies within LU.b's 20 um of a tie (within 14 um); centre: the
     # VN and VNC diodes' halves (5 of their 10 units each side), XMB3,
     # the PD inverter's and VNC clamp's NMOS; on the axis the Miller reset XMRS (4u/0.13u), whose
     # AN and AP strips jog 0.35 outwards to vias, so AN and AP share one track, between two ties
-    # (the ties on XMN1's inner sides are 23 um away).
+    # (the ties on XMN1's inner sides are 25 um from it).
     def xmrs(r):
         r.tap("ptap1", "VSS")
         r.gap(1.0)
@@ -772,8 +772,8 @@ def gain2_switch(ly, name, wn, wp=0, m=1, nf=None):
     d = Drawer(ly, name)
     r = Row(d)
     ng = (nf or m) if wp else max(1, round(wn / 24))
-    # the NMOS switches' ties as tall as their 24u fingers: a 1 um tie left the fingers' tops 23 um
-    # from it (LU.b: every part of N+ Activ within 20 um of a substrate tie)
+    # the NMOS switches' ties as tall as their 24u fingers: a finger's top is 23 um from a 1 um tie
+    # at its foot (LU.b: every part of N+ Activ within 20 um of a substrate tie)
     h = 1.0 if wp else max(1.0, wn / ng)
     r.tap("ptap1", "VSS", h=h)
     r.gap(1.0)

@@ -679,7 +679,7 @@ extracted or model.
   Left: the booster's P node (XCP sized against an estimate of P's capacitance without wiring) and
   the schematic's single wide fingers, which the model rates above any narrower drawing: a switch
   that the floorplan cannot draw as one finger is weaker when drawn than the path rule counted.
-- **Substrate ties too far from N+ Activ (LU.b, issue 28).** A check of each part of the N+ Activ
+- **Substrate ties too far from N+ Activ (LU.b).** A check of each part of the N+ Activ
   outside NWell against the substrate ties (rule LU.b, 20 um) found, on commit a431559: the tops of
   gain2_ns24's and gain2_ns48's 24u fingers 23 um from their 1 um ties (the ties at the fingers'
   feet), and in ota_g2's row A the outer part of each sink XMN1 (20 fingers, 37.9 um) and the corner

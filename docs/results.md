@@ -298,7 +298,7 @@ three whole runs and two helpers' runs (schematic):
   CI's own group for part of the next 40 min, so CI's runs had 39 min of CPU after 51 min). And the virtual cores share their physical cores, so even at 100 %
   of a core each run is slower while the other cores are busy.
 
-### CI's run of commit f3b02d2 (2026-12-28; the substrate ties of issue 28)
+### CI's run of commit f3b02d2 (2026-12-28; the substrate ties for LU.b)
 
 `.ci/run` on a clean clone beside ../shared with an empty HOME, 15:26:30 to 17:43 (8,232 s,
 137.2 min), exit 0; nothing else ran on the machine. pytest 237 passed.
@@ -1107,7 +1107,7 @@ ota_g2's schematic leaves, 2026-12-24, not committed): pm_ota_deg 73.6 / 70.8 / 
 ss_cold / ff_hot; a0 unchanged; fu 26.5 / 19.6 / 33.4 MHz. The rows hold with the drawn wiring's
 load; the committed benches do not carry it (signoff/pending: layout).
 
-### Substrate ties for every part of N+ Activ (rule LU.b; issue 28, 2026-12-28)
+### Substrate ties for every part of N+ Activ (rule LU.b, 2026-12-28)
 
 Commit e77917e (layout/gain2_core.py). The measure is tests/test_layout_ties.py's: the N+ Activ
 outside NWell less the substrate ties grown by 20 um (a 64-sided polygon inscribed in the circle),
