@@ -298,6 +298,20 @@ three whole runs and two helpers' runs (schematic):
   CI's own group for part of the next 40 min, so CI's runs had 39 min of CPU after 51 min). And the virtual cores share their physical cores, so even at 100 %
   of a core each run is slower while the other cores are busy.
 
+### CI's run of commit dac145b (2026-12-28, second session; the same circuit as f3b02d2)
+
+`.ci/run` on a clean clone beside ../shared with an empty HOME, 19:55:35 to 22:12 (8,193 s,
+136.6 min), exit 0; nothing else ran on the machine. The commits since f3b02d2 change comments, docs,
+a test input and the pending list's text only. pytest 237 passed.
+- The main configuration: SIGNOFF OPEN. spec 70 of 72 in 7,982 s (noise_in and sw_path open as
+  pending, the same figures as f3b02d2's); faults 3 of 3 in 187 s.
+- adc_dc (schematic): dc_err_pct 0.0121 / 0.0484 / 0.0121, t_valid_us 6.7326 / 6.7327 / 6.7325,
+  idd_ua 758.8 / 458.8 / 1141.4, dc_agree_pct 0 / 0.0484 / 0.0121 at tt / ss_cold / ff_hot; data
+  rows 528,270 / 532,366 / 513,901, the same as f3b02d2's; wall time (deck to table) 130.7 / 133.0 /
+  127.2 min. The devices are those counted under e27275c's run below.
+- The drawn core's configuration: SIGNOFF PASS. DRC, LVS and PEX 13 of 13; spec 5 of 5 in 2,271 s,
+  the same figures as f3b02d2's (extracted, nominal matching).
+
 ### CI's run of commit f3b02d2 (2026-12-28; the substrate ties for LU.b)
 
 `.ci/run` on a clean clone beside ../shared with an empty HOME, 15:26:30 to 17:43 (8,232 s,
