@@ -298,6 +298,20 @@ three whole runs and two helpers' runs (schematic):
   CI's own group for part of the next 40 min, so CI's runs had 39 min of CPU after 51 min). And the virtual cores share their physical cores, so even at 100 %
   of a core each run is slower while the other cores are busy.
 
+### CI's run of commit 1d7bf6b (2026-12-28, second session; the same circuit as dac145b)
+
+`.ci/run` on a clean clone beside ../shared with an empty HOME, 22:15:24 to 23:52 (5,826 s,
+97.1 min), exit 0; nothing else ran on the machine. 1d7bf6b adds only dac145b's record below to
+this file. pytest 237 passed.
+- The main configuration: SIGNOFF OPEN. spec 70 of 72 in 5,648 s (noise_in and sw_path open as
+  pending, the same figures as dac145b's); faults 3 of 3 in 163 s.
+- adc_dc (schematic): the same figures and data rows as dac145b's (528,270 / 532,366 / 513,901);
+  wall time (deck to table) 93.1 / 94.1 / 89.7 min at tt / ss_cold / ff_hot, against 130.7 / 133.0
+  / 127.2 min for the same points two hours before on the same machine. The machine's pace alone
+  moved the whole-circuit run by about 30 % (whole_circuit_time, signoff/pending).
+- The drawn core's configuration: SIGNOFF PASS. DRC, LVS and PEX 13 of 13; spec 5 of 5 in 1,206 s,
+  the same figures as dac145b's (extracted, nominal matching).
+
 ### CI's run of commit dac145b (2026-12-28, second session; the same circuit as f3b02d2)
 
 `.ci/run` on a clean clone beside ../shared with an empty HOME, 19:55:35 to 22:12 (8,193 s,
